@@ -1,0 +1,1 @@
+"""SKY130 thick-oxide layout tiles and the blocks built from them."""

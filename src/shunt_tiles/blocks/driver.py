@@ -1,0 +1,47 @@
+"""The driver laid out whole: the inverter stages left to right between shared U-rails, output at the right."""
+
+from shunt_tiles import tech
+from shunt_tiles.tiles import inverter, mos, urail
+
+PORTS = ("in", "out", "vdd", "vss")
+
+
+def place(stages, l):
+    """x of each stage's NMOS drain edge, and each stage's width."""
+    origins, widths = [], []
+    x = 0.0
+    for stage in stages:
+        width = mos.geometry("nfet_g5v0d10v5", stage["wn_um"], l, stage["nf"]).width
+        origins.append(x)
+        widths.append(width)
+        x = tech.snap(x + width + inverter.PITCH_GAP)
+    return origins, widths
+
+
+def build(layout, sizing):
+    stages, l = sizing["stages"], sizing["l_um"]
+    for stage in stages:
+        inverter.check(stage["nf"], stage["wn_um"], stage["wp_um"], l)
+    cell = layout.create_cell("driver")
+    vss = min(inverter.rails_for(s["wn_um"], s["wp_um"])[0] for s in stages)
+    vdd = max(inverter.rails_for(s["wn_um"], s["wp_um"])[1] for s in stages)
+    origins, widths = place(stages, l)
+    left = -inverter.PITCH_GAP
+    right = tech.snap(origins[-1] + widths[-1] + inverter.PITCH_GAP)
+
+    # stages, each output bus running on into the next stage's input landing
+    for index, stage in enumerate(stages):
+        if index + 1 < len(stages):
+            bus_right = origins[index + 1] + inverter.LANDING[1]
+        else:
+            bus_right = right
+        inverter.draw_core(cell, stage["nf"], stage["wn_um"], stage["wp_um"], l, origins[index], vss, vdd, bus_right)
+
+    # U-rails open towards the middle band and the output side
+    arms = [origin + inverter.ARM_X for origin in origins]
+    urail.draw(cell, "vss", left, right, vss, arms, 0.0, "p")
+    urail.draw(cell, "vdd", left, right, vdd, arms, inverter.GAP, "n")
+    inverter.draw_wells(cell, left, right, vss, vdd)
+
+    inverter.draw_ports(cell, left, right, vss, vdd)
+    return cell

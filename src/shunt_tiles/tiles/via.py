@@ -1,0 +1,58 @@
+"""Contact and via arrays, and stacks between any two of li, met1 and met2."""
+
+import math
+
+from shunt_tiles import tech
+
+CUTS = {
+    "licon": (tech.LICON, tech.LICON_SPACE),
+    "mcon": (tech.MCON, tech.MCON_SPACE),
+    "via": (tech.VIA, tech.VIA_SPACE),
+}
+
+# cut between a layer and the one above, with the enclosures of that pair
+STACK = [
+    ("li", "mcon", "met1", (0.0, 0.0), (0.03, tech.MET1_MCON_END)),
+    ("met1", "via", "met2", (tech.VIA_SIDE, tech.VIA_END), (tech.VIA_SIDE, tech.VIA_END)),
+]
+
+
+def count(length, cut, space):
+    return max(0, int(math.floor((length + space) / (cut + space) + 1e-9)))
+
+
+def array(cell, name, area):
+    """Fill a box with as many cuts as fit, centred in it; returns the cut boxes."""
+    size, space = CUTS[name]
+    columns = count(area.width(), size, space)
+    rows = count(area.height(), size, space)
+    if columns == 0 or rows == 0:
+        raise ValueError(f"{name} array: a {area.width():.3f} x {area.height():.3f} um box holds no cut")
+    pitch = size + space
+    x0 = tech.snap(area.center().x - (columns * pitch - space) / 2)
+    y0 = tech.snap(area.center().y - (rows * pitch - space) / 2)
+    target = tech.layer(cell.layout(), name)
+    placed = []
+    for column in range(columns):
+        for row in range(rows):
+            x = round(x0 + column * pitch, 3)
+            y = round(y0 + row * pitch, 3)
+            cut = tech.box(x, y, x + size, y + size)
+            cell.shapes(target).insert(cut)
+            placed.append(cut)
+    return placed
+
+
+def stack(cell, bottom, top, area):
+    """Cuts from layer bottom up to layer top inside area, with every layer between drawn over area."""
+    names = [step[0] for step in STACK] + [STACK[-1][2]]
+    first, last = names.index(bottom), names.index(top)
+    if last <= first:
+        raise ValueError(f"via stack from {bottom} to {top} goes nowhere")
+    layout = cell.layout()
+    for lower, cut, upper, lower_enclosure, upper_enclosure in STACK[first:last]:
+        margin = max(lower_enclosure[1], upper_enclosure[1])
+        inner = tech.box(area.left + margin, area.bottom + margin, area.right - margin, area.top - margin)
+        array(cell, cut, inner)
+        cell.shapes(tech.layer(layout, lower)).insert(area)
+        cell.shapes(tech.layer(layout, upper)).insert(area)

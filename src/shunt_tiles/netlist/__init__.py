@@ -1,0 +1,1 @@
+"""Schematic netlists of the tiles and the driver, written with Hdl21."""

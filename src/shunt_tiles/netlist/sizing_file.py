@@ -1,0 +1,73 @@
+"""Reading the stage sizes that the sizing step writes to build/<block>/sizing.json."""
+
+import json
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+
+class SizingError(ValueError):
+    pass
+
+
+class Stage(NamedTuple):
+    nf: int
+    wn: float
+    wp: float
+
+
+class Sizing(NamedTuple):
+    l: float
+    finger_max: float
+    stages: tuple
+
+
+def _number(record, key, where):
+    if key not in record:
+        raise SizingError(f"{where} has no {key}")
+    value = record[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: {key} must be a number, not {value!r}")
+
+    # json reads NaN and Infinity, and a NaN passes every limit comparison
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value} is not a finite number")
+    return value
+
+
+def read_sizing(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path} does not exist; the sizing step writes it") from None
+    except OSError as error:
+        raise SizingError(f"{path} can not be read: {error.strerror}") from None
+
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path} is not valid JSON: {error.msg} at line {error.lineno}, column {error.colno}") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path} must hold a JSON object, not {type(data).__name__}")
+
+    where = str(path)
+    l = _number(data, "l_um", where)
+    finger_max = _number(data, "finger_max_um", where)
+
+    records = data.get("stages")
+    if not isinstance(records, list) or not records:
+        raise SizingError(f"{path} needs a non-empty list of stages")
+
+    stages = []
+    for index, record in enumerate(records, start=1):
+        stage_where = f"{path}: stage {index}"
+        if not isinstance(record, dict):
+            raise SizingError(f"{stage_where} must be a JSON object")
+        if "nf" not in record:
+            raise SizingError(f"{stage_where} has no nf")
+        wn = _number(record, "wn_um", stage_where)
+        wp = _number(record, "wp_um", stage_where)
+        stages.append(Stage(record["nf"], wn, wp))
+
+    return Sizing(l, finger_max, tuple(stages))

@@ -282,8 +282,7 @@ else:
 """
 
 
-# check_mos compares against each limit, and NaN fails every comparison, so nothing refuses it yet
-@pytest.mark.xfail(strict=True, reason="check_mos in shunt_tiles.params passes a NaN width and an infinite length")
+# NaN fails every limit comparison, so check_mos must refuse it before comparing
 @pytest.mark.parametrize("w, l", [("float('nan')", "0.5"), ("2.0", "float('inf')")], ids=["w_nan", "l_inf"])
 def test_generators_refuse_non_finite_sizes(hdl21_python, w, l):
     probe = NON_FINITE_PROBE.format(w=w, l=l)

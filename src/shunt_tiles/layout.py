@@ -10,11 +10,12 @@ from shunt_tiles import sizes, tech
 from shunt_tiles.blocks import driver
 from shunt_tiles.tiles import inverter, mos, urail
 
+# the tile examples take the input stage's sizes, as the netlist generator's examples do
 EXAMPLES = {
-    "mos_nfet": lambda layout: mos.build(layout, "nfet_g5v0d10v5", 2.0, 0.5, 4),
-    "mos_pfet": lambda layout: mos.build(layout, "pfet_g5v0d10v5", 4.0, 0.5, 4),
-    "inverter": lambda layout: inverter.build(layout, 4, 2.0, 4.0),
-    "urail": lambda layout: urail.build(layout, 10.0, 3.0),
+    "mos_nfet": lambda layout, s: mos.build(layout, "nfet_g5v0d10v5", s.stages[0].wn, s.l, s.stages[0].nf, s.finger_max),
+    "mos_pfet": lambda layout, s: mos.build(layout, "pfet_g5v0d10v5", s.stages[0].wp, s.l, s.stages[0].nf, s.finger_max),
+    "inverter": lambda layout, s: inverter.build(layout, s.stages[0].nf, s.stages[0].wn, s.stages[0].wp, s.l, s.finger_max),
+    "urail": lambda layout, s: urail.build(layout, 10.0, 3.0),
 }
 
 
@@ -49,7 +50,7 @@ def main(argv=None):
     write(layout, driver.build(layout, sizing), out / "driver.gds")
     for name, make in EXAMPLES.items():
         layout = new_layout()
-        write(layout, make(layout), out / f"{name}.gds")
+        write(layout, make(layout, sizing), out / f"{name}.gds")
     return 0
 
 

@@ -1,5 +1,7 @@
 """Parameter limits shared by the layout tiles and the netlist generators."""
 
+import math
+
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -17,6 +19,9 @@ class ParameterError(ValueError):
 
 def check_mos(device, w, l, nf, finger_max=FINGER_MAX_UM):
     """Raise ParameterError naming the first parameter outside its limit."""
+    for name, value in (("w", w), ("l", l), ("finger_max", finger_max)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{name} = {value!r} is not a finite number of um")
     if device not in DEVICES:
         raise ParameterError(f"device {device!r} is unknown; use one of {', '.join(DEVICES)}")
     if not isinstance(nf, int) or isinstance(nf, bool):

@@ -1,38 +1,108 @@
-"""Reads the sizes file that the sizing step writes and both the layout and netlist generators read."""
+"""The sizes file that the sizing step writes and both the layout and the netlist generators read."""
 
 import json
+import math
 from pathlib import Path
+from typing import NamedTuple
 
-from shunt_tiles import params
+from shunt_tiles.params import ParameterError, check_mos
+
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
 
 
 class SizingError(ValueError):
     pass
 
 
-def load(path):
+class Stage(NamedTuple):
+    nf: int
+    wn: float
+    wp: float
+
+
+class Sizing(NamedTuple):
+    l: float
+    finger_max: float
+    stages: tuple
+
+
+def _number(record, key, where):
+    if key not in record:
+        raise SizingError(f"{where} has no {key}")
+    value = record[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: {key} must be a number, not {value!r}")
+
+    # json reads NaN and Infinity, and a NaN passes every limit comparison
+    if not math.isfinite(value):
+        raise SizingError(f"{where}: {key} = {value} is not a finite number")
+    return value
+
+
+def read_sizing(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no sizes file; run the sizing step first")
     try:
-        data = json.loads(path.read_text())
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{path} does not exist; the sizing step writes it") from None
+    except OSError as error:
+        raise SizingError(f"{path} can not be read: {error.strerror}") from None
+
+    try:
+        data = json.loads(text)
     except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not JSON ({error})") from None
-    stages = data.get("stages")
-    if not isinstance(stages, list) or not stages:
-        raise SizingError(f"{path}: no stages")
-    if "l_um" not in data:
-        raise SizingError(f"{path}: no l_um")
-    finger_max = data.get("finger_max_um", params.FINGER_MAX_UM)
-    for number, stage in enumerate(stages, 1):
-        for key in ("nf", "wn_um", "wp_um"):
-            if key not in stage:
-                raise SizingError(f"{path}: stage {number} has no {key}")
+        raise SizingError(f"{path} is not valid JSON: {error.msg} at line {error.lineno}, column {error.colno}") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path} must hold a JSON object, not {type(data).__name__}")
+
+    where = str(path)
+    l = _number(data, "l_um", where)
+    finger_max = _number(data, "finger_max_um", where)
+
+    records = data.get("stages")
+    if not isinstance(records, list) or not records:
+        raise SizingError(f"{path} needs a non-empty list of stages")
+
+    stages = []
+    for index, record in enumerate(records, start=1):
+        stage_where = f"{path}: stage {index}"
+        if not isinstance(record, dict):
+            raise SizingError(f"{stage_where} must be a JSON object")
+        if "nf" not in record:
+            raise SizingError(f"{stage_where} has no nf")
+        wn = _number(record, "wn_um", stage_where)
+        wp = _number(record, "wp_um", stage_where)
+        stages.append(Stage(record["nf"], wn, wp))
+
+    return Sizing(l, finger_max, tuple(stages))
+
+
+def check_inverter(nf, wn, wp, l, finger_max):
+    for device, w, side in ((NFET, wn, "NMOS"), (PFET, wp, "PMOS")):
         try:
-            params.check_mos("nfet_g5v0d10v5", stage["wn_um"], data["l_um"], stage["nf"], finger_max)
-            params.check_mos("pfet_g5v0d10v5", stage["wp_um"], data["l_um"], stage["nf"], finger_max)
-        except params.ParameterError as error:
-            raise SizingError(f"{path}: stage {number}: {error}") from None
+            check_mos(device, w, l, nf, finger_max)
+        except ParameterError as error:
+            raise ParameterError(f"{side}: {error}") from None
+
+
+def check_stages(stages, l, finger_max):
+    if not stages:
+        raise ParameterError("stages is empty; the driver needs at least one stage")
     if len(stages) % 2:
-        raise SizingError(f"{path}: {len(stages)} stages invert the signal; the chain needs an even count")
-    return data
+        raise ParameterError(f"stages: {len(stages)} stages invert the signal; the driver needs an even count")
+    for index, (nf, wn, wp) in enumerate(stages, start=1):
+        try:
+            check_inverter(nf, wn, wp, l, finger_max)
+        except ParameterError as error:
+            raise ParameterError(f"stage {index} {error}") from None
+
+
+def load(path):
+    """Read and check a sizes file; every problem is a SizingError that names the file."""
+    sizing = read_sizing(path)
+    try:
+        check_stages(sizing.stages, sizing.l, sizing.finger_max)
+    except ParameterError as error:
+        raise SizingError(f"{path}: {error}") from None
+    return sizing

@@ -11,7 +11,7 @@ def place(stages, l):
     origins, widths = [], []
     x = 0.0
     for stage in stages:
-        width = mos.geometry("nfet_g5v0d10v5", stage["wn_um"], l, stage["nf"]).width
+        width = mos.geometry("nfet_g5v0d10v5", stage.wn, l, stage.nf).width
         origins.append(x)
         widths.append(width)
         x = tech.snap(x + width + inverter.PITCH_GAP)
@@ -19,12 +19,12 @@ def place(stages, l):
 
 
 def build(layout, sizing):
-    stages, l = sizing["stages"], sizing["l_um"]
+    stages, l = sizing.stages, sizing.l
     for stage in stages:
-        inverter.check(stage["nf"], stage["wn_um"], stage["wp_um"], l)
+        inverter.check(stage.nf, stage.wn, stage.wp, l, sizing.finger_max)
     cell = layout.create_cell("driver")
-    vss = min(inverter.rails_for(s["wn_um"], s["wp_um"])[0] for s in stages)
-    vdd = max(inverter.rails_for(s["wn_um"], s["wp_um"])[1] for s in stages)
+    vss = min(inverter.rails_for(stage.wn, stage.wp)[0] for stage in stages)
+    vdd = max(inverter.rails_for(stage.wn, stage.wp)[1] for stage in stages)
     origins, widths = place(stages, l)
     left = -inverter.PITCH_GAP
     right = tech.snap(origins[-1] + widths[-1] + inverter.PITCH_GAP)
@@ -35,7 +35,7 @@ def build(layout, sizing):
             bus_right = origins[index + 1] + inverter.LANDING[1]
         else:
             bus_right = right
-        inverter.draw_core(cell, stage["nf"], stage["wn_um"], stage["wp_um"], l, origins[index], vss, vdd, bus_right)
+        inverter.draw_core(cell, stage.nf, stage.wn, stage.wp, l, origins[index], vss, vdd, bus_right, sizing.finger_max)
 
     # U-rails open towards the middle band and the output side
     arms = [origin + inverter.ARM_X for origin in origins]

@@ -6,8 +6,7 @@ from pathlib import Path
 
 from shunt_tiles.params import ParameterError
 
-from .checks import check_stages
-from .sizing_file import SizingError, read_sizing
+from shunt_tiles.sizes import SizingError, check_stages, read_sizing
 
 
 def main(argv=None):

@@ -16,8 +16,7 @@ from sky130_hdl21.primitives.prim_dicts import xtors
 
 from shunt_tiles.params import FINGER_MAX_UM, KIT_PREFIX, L_MIN_UM, ParameterError, check_mos
 
-from .checks import NFET, PFET, check_inverter, check_stages
-from .sizing_file import Stage
+from shunt_tiles.sizes import NFET, PFET, Stage, check_inverter, check_stages
 
 
 # The kit's device subcircuit takes mult, but mult only scales the mismatch term, and the

@@ -1,0 +1,46 @@
+# shunt-tiles: sizes the driver, draws every layout and writes every netlist into build/
+
+PYTHON ?= python3
+VENV := build/venv
+HDL21_VENV := build/venv-hdl21
+PY := $(VENV)/bin/python
+
+export PYTHONPATH := $(CURDIR)/src
+export SPICE_USERINIT_DIR := $(CURDIR)
+
+SOURCES := $(shell find src -name '*.py')
+
+.PHONY: all test unit signoff clean
+
+all: build/gds/driver.gds build/spice/driver.spice
+
+$(VENV)/ready:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q klayout==0.30.12 numpy==2.4.6 pytest==9.2.0
+	touch $@
+
+# Hdl21 pins its own pydantic, so it gets a venv of its own
+$(HDL21_VENV)/ready:
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install -q hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+build/driver/sizing.json: $(VENV)/ready $(SOURCES) .spiceinit
+	$(PY) -m shunt_tiles.sizing --out $@
+
+build/gds/driver.gds: build/driver/sizing.json $(SOURCES)
+	$(PY) -m shunt_tiles.layout --sizing $< --out build/gds
+
+build/spice/driver.spice: build/driver/sizing.json $(HDL21_VENV)/ready $(SOURCES)
+	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --sizing $< --out build/spice
+
+unit: all
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/driver.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

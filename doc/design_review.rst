@@ -1,0 +1,108 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and a second set of cases was raised later by reading
+the plan and the specification. This table keeps every finding that held, in our words, with what we
+changed and the test or run that covers it. A finding whose test or run does not exist yet says so,
+and the row ``open:review:table`` stays on ``signoff/pending`` until every finding is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The bit-rate-first formula sizes the last stage about 1.5 times too small. At the slow corner
+       it gives Wn = 24 um, which rises in 242 ps.
+     - serious
+     - The formula is only the first guess of an ngspice search that aims at 180 ps before layout
+       with the real predriver.
+     - ``tests/test_sizing.py`` compares the formula's width with the searched one. The sizing
+       report of all four steps is not written yet.
+   * - R2
+     - Chains that meet the transition row draw 2.7 to 2.9 pJ per PRBS bit at 3.63 V before
+       extraction, so the old 1 pJ margin did not exist.
+     - serious
+     - Transition at the slow corner and PRBS energy at 3.63 V are closed in one search, with shared
+       drains and a short output wire.
+     - The sizing search reports both figures. The ``prbs`` bench that holds the energy row after
+       extraction is not written yet.
+   * - R3
+     - At 125 C no chain met both the transition and the energy rows.
+     - serious
+     - The hot corner is 100 C, the range at which the kit characterizes its thick-oxide IO cells.
+       No limit changed.
+     - The locked ``ss_hot`` corner in every ``signoff run``. The crossing study has not been run.
+   * - R4
+     - At the logical-effort optimum the inner nodes are too slow for 2 Gb/s, so a single 500 ps
+       pulse narrows to 303 ps and the PRBS7 eye is 46 %.
+     - serious
+     - The search bounds every inner node's transition at 0.6 of a bit and requires a single-bit
+       pulse to pass.
+     - The constraints of the sizing search. The ``prbs`` bench is not written yet.
+   * - R5
+     - The PRBS time base was for 1 Gb/s, so the energy per bit would read twice too high.
+     - serious
+     - The bench integrates exactly one 127-bit period at 2 Gb/s, and its post script refuses any
+       other window.
+     - Not written yet (the ``prbs`` bench and the ideal-switch test of its post script).
+   * - R6
+     - A phase search within one bit reads a clean eye as about -100 % because the chain delays the
+       data by more than a bit.
+     - serious
+     - The eye search covers a whole-bit latency of 0 to 4 bits as well as the phase.
+     - Not written yet (tests on waveforms delayed by 0.6 and 1.3 bit times).
+   * - R7
+     - With a 1 ps step an extracted PRBS run takes about 9 minutes, which breaks the CI budget.
+     - serious
+     - The deck sets a maximum step of 10 ps or less, checked once against 2 ps, and the CI time on
+       2 cores is recorded.
+     - The CI time in ``README.md``. The ``prbs`` deck and its step check are not written yet.
+   * - R8
+     - Signoff's res and cap corners leave the extracted wiring unchanged, so ``ss_hot`` with high
+       cap gives the same transition as with nominal cap.
+     - serious
+     - The crossing study scales the extracted wiring by the kit's corner factors, and the datasheet
+       says what the corners do not cover.
+     - Not run yet (the crossing study).
+   * - R9
+     - The charge pump's UP source has no headroom at 2.97 V and 2.8 V out, and a single-type pair
+       can not follow both 0.5 V and 2.8 V.
+     - serious (stretch rows)
+     - Replica feedback trims UP to equal DOWN, with complementary-input amplifiers.
+     - Not built yet (the charge pump and its ``cp_dc`` bench).
+   * - R10
+     - With an empty HOME our own ngspice runs miss the kit's start-up settings, and J_n comes out
+       2.9 % off.
+     - minor
+     - A committed ``.spiceinit`` is read through SPICE_USERINIT_DIR, and every run checks its log
+       for the settings.
+     - ``tests/test_spice.py``, which runs once with the settings missing and must fail.
+   * - R11
+     - The halving patch fails the transition rows only at the slow corner and low supply, and only
+       once the clean design meets them.
+     - minor
+     - Two ``[[fault]]`` entries, one for each row, added once both rows are met.
+     - Not written yet (the planted faults).
+   * - S1
+     - Nothing simulates the slow corner with high wiring capacitance. With 30 fF of output wiring a
+       10 % rise adds about 1.4 ps, which can turn 199 ps into 200.4 ps, and 2.99 pJ into 3.02 pJ.
+     - serious
+     - The crossing study also runs ``edges`` at ss, 100 C, 2.97 V and ``prbs`` at 3.63 V with the
+       extracted wiring scaled high, both held to the binding limits.
+     - Not run yet. The case stands in the reason of ``open:study:crossings``.
+   * - S2
+     - The driver's input had no capacitance limit, and the benches fed it from an ideal source, so
+       a chain with a fat first stage passed every row while the user's logic would need several
+       milliamperes to make the simulated edge.
+     - serious
+     - The ``edges`` bench feeds ``in`` through a stated thick-oxide inverter (1 um / 2.6 um) and
+       prints ``c_in_ff``, the charge drawn over one rising edge divided by VDD. Our own row
+       ``c_in`` holds it at 20 fF or less after extraction, and the sizing search keeps the first
+       stage's gate capacitance at 15 fF or less.
+     - The ``c_in`` row in every ``signoff run``. Adding the input charge to the PRBS energy waits
+       for the ``prbs`` bench.

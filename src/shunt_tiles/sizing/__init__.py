@@ -1,0 +1,1 @@
+"""First-pass sizing of the inverter-chain driver: calibration, formula and ngspice search."""

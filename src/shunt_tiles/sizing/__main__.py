@@ -1,0 +1,126 @@
+"""Command-line entry, run as python -m shunt_tiles.sizing --out build/driver/sizing.json."""
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from shunt_tiles.params import FINGER_MAX_UM
+from shunt_tiles.sizing import benches, calibrate, formula, search
+from shunt_tiles.sizing.chain import L_UM, LOAD_FF, WIRE_FF
+from shunt_tiles.spice import SpiceError
+
+RESULT_KEYS = (
+    "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit",
+    "pulse_high_peak_pct", "pulse_low_trough_pct", "pulse_high_width_ps", "pulse_low_width_ps",
+)
+
+
+def size(out, work):
+    # clear the folders of an earlier sizing, and nothing else under work
+    if work.exists():
+        for child in work.iterdir():
+            if child.is_dir() and (child.name == "calibration" or child.name.startswith("round")):
+                shutil.rmtree(child)
+    work.mkdir(parents=True, exist_ok=True)
+
+    calibration = calibrate.calibrate(work / "calibration")
+    first_guess = formula.formula(calibration)
+    runner = search.Search(calibration, first_guess, work)
+    best = runner.run()
+    formula_run = next(item for item in runner.candidates if item["label"] == "formula")
+
+    first_guess.update({key: formula_run[key] for key in RESULT_KEYS})
+    first_guess["stages"] = formula_run["stages"]
+    first_guess["calibration"] = calibration
+    report = {
+        "generator": "shunt_tiles.sizing",
+        "l_um": L_UM,
+        "finger_max_um": FINGER_MAX_UM,
+        "stages": best["stages"],
+        "formula": first_guess,
+        "search": {
+            "runs": runner.runs + 1,
+            "candidates": len(runner.candidates),
+            **{key: best[key] for key in RESULT_KEYS},
+            "effort_last": best["shape"]["effort_last"],
+            "effort_early": best["shape"]["effort_early"],
+            "gamma": round(best["wp_last_total"] / best["wn_last_total"], 4),
+            "wn_last_total_um": round(best["wn_last_total"], 3),
+            "wp_last_total_um": round(best["wp_last_total"], 3),
+            "shape_asked": best["shape"],
+            "searched_over_formula": round(best["wn_last_total"] / first_guess["wn_last_um"], 3),
+            "round": best["round"],
+            "limits": {
+                "t_out_max_ps": search.T_OUT_MAX_PS,
+                "t_inner_max_ps": search.T_INNER_MAX_PS,
+                "c_in_max_ff": search.C_IN_MAX_FF,
+                "pulse_peak_min_pct": search.PULSE_PEAK_MIN_PCT,
+                "pulse_width_ps": list(search.PULSE_WIDTH_PS),
+                "target_ps": search.TARGET_PS,
+            },
+            "benches": {
+                "edges": f"{benches.EDGE_CORNER}, {benches.EDGE_TEMP_C} C, {benches.EDGE_VDD} V",
+                "energy": (
+                    f"{benches.ENERGY_CORNER}, {benches.ENERGY_TEMP_C} C, {benches.ENERGY_VDD} V, PRBS7 at 2 Gb/s, "
+                    f"{benches.WARMUP_BITS} bits of warm-up, then one {benches.PRBS_BITS}-bit period integrated"
+                ),
+                "pulse": (
+                    "a lone high bit and a lone low bit of 500 ps; each must reach within 5 % of its rail at the "
+                    "output, and its width, the output's area over 2.5 ns divided by VDD, must lie within 400 to 600 ps"
+                ),
+                "c_in": "charge into the first stage over the first rising input edge at the edge corner, over VDD",
+                "load_ff": LOAD_FF,
+                "wire_ff": WIRE_FF,
+                "max_step_ps": benches.MAX_STEP_PS,
+            },
+            "notes": runner.notes,
+            "all": runner.candidates,
+        },
+    }
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report, indent=2) + "\n")
+    return report
+
+
+def summary(report):
+    first, found = report["formula"], report["search"]
+    lines = [
+        f"formula   Wn,N = {first['wn_last_um']:.2f} um, gamma {first['gamma']:.2f}, effort {first['effort']:.2f}: "
+        f"rise {first['t_rise_ps']:.1f} ps, fall {first['t_fall_ps']:.1f} ps, "
+        f"{first['energy_pj_bit']:.3f} pJ/bit, C_in {first['c_in_ff']:.2f} fF",
+        f"searched  Wn,N = {found['wn_last_total_um']:.2f} um, gamma {found['gamma']:.2f}, "
+        f"efforts {found['effort_last']:.2f} last, {found['effort_early']:.2f} early: "
+        f"rise {found['t_rise_ps']:.1f} ps, fall {found['t_fall_ps']:.1f} ps, inner {found['t_inner_ps']:.1f} ps, "
+        f"{found['energy_pj_bit']:.3f} pJ/bit, C_in {found['c_in_ff']:.2f} fF",
+        f"single-bit pulse at the output: peak {found['pulse_high_peak_pct']:.1f} %, trough "
+        f"{found['pulse_low_trough_pct']:.1f} %, widths {found['pulse_high_width_ps']:.0f} and "
+        f"{found['pulse_low_width_ps']:.0f} ps",
+        f"{found['candidates']} candidates in {found['runs']} ngspice runs",
+    ]
+    for index, stage in enumerate(report["stages"], start=1):
+        lines.append(f"stage {index}: nf {stage['nf']}, wn {stage['wn_um']} um, wp {stage['wp_um']} um")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.sizing", description="size the inverter-chain driver")
+    parser.add_argument("--out", type=Path, required=True, help="sizing.json to write")
+    parser.add_argument("--work", type=Path, help="folder for the ngspice runs (default: sizing_runs beside --out)")
+    args = parser.parse_args(argv)
+    work = args.work or args.out.parent / "sizing_runs"
+    started = time.monotonic()
+    try:
+        report = size(args.out, work)
+    except (SpiceError, search.SizingError) as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 1
+    print(summary(report))
+    print(f"wrote {args.out} in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

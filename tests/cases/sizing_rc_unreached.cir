@@ -1,0 +1,7 @@
+* RC step whose second measure asks for a level that the output never reaches
+vin in 0 pwl(0 0 1n 0 1.001n 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 5p 12n 0 5p
+.meas tran t_rc trig v(out) val=0.1 rise=1 targ v(out) val=0.9 rise=1
+.meas tran t_over trig v(out) val=0.1 rise=1 targ v(out) val=1.5 rise=1

@@ -7,6 +7,7 @@ PY := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/src
 export SPICE_USERINIT_DIR := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find src -name '*.py')
 

@@ -24,7 +24,8 @@ BUS = (-(VIA_FROM_EDGE + tech.VIA + tech.VIA_SIDE), GAP + VIA_FROM_EDGE + tech.V
 PITCH_GAP = 1.2
 ARM_X = -PITCH_GAP + 0.25
 LANDING = (-0.75, -0.43)
-RAIL_CLEARANCE = urail.HEIGHT / 2 + urail.TAP_HEIGHT / 2 + tech.LI_SPACE + mos.GATE_REACH
+RAIL_CLEARANCE = max(urail.HEIGHT / 2 + urail.TAP_HEIGHT / 2 + tech.LI_SPACE + mos.GATE_REACH,
+                     urail.HEIGHT + tech.MET1_SPACE)
 
 
 @dataclass

@@ -7,10 +7,10 @@ from shunt_tiles.tiles import via
 
 # extent of the gate contact row beyond the diffusion, and where its li bus lies
 GATE_LICON_FROM_DIFF = tech.LI_WIDTH + tech.LI_END + 0.02
-GATE_BUS_FROM_DIFF = GATE_LICON_FROM_DIFF - tech.LI_END
+GATE_BUS_FROM_DIFF = GATE_LICON_FROM_DIFF
 GATE_REACH = GATE_LICON_FROM_DIFF + tech.LICON + tech.POLY_LICON_END
 SPINE_SPACE = tech.LI_SPACE - (tech.END_STRIP - tech.LICON_GATE_SPACE - tech.LICON)
-SPINE_WIDTH = 0.25
+SPINE_WIDTH = tech.LI_WIDTH
 FINGER_WIDTH = tech.VIA + 2 * tech.VIA_SIDE
 
 
@@ -98,13 +98,13 @@ def draw(cell, device, w, l, nf, x0=0.0, y0=0.0, finger_max=params.FINGER_MAX_UM
         first = mos.gates[0] + l / 2 - tech.LICON / 2 - tech.NPC_ENCLOSURE
         last = mos.gates[-1] + l / 2 + tech.LICON / 2 + tech.NPC_ENCLOSURE
         put("npc", tech.box(first, near - sign * tech.NPC_ENCLOSURE, last, far + sign * tech.NPC_ENCLOSURE))
-        put("li", tech.box(left, edge + sign * GATE_BUS_FROM_DIFF, right, edge + sign * GATE_REACH))
+        put("li", tech.box(left, near, right, far))
     for gate in mos.gates:
         put("poly", tech.box(gate, -GATE_REACH, gate + l, w + GATE_REACH))
 
     # li spines close the two gate buses at either side
     for x in (left, mos.width + SPINE_SPACE):
-        put("li", tech.box(x, -GATE_REACH, x + SPINE_WIDTH, w + GATE_REACH))
+        put("li", tech.box(x, -GATE_LICON_FROM_DIFF - tech.LICON, x + SPINE_WIDTH, w + GATE_LICON_FROM_DIFF + tech.LICON))
 
     mos.strips = [round(x + x0, 4) for x in mos.strips]
     mos.gates = [round(x + x0, 4) for x in mos.gates]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from shunt_tiles.params import ParameterError
 
-from shunt_tiles.sizes import SizingError, check_stages, read_sizing
+from shunt_tiles.sizes import SizingError, load
 
 
 def main(argv=None):
@@ -17,8 +17,7 @@ def main(argv=None):
 
     # Read and build everything before writing, so a bad size leaves no file behind
     try:
-        sizing = read_sizing(args.sizing)
-        check_stages(sizing.stages, sizing.l, sizing.finger_max)
+        sizing = load(args.sizing)
 
         # Hdl21 takes about two seconds to import, so sizes are checked first
         from .generators import cell_netlists

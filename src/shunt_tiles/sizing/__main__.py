@@ -8,8 +8,8 @@ import time
 from pathlib import Path
 
 from shunt_tiles.params import FINGER_MAX_UM
-from shunt_tiles.sizing import benches, calibrate, formula, search
-from shunt_tiles.sizing.chain import L_UM, LOAD_FF, WIRE_FF
+from shunt_tiles.sizing import benches, calibrate, formula, parasitics, search
+from shunt_tiles.sizing.chain import L_UM, LOAD_FF
 from shunt_tiles.spice import SpiceError
 
 RESULT_KEYS = (
@@ -71,9 +71,12 @@ def size(out, work):
                     "a lone high bit and a lone low bit of 500 ps; each must reach within 5 % of its rail at the "
                     "output, and its width, the output's area over 2.5 ns divided by VDD, must lie within 400 to 600 ps"
                 ),
-                "c_in": "charge into the first stage over the first rising input edge at the edge corner, over VDD",
+                "c_in": (
+                    "charge into the first stage and its wiring over the first rising input edge at the edge "
+                    "corner, over VDD"
+                ),
                 "load_ff": LOAD_FF,
-                "wire_ff": WIRE_FF,
+                "parasitics": parasitics.LAYOUT.as_dict(),
                 "max_step_ps": benches.MAX_STEP_PS,
             },
             "notes": runner.notes,

@@ -1,4 +1,7 @@
-"""Search benches for the edges and single-bit pulses at the slow corner and for the PRBS7 energy at 3.63 V."""
+"""Search benches for the edges and single-bit pulses at the slow corner and for the PRBS7 energy at 3.63 V,
+and signoff's own edges deck around a model chain."""
+
+from pathlib import Path
 
 from shunt_tiles import spice
 from shunt_tiles.sizing.chain import chain_lines
@@ -20,6 +23,10 @@ LOW_PULSE_BIT = 18
 WARMUP_BITS = 4
 PRBS_BITS = 127
 MAX_STEP_PS = 10
+
+SIGNOFF_EDGES = spice.REPO_ROOT / "benches" / "edges.sp"
+SIGNOFF_FIGURES = ("t_rise_ps", "t_fall_ps", "c_in_ff")
+DUT_PORTS = ["in", "out", "vdd", "vss", "driver"]
 
 
 def prbs7(seed=0x7F):
@@ -150,3 +157,27 @@ def run_energy(chains, folder):
     body, measures = energy_body(chains)
     deck = spice.compose(f"prbs7 energy {ENERGY_CORNER} {ENERGY_TEMP_C} C {ENERGY_VDD} V", ENERGY_CORNER, body, temp=ENERGY_TEMP_C)
     return energy_figures(spice.run(deck, folder, measures), len(chains))
+
+
+def signoff_edges_body(chain, vdd=EDGE_VDD, deck=SIGNOFF_EDGES):
+    """Signoff's edges deck with vdd set and the model chain as its subcircuit driver.
+
+    The deck feeds the driver through its own source inverter and loads it itself, so the
+    model's figures compare with the extracted netlist's in the same deck.
+    """
+    path = Path(deck)
+    if not path.is_file():
+        raise spice.SpiceError(f"{path} does not exist, and the comparison runs signoff's own deck")
+    lines = [line for line in path.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    if not any(line.split()[1:] == DUT_PORTS for line in lines if line.lower().startswith("x")):
+        raise spice.SpiceError(f"{path} has no instance of driver on {' '.join(DUT_PORTS[:-1])}")
+    devices, _ = chain_lines("dut", chain, "in", "out", "vdd", "vss", load_ff=0)
+    subckt = [".subckt driver in out vdd vss", *devices, ".ends driver"]
+    return "\n".join([f".param vdd={vdd}", *subckt, *lines])
+
+
+def run_signoff_edges(chain, folder, vdd=EDGE_VDD, deck=SIGNOFF_EDGES):
+    body = signoff_edges_body(chain, vdd, deck)
+    title = f"signoff edges on the model chain, {EDGE_CORNER} {EDGE_TEMP_C} C {vdd} V"
+    composed = spice.compose(title, EDGE_CORNER, body, temp=EDGE_TEMP_C)
+    return spice.run(composed, folder, SIGNOFF_FIGURES)

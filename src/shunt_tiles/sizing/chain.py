@@ -1,12 +1,13 @@
-"""Inverter chains as stage sizes, and their pre-layout netlists."""
+"""Inverter chains as stage sizes, and their pre-layout netlists with the layout's parasitics."""
 
 from dataclasses import dataclass
 
 from shunt_tiles.params import FINGER_MAX_UM, KIT_PREFIX, W_MIN_UM, check_mos
-from shunt_tiles.sizing import geometry
+from shunt_tiles.sizing import geometry, parasitics
 
 L_UM = 0.5
 STAGES = 4
+# the output wire's budget, which the formula adds to the load; the chain netlist takes the layout's
 WIRE_FF = 20.0
 LOAD_FF = 300.0
 
@@ -74,8 +75,10 @@ def stages(shape, finger_max=FINGER_MAX_UM):
     return chain
 
 
-def input_capacitance_ff(first, calibration):
-    return first.wn_total * calibration["cg_n_ff_um"] + first.wp_total * calibration["cg_p_ff_um"]
+def input_capacitance_ff(first, calibration, wiring=parasitics.LAYOUT):
+    """Gate and wiring capacitance at the input; the input-output coupling counts twice, as it swings both ends."""
+    gates = first.wn_total * calibration["cg_n_ff_um"] + first.wp_total * calibration["cg_p_ff_um"]
+    return gates + parasitics.net_ff(0, first.nf, wiring) + 2 * parasitics.coupling_ff(first.nf, wiring)
 
 
 def device_line(name, drain, gate, source, bulk, device, w, nf):
@@ -90,14 +93,47 @@ def device_line(name, drain, gate, source, bulk, device, w, nf):
     )
 
 
-def chain_lines(tag, chain, node_in, node_out, vdd, vss="0"):
-    """Instance lines of one chain; inner nodes are named <tag>_n1 and so on."""
-    nodes = [node_in] + [f"{tag}_n{index}" for index in range(1, len(chain))] + [node_out]
+def resistor(name, a, b, ohm):
+    if not ohm > 0:
+        raise ValueError(f"resistor {name} of {ohm} ohm; the wiring constants leave no positive resistance")
+    return f"R{name} {a} {b} {ohm:.4g}"
+
+
+def capacitor(name, a, b, femto):
+    return f"C{name} {a} {b} {femto:.4g}f"
+
+
+def device_lines(name, drain, gate, source, bulk, device, w, nf, wiring):
+    """A device behind its drain and source resistors."""
+    return [
+        device_line(name, f"{name}_d", gate, f"{name}_s", bulk, device, w, nf),
+        resistor(f"{name}_d", drain, f"{name}_d", parasitics.drain_ohm(device, w, nf, wiring)),
+        resistor(f"{name}_s", f"{name}_s", source, parasitics.source_ohm(device, w, nf, wiring)),
+    ]
+
+
+def chain_lines(tag, chain, node_in, node_out, vdd, vss="0", wiring=parasitics.LAYOUT, load_ff=LOAD_FF):
+    """Instance lines of one chain with the layout's parasitics; inner nets are named <tag>_n1 and so on.
+
+    Each net has its wiring to the rails and each stage its gate resistor and its coupling from
+    input to output. The wiring goes to vss alone, which the benches' ideal supplies make the same.
+    """
+    nets = [node_in] + [f"{tag}_n{index}" for index in range(1, len(chain))] + [node_out]
+    nfs = [item.nf for item in chain]
     lines = []
     for index, item in enumerate(chain, start=1):
-        gate, drain = nodes[index - 1], nodes[index]
-        lines.append(device_line(f"{tag}_mn{index}", drain, gate, vss, vss, "nfet_g5v0d10v5", item.wn_um, item.nf))
-        lines.append(device_line(f"{tag}_mp{index}", drain, gate, vdd, vdd, "pfet_g5v0d10v5", item.wp_um, item.nf))
-    lines.append(f"C{tag}_wire {node_out} {vss} {WIRE_FF}f")
-    lines.append(f"C{tag}_load {node_out} {vss} {LOAD_FF}f")
-    return lines, nodes[1:-1]
+        net_in, net_out, gate = nets[index - 1], nets[index], f"{tag}_g{index}"
+        lines.append(resistor(f"{tag}_g{index}", net_in, gate, parasitics.gate_ohm(item.nf, wiring)))
+        lines += device_lines(f"{tag}_mn{index}", net_out, gate, vss, vss, "nfet_g5v0d10v5", item.wn_um, item.nf, wiring)
+        lines += device_lines(f"{tag}_mp{index}", net_out, gate, vdd, vdd, "pfet_g5v0d10v5", item.wp_um, item.nf, wiring)
+        lines.append(capacitor(f"{tag}_k{index}", net_in, net_out, parasitics.coupling_ff(item.nf, wiring)))
+
+    # wiring of each net to the rails
+    for index, net in enumerate(nets):
+        driver = nfs[index - 1] if index > 0 else 0
+        load = nfs[index] if index < len(nfs) else 0
+        lines.append(capacitor(f"{tag}_w{index}", net, vss, parasitics.net_ff(driver, load, wiring)))
+
+    if load_ff:
+        lines.append(capacitor(f"{tag}_load", node_out, vss, load_ff))
+    return lines, nets[1:-1]

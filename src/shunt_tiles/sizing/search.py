@@ -16,10 +16,12 @@ from pathlib import Path
 from shunt_tiles.sizing import benches
 from shunt_tiles.sizing.chain import Shape, input_capacitance_ff, stages
 
-# limits held before layout
+# limits held in the model, which carries the layout's parasitics
 T_OUT_MAX_PS = 180.0
 T_INNER_MAX_PS = 0.6 * benches.BIT_PS
-C_IN_MAX_FF = 15.0
+# Signoff holds the input at 20 fF at every corner, and ff at -40 C and 3.63 V reads about
+# 0.7 fF over this bench's corner, so the input with its wiring keeps about 1.3 fF clear of that.
+C_IN_MAX_FF = 18.0
 PULSE_PEAK_MIN_PCT = 95.0
 PULSE_WIDTH_PS = (0.8 * benches.BIT_PS, 1.2 * benches.BIT_PS)
 
@@ -28,11 +30,11 @@ TARGET_PS = 178.0
 CONVERGED_PS = 3.0
 
 EFFORTS_LAST = (1.8, 2.2, 2.6)
-EFFORTS_EARLY = (2.6, 3.0)
+EFFORTS_EARLY = (2.2, 2.6, 3.0)
 BRACKET = 1.5
 GAMMA_RANGE = (1.5, 4.0)
 ROUNDS = 4
-MAX_CANDIDATES = 40
+MAX_CANDIDATES = 48
 WORKERS = 2
 
 
@@ -78,11 +80,28 @@ def order_key(candidate):
     return (candidate["energy_pj_bit"], shape["wn_last_um"], shape["effort_last"], shape["effort_early"], shape["gamma"])
 
 
+def misses(candidates):
+    """How many candidates break each limit, and the simulated candidate that breaks the fewest."""
+    counts = {}
+    for candidate in candidates:
+        for name in violations(candidate):
+            counts[name] = counts.get(name, 0) + 1
+    broken = ", ".join(f"{name} by {count}" for name, count in sorted(counts.items(), key=lambda item: -item[1]))
+    simulated = [candidate for candidate in candidates if candidate["energy_pj_bit"] is not None]
+    if not simulated:
+        return f"limits broken: {broken or 'none'}; no candidate has a simulated energy"
+    nearest = min(simulated, key=lambda candidate: (len(violations(candidate)), order_key(candidate)))
+    figures = ", ".join(f"{key} {nearest[key]:.1f}" for key in ("t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff"))
+    return (f"limits broken: {broken or 'none'}; nearest: {nearest['label']} of round {nearest['round']} "
+            f"breaks {', '.join(violations(nearest)) or 'nothing'} ({figures}, {nearest['energy_pj_bit']:.3f} pJ)")
+
+
 def pick(candidates):
     """The candidate with the lowest energy among those that hold every limit and have an energy."""
     holding = [candidate for candidate in candidates if not violations(candidate) and candidate["energy_pj_bit"] is not None]
     if not holding:
-        raise SizingError(f"none of {len(candidates)} candidates holds every limit with a simulated energy")
+        raise SizingError(
+            f"none of {len(candidates)} candidates holds every limit with a simulated energy; {misses(candidates)}")
     return min(holding, key=order_key)
 
 

@@ -33,7 +33,7 @@ CALIBRATION = {
 }
 
 HOLDING = {
-    "shape": {"wn_last_um": 32.0, "effort_last": 2.2, "effort_early": 2.6, "gamma": 2.8},
+    "shape": {"stage_count": 4, "wn_last_um": 32.0, "effort_last": 2.2, "effort_early": 2.6, "gamma": 2.8},
     "t_rise_ps": 178.0,
     "t_fall_ps": 177.0,
     "t_inner_ps": 250.0,
@@ -79,6 +79,23 @@ def test_stages_hold_finger_limits():
         check_mos("nfet_g5v0d10v5", item.wn_um, 0.5, item.nf)
     assert chain[-1].wn_total == pytest.approx(32.4, rel=0.01)
     assert chain[-1].wn_total / chain[-2].wn_total == pytest.approx(2.2, rel=0.03)
+
+
+def test_six_stages_against_hand_calculation():
+    # NMOS 48 / 3 = 16, then halved four times: 8, 4, 2, 1 um; PMOS 2.5 times that.
+    # Fingers follow the PMOS within 4 um, made even past one: 120 um takes 30, 20 um takes 6.
+    chain = stages(Shape(48.0, 3.0, 2.0, 2.5, stage_count=6))
+    assert chain == [
+        Stage(1, 1.0, 2.5), Stage(2, 1.0, 2.5), Stage(4, 1.0, 2.5),
+        Stage(6, 1.335, 3.335), Stage(10, 1.6, 4.0), Stage(30, 1.6, 4.0),
+    ]
+    assert Shape(48.0, 3.0, 2.0, 2.5, stage_count=6).as_dict()["stage_count"] == 6
+
+
+@pytest.mark.parametrize("count", [0, 3, 5])
+def test_odd_or_no_stage_count_fails(count):
+    with pytest.raises(ValueError, match="even count"):
+        Shape(32.0, 2.2, 2.6, 2.75, stage_count=count)
 
 
 # contacts and the chain's parasitics
@@ -333,10 +350,10 @@ def test_formula_refuses_impossible_drain():
 # limits and pick
 
 @pytest.mark.parametrize("key, value, limit", [
-    ("t_rise_ps", 180.01, "t_rise"),
-    ("t_fall_ps", 180.01, "t_fall"),
-    ("t_inner_ps", 300.01, "t_inner"),
-    ("c_in_ff", 18.01, "c_in"),
+    ("t_rise_ps", search.T_OUT_MAX_PS + 0.01, "t_rise"),
+    ("t_fall_ps", search.T_OUT_MAX_PS + 0.01, "t_fall"),
+    ("t_inner_ps", search.T_INNER_MAX_PS + 0.01, "t_inner"),
+    ("c_in_ff", search.C_IN_MAX_FF + 0.01, "c_in"),
     ("pulse_high_peak_pct", 94.99, "pulse_swing"),
     ("pulse_low_trough_pct", 5.01, "pulse_swing"),
     ("pulse_high_width_ps", 399.9, "pulse_width"),
@@ -350,8 +367,19 @@ def test_just_past_each_limit(key, value, limit):
 
 
 def test_on_the_limits_holds():
-    edge = dict(HOLDING, t_rise_ps=180.0, t_fall_ps=180.0, t_inner_ps=300.0, c_in_ff=18.0, pulse_high_width_ps=400.0)
+    edge = dict(HOLDING, t_rise_ps=search.T_OUT_MAX_PS, t_fall_ps=search.T_OUT_MAX_PS, t_inner_ps=search.T_INNER_MAX_PS,
+                c_in_ff=search.C_IN_MAX_FF, pulse_high_width_ps=400.0)
     assert search.violations(edge) == []
+
+
+def test_limits_as_specified():
+    assert (search.T_OUT_MAX_PS, search.T_INNER_MAX_PS, search.C_IN_MAX_FF) == (194.0, 300.0, 18.0)
+    assert search.TARGET_PS < search.T_OUT_MAX_PS
+
+
+def test_energy_is_no_limit():
+    # energy is what pick lowers; only a garbled figure counts against it
+    assert search.violations(dict(HOLDING, energy_pj_bit=3.8)) == []
 
 
 def test_pick_lower_energy_in_both_orders():
@@ -362,9 +390,50 @@ def test_pick_lower_energy_in_both_orders():
 
 
 def test_pick_skips_cheaper_candidate_that_breaks_a_limit():
-    slow = dict(HOLDING, energy_pj_bit=2.50, t_rise_ps=181.0)
+    slow = dict(HOLDING, energy_pj_bit=2.50, t_rise_ps=search.T_OUT_MAX_PS + 1)
     assert search.pick([slow, HOLDING]) is HOLDING
     assert search.pick([HOLDING, slow]) is HOLDING
+
+
+def test_pick_skips_cheaper_candidate_that_breaks_only_the_inner_limit():
+    slow_inside = dict(HOLDING, energy_pj_bit=2.50, t_inner_ps=search.T_INNER_MAX_PS + 0.01)
+    assert search.violations(slow_inside) == ["t_inner"]
+    assert search.pick([slow_inside, HOLDING]) is HOLDING
+    assert search.pick([HOLDING, slow_inside]) is HOLDING
+
+
+def six_stages(**figures):
+    shape = dict(HOLDING["shape"], stage_count=6, effort_early=2.0)
+    return dict(HOLDING, shape=shape, **figures)
+
+
+@pytest.mark.parametrize("four_energy, six_energy, winner", [(3.27, 3.72, 4), (3.80, 3.72, 6)])
+def test_pick_lower_energy_across_stage_counts_in_both_orders(four_energy, six_energy, winner):
+    four = dict(HOLDING, energy_pj_bit=four_energy)
+    six = six_stages(energy_pj_bit=six_energy)
+    expected = four if winner == 4 else six
+    assert search.pick([four, six]) is expected
+    assert search.pick([six, four]) is expected
+
+
+def test_best_of_each_stage_count():
+    four_fast = dict(HOLDING, label="n4_fast", round=2, stages=[{"nf": 1}] * 4, t_inner_ps=370.0, energy_pj_bit=3.27)
+    four_slow = dict(HOLDING, label="n4_slow", round=2, stages=[{"nf": 1}] * 4, t_inner_ps=370.0, t_rise_ps=199.0,
+                     energy_pj_bit=3.20)
+    six_dear = six_stages(label="n6_dear", round=3, stages=[{"nf": 1}] * 6, energy_pj_bit=3.79)
+    six_cheap = six_stages(label="n6_cheap", round=3, stages=[{"nf": 1}] * 6, energy_pj_bit=3.72)
+    six_bracket = six_stages(label="n6_bracket", round=1, stages=[{"nf": 1}] * 6, energy_pj_bit=None)
+    for order in ([four_fast, four_slow, six_dear, six_cheap, six_bracket], [six_bracket, six_cheap, six_dear, four_slow, four_fast]):
+        four, six = search.best_by_stage_count(order)
+        # no four-stage chain holds, so the one that breaks the fewest limits stands in
+        assert (four["stage_count"], four["holds_limits"], four["label"], four["violations"]) == (4, False, "n4_fast", ["t_inner"])
+        assert (six["stage_count"], six["holds_limits"], six["label"], six["violations"]) == (6, True, "n6_cheap", [])
+        assert six["candidates"] == 3 and len(six["stages"]) == 6 and six["energy_pj_bit"] == 3.72
+
+
+def test_best_of_a_stage_count_without_energy():
+    bracket = dict(HOLDING, energy_pj_bit=None, label="n4_bracket", round=1)
+    assert search.best_by_stage_count([bracket]) == [{"stage_count": 4, "candidates": 1, "holds_limits": False}]
 
 
 def test_pick_skips_candidate_without_energy():
@@ -381,8 +450,8 @@ def test_pick_without_holding_candidate_fails():
 
 
 def test_nearest_miss_in_both_orders():
-    one = dict(HOLDING, t_fall_ps=190.0, label="one", round=2)
-    two = dict(HOLDING, t_fall_ps=190.0, t_inner_ps=320.0, energy_pj_bit=2.5, label="two", round=2)
+    one = dict(HOLDING, t_fall_ps=search.T_OUT_MAX_PS + 6, label="one", round=2)
+    two = dict(HOLDING, t_fall_ps=search.T_OUT_MAX_PS + 6, t_inner_ps=320.0, energy_pj_bit=2.5, label="two", round=2)
     for order in ([one, two], [two, one]):
         message = search.misses(order)
         assert "t_fall by 2, t_inner by 1" in message and "nearest: one of round 2 breaks t_fall " in message
@@ -400,16 +469,16 @@ def test_misses_without_an_energy():
 def model_runner(chains, folder, with_energy):
     """Edge and energy figures from a made-up smooth model, for the search logic alone.
 
-    The rise also depends on gamma, so the fit misses at first, and an early effort of
-    3.0 breaks the inner-node limit.
+    The rise also depends on gamma, so the fit misses at first, an early effort of 3.0
+    breaks the inner-node limit, and the energy follows the gates of every stage.
     """
     results = []
     for chain, energy_run in zip(chains, with_energy):
         last, before, first = chain[-1], chain[-2], chain[0]
         effort_last = last.wn_total / before.wn_total
-        effort_early = before.wn_total / chain[1].wn_total
+        effort_early = before.wn_total / chain[-3].wn_total
         gamma = last.wp_total / last.wn_total
-        gate = last.wn_total + last.wp_total
+        gate = sum(item.wn_total + item.wp_total for item in chain)
         results.append({
             "t_rise_ps": 40 + 8 * effort_last + 9000 / last.wp_total + 8 * (gamma - 2.2),
             "t_fall_ps": 40 + 8 * effort_last + 3300 / last.wn_total,
@@ -419,7 +488,7 @@ def model_runner(chains, folder, with_energy):
             "pulse_low_trough_pct": -2.0,
             "pulse_high_width_ps": 480.0,
             "pulse_low_width_ps": 480.0,
-            "energy_pj_bit": 1.0 + 0.012 * gate * (1 + 1.4 / effort_last) if energy_run else None,
+            "energy_pj_bit": 1.0 + 0.012 * gate if energy_run else None,
         })
     return results
 
@@ -435,18 +504,45 @@ def test_search_logic_on_a_model(tmp_path):
     assert search.violations(best) == []
     assert count <= search.MAX_CANDIDATES and ngspice_runs <= 2 * search.ROUNDS
     assert max(best["t_rise_ps"], best["t_fall_ps"]) >= search.TARGET_PS - search.CONVERGED_PS
-    assert best["shape"]["effort_early"] == 2.6
+    # four stages at the largest early effort that holds the inner nodes draw the least
+    assert (best["shape"]["stage_count"], best["shape"]["effort_early"]) == (4, 2.6)
+    assert best["label"].startswith("n4_")
     assert best["shape"]["gamma"] > CALIBRATION["jn_ua_um"] / CALIBRATION["jp_ua_um"]
+    finder = search.Search(CALIBRATION, first, tmp_path, runner=model_runner)
+    finder.run()
+    assert {len(candidate["stages"]) for candidate in finder.candidates if candidate["round"] > 1} == {4, 6}
+
+
+def test_search_takes_six_stages_when_four_can_not_hold_the_input(tmp_path, monkeypatch):
+    # four stages then need an early effort of 3.0, which the model's inner nodes refuse
+    monkeypatch.setattr(search, "C_IN_MAX_FF", 9.0)
+    best = search.Search(CALIBRATION, formula.formula(CALIBRATION), tmp_path, runner=model_runner).run()
+    assert best["shape"]["stage_count"] == 6 and len(best["stages"]) == 6
+    assert best["label"].startswith("n6_") and search.violations(best) == []
 
 
 def test_search_keeps_to_its_candidate_budget(tmp_path):
-    finder = search.Search(CALIBRATION, formula.formula(CALIBRATION), tmp_path, runner=model_runner, max_candidates=25)
+    # round one has 37 chains and round two 18, so 60 cuts round three
+    finder = search.Search(CALIBRATION, formula.formula(CALIBRATION), tmp_path, runner=model_runner, max_candidates=60)
     finder.run()
-    assert len(finder.candidates) == 25
-    assert any("budget leaves out" in note for note in finder.notes)
+    assert len(finder.candidates) == 60
+    assert any(note.startswith("round 3: the candidate budget leaves out") for note in finder.notes)
 
 
-# the real search, about 50 s on two cores
+def test_budget_that_cuts_round_one_fails(tmp_path):
+    finder = search.Search(CALIBRATION, formula.formula(CALIBRATION), tmp_path, runner=model_runner, max_candidates=25)
+    with pytest.raises(search.SizingError, match="none of 25 candidates"):
+        finder.run()
+    assert any(note.startswith("round 1: the candidate budget leaves out") for note in finder.notes)
+
+
+def test_every_round_of_the_grid_fits_the_budget():
+    shapes = len(search.grid())
+    assert len({label for label, *_ in search.grid()}) == shapes
+    assert 1 + 2 * shapes + (search.ROUNDS - 1) * shapes <= search.MAX_CANDIDATES
+
+
+# the real search, about 45 s on two cores
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
@@ -467,19 +563,33 @@ def test_sizing_file_schema(sized):
     assert list(sized) == ["generator", "l_um", "finger_max_um", "stages", "formula", "search"]
     assert sized["generator"] == "shunt_tiles.sizing"
     assert sized["l_um"] == 0.5 and sized["finger_max_um"] == FINGER_MAX_UM
-    assert len(sized["stages"]) == 4
+    assert sized["search"]["stage_count"] in search.EFFORTS
+    assert len(sized["stages"]) == sized["search"]["stage_count"]
     for item in sized["stages"]:
         assert list(item) == ["nf", "wn_um", "wp_um"]
         check_mos("nfet_g5v0d10v5", item["wn_um"], sized["l_um"], item["nf"])
         check_mos("pfet_g5v0d10v5", item["wp_um"], sized["l_um"], item["nf"])
     for key in ("runs", "t_rise_ps", "t_fall_ps", "energy_pj_bit", "c_in_ff"):
         assert key in sized["search"]
+    rows = sized["search"]["best_by_stage_count"]
+    assert [row["stage_count"] for row in rows] == sorted(search.EFFORTS)
+    for row in rows:
+        assert len(row["stages"]) == row["stage_count"]
+        assert row["holds_limits"] == (row["violations"] == [])
 
 
 def test_searched_chain_holds_limits(sized):
     found = sized["search"]
-    assert found["t_rise_ps"] <= 180.0 and found["t_fall_ps"] <= 180.0
-    assert found["t_inner_ps"] <= 300.0
-    assert found["c_in_ff"] <= 15.0
+    assert found["t_rise_ps"] <= search.T_OUT_MAX_PS and found["t_fall_ps"] <= search.T_OUT_MAX_PS
+    assert found["t_inner_ps"] <= search.T_INNER_MAX_PS
+    assert found["c_in_ff"] <= search.C_IN_MAX_FF
     assert found["candidates"] <= search.MAX_CANDIDATES
-    assert 2.0 < found["energy_pj_bit"] < 3.0
+    best = next(row for row in found["best_by_stage_count"] if row["stage_count"] == found["stage_count"])
+    assert best["holds_limits"] and best["energy_pj_bit"] == found["energy_pj_bit"]
+    holding = [row for row in found["best_by_stage_count"] if row["holds_limits"]]
+    assert found["energy_pj_bit"] == min(row["energy_pj_bit"] for row in holding)
+
+
+def test_searched_energy_within_the_specification(sized):
+    # the specification's 3.0 pJ per PRBS bit at 3.63 V
+    assert 2.0 < sized["search"]["energy_pj_bit"] < 3.0

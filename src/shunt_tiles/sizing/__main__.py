@@ -44,6 +44,7 @@ def size(out, work):
         "search": {
             "runs": runner.runs + 1,
             "candidates": len(runner.candidates),
+            "stage_count": best["shape"]["stage_count"],
             **{key: best[key] for key in RESULT_KEYS},
             "effort_last": best["shape"]["effort_last"],
             "effort_early": best["shape"]["effort_early"],
@@ -61,6 +62,8 @@ def size(out, work):
                 "pulse_width_ps": list(search.PULSE_WIDTH_PS),
                 "target_ps": search.TARGET_PS,
             },
+            "efforts": {str(count): efforts for count, efforts in search.EFFORTS.items()},
+            "best_by_stage_count": search.best_by_stage_count(runner.candidates),
             "benches": {
                 "edges": f"{benches.EDGE_CORNER}, {benches.EDGE_TEMP_C} C, {benches.EDGE_VDD} V",
                 "energy": (
@@ -88,13 +91,24 @@ def size(out, work):
     return report
 
 
+def best_line(row):
+    """One line on the best chain of one stage count."""
+    head = f"best of {row['stage_count']} stages"
+    if "stages" not in row:
+        return f"{head}: none with a simulated energy among {row['candidates']} candidates"
+    widths = "/".join(f"{stage['nf'] * stage['wn_um']:.1f}" for stage in row["stages"])
+    verdict = "holds every limit" if row["holds_limits"] else f"nearest miss, breaks {', '.join(row['violations'])}"
+    return (f"{head}: {row['label']}, Wn {widths} um, rise {row['t_rise_ps']:.1f} ps, fall {row['t_fall_ps']:.1f} ps, "
+            f"inner {row['t_inner_ps']:.1f} ps, C_in {row['c_in_ff']:.2f} fF, {row['energy_pj_bit']:.3f} pJ/bit; {verdict}")
+
+
 def summary(report):
     first, found = report["formula"], report["search"]
     lines = [
         f"formula   Wn,N = {first['wn_last_um']:.2f} um, gamma {first['gamma']:.2f}, effort {first['effort']:.2f}: "
         f"rise {first['t_rise_ps']:.1f} ps, fall {first['t_fall_ps']:.1f} ps, "
         f"{first['energy_pj_bit']:.3f} pJ/bit, C_in {first['c_in_ff']:.2f} fF",
-        f"searched  Wn,N = {found['wn_last_total_um']:.2f} um, gamma {found['gamma']:.2f}, "
+        f"searched  {found['stage_count']} stages, Wn,N = {found['wn_last_total_um']:.2f} um, gamma {found['gamma']:.2f}, "
         f"efforts {found['effort_last']:.2f} last, {found['effort_early']:.2f} early: "
         f"rise {found['t_rise_ps']:.1f} ps, fall {found['t_fall_ps']:.1f} ps, inner {found['t_inner_ps']:.1f} ps, "
         f"{found['energy_pj_bit']:.3f} pJ/bit, C_in {found['c_in_ff']:.2f} fF",
@@ -103,6 +117,8 @@ def summary(report):
         f"{found['pulse_low_width_ps']:.0f} ps",
         f"{found['candidates']} candidates in {found['runs']} ngspice runs",
     ]
+    for row in found["best_by_stage_count"]:
+        lines.append(best_line(row))
     for index, stage in enumerate(report["stages"], start=1):
         lines.append(f"stage {index}: nf {stage['nf']}, wn {stage['wn_um']} um, wp {stage['wp_um']} um")
     return "\n".join(lines)

@@ -36,15 +36,21 @@ class Stage:
 
 @dataclass(frozen=True)
 class Shape:
-    """Search coordinates of a chain: last-stage NMOS width, efforts and gamma."""
+    """Search coordinates of a chain: last-stage NMOS width, efforts, gamma and stage count."""
 
     wn_last_um: float
     effort_last: float
     effort_early: float
     gamma: float
+    stage_count: int = STAGES
+
+    def __post_init__(self):
+        if self.stage_count < 2 or self.stage_count % 2:
+            raise ValueError(f"a chain of {self.stage_count} stages; the output follows the input only with an even count")
 
     def as_dict(self):
         return {
+            "stage_count": self.stage_count,
             "wn_last_um": round(self.wn_last_um, 3),
             "effort_last": round(self.effort_last, 4),
             "effort_early": round(self.effort_early, 4),
@@ -60,14 +66,14 @@ def stage(wn_total, wp_total, finger_max=FINGER_MAX_UM):
 
 
 def stages(shape, finger_max=FINGER_MAX_UM):
-    """Four stages, input first, from the shape.
+    """The shape's stages, input first.
 
-    Every stage keeps the same gamma, the last interface has its own effort and the two
-    earlier interfaces share the early effort.
+    Every stage keeps the same gamma, the last interface has its own effort and every
+    earlier interface takes the early effort.
     """
     wn = [shape.wn_last_um]
     wn.insert(0, wn[0] / shape.effort_last)
-    for _ in range(STAGES - 2):
+    for _ in range(shape.stage_count - 2):
         wn.insert(0, wn[0] / shape.effort_early)
     chain = [stage(w, shape.gamma * w, finger_max) for w in wn]
     for item in chain:

@@ -1,12 +1,13 @@
 """Refinement search that starts from the formula's last stage.
 
-The first round brackets every shape of a small grid of efforts at the formula's width
-and at BRACKET times it, next to the formula's own chain. The bracket fits t = a + b / W
-for each shape, the fall against the last-stage NMOS width and the rise against its PMOS
-width. Each later round keeps b, takes a from the shape's latest point, and moves the
-shape to the width and gamma that put both edges on the target. A round is one edge deck
-at the slow corner and one PRBS7 energy deck at 3.63 V, run side by side, and the chain
-with the lowest energy among those that hold every limit wins.
+The first round brackets every shape of a small grid of stage counts and efforts at the
+formula's width and at BRACKET times it, next to the formula's own chain. The bracket
+fits t = a + b / W for each shape, the fall against the last-stage NMOS width and the
+rise against its PMOS width. Each later round keeps b, takes a from the shape's latest
+point, and moves the shape to the width and gamma that put both edges on the target. A
+round is one edge deck at the slow corner and one PRBS7 energy deck at 3.63 V, run side
+by side, and the chain with the lowest energy among those that hold every limit wins,
+whatever its stage count. Energy is the objective and not a limit here.
 """
 
 import math
@@ -16,8 +17,9 @@ from pathlib import Path
 from shunt_tiles.sizing import benches
 from shunt_tiles.sizing.chain import Shape, input_capacitance_ff, stages
 
-# limits held in the model, which carries the layout's parasitics
-T_OUT_MAX_PS = 180.0
+# Limits held in the model. It carries the layout's parasitics and matches the extracted
+# edges within about 1 %, so the edges are held 3 % under the 200 ps of the specification.
+T_OUT_MAX_PS = 194.0
 T_INNER_MAX_PS = 0.6 * benches.BIT_PS
 # Signoff holds the input at 20 fF at every corner, and ff at -40 C and 3.63 V reads about
 # 0.7 fF over this bench's corner, so the input with its wiring keeps about 1.3 fF clear of that.
@@ -26,20 +28,36 @@ PULSE_PEAK_MIN_PCT = 95.0
 PULSE_WIDTH_PS = (0.8 * benches.BIT_PS, 1.2 * benches.BIT_PS)
 
 # Aim a little under the limit, so that the width grid and the fit's error stay inside it.
-TARGET_PS = 178.0
+TARGET_PS = 192.0
 CONVERGED_PS = 3.0
 
-EFFORTS_LAST = (1.8, 2.2, 2.6)
-EFFORTS_EARLY = (2.2, 2.6, 3.0)
+# Efforts of the last interface and of every earlier one, by stage count. Six stages take
+# lower early efforts: at 2.2 their small first stages, slowed by wiring that does not
+# shrink with them, already break the inner-node limit, and at 1.8 the input still holds.
+EFFORTS = {
+    4: {"last": (1.8, 2.2, 2.6), "early": (2.2, 2.6, 3.0)},
+    6: {"last": (1.8, 2.2, 2.6), "early": (1.8, 2.0, 2.2)},
+}
 BRACKET = 1.5
 GAMMA_RANGE = (1.5, 4.0)
 ROUNDS = 4
-MAX_CANDIDATES = 48
+# Round one's 37 chains and three full rounds of 18 fit, at about 80 s on two cores.
+MAX_CANDIDATES = 96
 WORKERS = 2
 
 
 class SizingError(RuntimeError):
     pass
+
+
+def grid():
+    """Label, stage count and efforts of every shape that the search follows."""
+    return [
+        (f"n{count}_fl{effort_last}_fe{effort_early}", count, effort_last, effort_early)
+        for count, efforts in EFFORTS.items()
+        for effort_last in efforts["last"]
+        for effort_early in efforts["early"]
+    ]
 
 
 LIMIT_OF_FIGURE = {
@@ -77,7 +95,16 @@ def violations(candidate):
 
 def order_key(candidate):
     shape = candidate["shape"]
-    return (candidate["energy_pj_bit"], shape["wn_last_um"], shape["effort_last"], shape["effort_early"], shape["gamma"])
+    return (candidate["energy_pj_bit"], shape["stage_count"], shape["wn_last_um"], shape["effort_last"],
+            shape["effort_early"], shape["gamma"])
+
+
+def nearest(candidates):
+    """The simulated candidate that breaks the fewest limits, or None."""
+    simulated = [candidate for candidate in candidates if candidate["energy_pj_bit"] is not None]
+    if not simulated:
+        return None
+    return min(simulated, key=lambda candidate: (len(violations(candidate)), order_key(candidate)))
 
 
 def misses(candidates):
@@ -87,13 +114,12 @@ def misses(candidates):
         for name in violations(candidate):
             counts[name] = counts.get(name, 0) + 1
     broken = ", ".join(f"{name} by {count}" for name, count in sorted(counts.items(), key=lambda item: -item[1]))
-    simulated = [candidate for candidate in candidates if candidate["energy_pj_bit"] is not None]
-    if not simulated:
+    closest = nearest(candidates)
+    if closest is None:
         return f"limits broken: {broken or 'none'}; no candidate has a simulated energy"
-    nearest = min(simulated, key=lambda candidate: (len(violations(candidate)), order_key(candidate)))
-    figures = ", ".join(f"{key} {nearest[key]:.1f}" for key in ("t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff"))
-    return (f"limits broken: {broken or 'none'}; nearest: {nearest['label']} of round {nearest['round']} "
-            f"breaks {', '.join(violations(nearest)) or 'nothing'} ({figures}, {nearest['energy_pj_bit']:.3f} pJ)")
+    figures = ", ".join(f"{key} {closest[key]:.1f}" for key in ("t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff"))
+    return (f"limits broken: {broken or 'none'}; nearest: {closest['label']} of round {closest['round']} "
+            f"breaks {', '.join(violations(closest)) or 'nothing'} ({figures}, {closest['energy_pj_bit']:.3f} pJ)")
 
 
 def pick(candidates):
@@ -103,6 +129,33 @@ def pick(candidates):
         raise SizingError(
             f"none of {len(candidates)} candidates holds every limit with a simulated energy; {misses(candidates)}")
     return min(holding, key=order_key)
+
+
+BEST_KEYS = ("label", "round", "stages", "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit")
+
+
+def best_by_stage_count(candidates):
+    """Per stage count, the chain that pick would take among that count alone.
+
+    A count without a holding chain shows its nearest miss and what that breaks, and a
+    count without any simulated energy shows no chain.
+    """
+    counts = sorted({candidate["shape"]["stage_count"] for candidate in candidates})
+    rows = []
+    for count in counts:
+        group = [candidate for candidate in candidates if candidate["shape"]["stage_count"] == count]
+        try:
+            chosen = pick(group)
+        except SizingError:
+            chosen = nearest(group)
+        row = {"stage_count": count, "candidates": len(group)}
+        if chosen is None:
+            row["holds_limits"] = False
+        else:
+            row.update(holds_limits=not violations(chosen), violations=violations(chosen))
+            row.update({key: chosen[key] for key in BEST_KEYS})
+        rows.append(row)
+    return rows
 
 
 def run_round(chains, folder, with_energy):
@@ -128,7 +181,7 @@ def fit(points, width_key, time_key):
     return t1 - b / w1, b
 
 
-def project(latest, slopes, effort_last, effort_early, target=TARGET_PS):
+def project(latest, slopes, effort_last, effort_early, stage_count, target=TARGET_PS):
     """The shape whose edges the slopes put on the target from the latest point, or None."""
     widths = []
     for (width_key, time_key), slope in zip((("wn_last_total", "t_fall_ps"), ("wp_last_total", "t_rise_ps")), slopes):
@@ -138,7 +191,7 @@ def project(latest, slopes, effort_last, effort_early, target=TARGET_PS):
         widths.append(slope / (target - intrinsic))
     wn, wp = widths
     gamma = min(max(wp / wn, GAMMA_RANGE[0]), GAMMA_RANGE[1])
-    return Shape(wn, effort_last, effort_early, gamma)
+    return Shape(wn, effort_last, effort_early, gamma, stage_count)
 
 
 def converged(candidate):
@@ -197,16 +250,16 @@ class Search:
         gamma = self.formula["gamma"]
         effort = self.formula["effort"]
         shapes = [("formula", Shape(wn, effort, effort, gamma))]
-        for effort_last in EFFORTS_LAST:
-            for effort_early in EFFORTS_EARLY:
-                label = f"fl{effort_last}_fe{effort_early}"
-                for scale in (1.0, BRACKET):
-                    shapes.append((label, Shape(wn * scale, effort_last, effort_early, gamma)))
+        for label, count, effort_last, effort_early in grid():
+            for scale in (1.0, BRACKET):
+                shapes.append((label, Shape(wn * scale, effort_last, effort_early, gamma, count)))
         return shapes
 
     def slopes(self, label):
         """The b of the fall and rise fits through the shape's two bracket points."""
         bracket = [candidate for candidate in self.history(label) if candidate["round"] == 1]
+        if len(bracket) != 2:
+            return None
         fall = fit(bracket, "wn_last_total", "t_fall_ps")
         rise = fit(bracket, "wp_last_total", "t_rise_ps")
         if fall is None or rise is None:
@@ -219,37 +272,36 @@ class Search:
             best = pick(self.candidates)
         except SizingError:
             best = None
-        for effort_last in EFFORTS_LAST:
-            for effort_early in EFFORTS_EARLY:
-                label = f"fl{effort_last}_fe{effort_early}"
-                history = self.history(label)
-                latest = history[-1]
-                if latest["round"] < round_number - 1:
+        for label, count, effort_last, effort_early in grid():
+            history = self.history(label)
+            # a shape that the candidate budget left out of its round is not followed
+            if not history or history[-1]["round"] < round_number - 1:
+                continue
+            latest = history[-1]
+            # Round one runs at the calibrated gamma, so only a projected point can rule a shape out.
+            if latest["round"] > 1:
+                if {"t_inner", "pulse_swing", "pulse_width"} & set(latest["violations"]):
+                    self.notes.append(f"round {round_number}: {label} dropped, it breaks {', '.join(latest['violations'])}")
                     continue
-                # Round one runs at the calibrated gamma, so only a projected point can rule a shape out.
-                if latest["round"] > 1:
-                    if {"t_inner", "pulse_swing", "pulse_width"} & set(latest["violations"]):
-                        self.notes.append(f"round {round_number}: {label} dropped, it breaks {', '.join(latest['violations'])}")
-                        continue
-                    if converged(latest):
-                        continue
-                    # Closing the edges needs more drive, which only adds energy.
-                    if best is not None and latest["energy_pj_bit"] >= best["energy_pj_bit"]:
-                        self.notes.append(f"round {round_number}: {label} dropped, it already draws more than {best['label']}")
-                        continue
-                slopes = self.slopes(label)
-                shape = None if slopes is None else project(latest, slopes, effort_last, effort_early)
-                if shape is None:
-                    self.notes.append(f"round {round_number}: {label} dropped, its fit does not reach {TARGET_PS} ps")
+                if converged(latest):
                     continue
-                chain = stages(shape)
-                c_in = input_capacitance_ff(chain[0], self.calibration)
-                if c_in > C_IN_MAX_FF:
-                    self.notes.append(f"round {round_number}: {label} dropped, it needs {c_in:.1f} fF at the input")
+                # Closing the edges needs more drive, which only adds energy.
+                if best is not None and latest["energy_pj_bit"] >= best["energy_pj_bit"]:
+                    self.notes.append(f"round {round_number}: {label} dropped, it already draws more than {best['label']}")
                     continue
-                if any(candidate["stages"] == [item.as_dict() for item in chain] for candidate in self.candidates):
-                    continue
-                proposals.append((label, shape))
+            slopes = self.slopes(label)
+            shape = None if slopes is None else project(latest, slopes, effort_last, effort_early, count)
+            if shape is None:
+                self.notes.append(f"round {round_number}: {label} dropped, its fit does not reach {TARGET_PS} ps")
+                continue
+            chain = stages(shape)
+            c_in = input_capacitance_ff(chain[0], self.calibration)
+            if c_in > C_IN_MAX_FF:
+                self.notes.append(f"round {round_number}: {label} dropped, it needs {c_in:.1f} fF at the input")
+                continue
+            if any(candidate["stages"] == [item.as_dict() for item in chain] for candidate in self.candidates):
+                continue
+            proposals.append((label, shape))
         return proposals
 
     def run(self):

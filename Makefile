@@ -10,6 +10,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find src -name '*.py')
+SIZING_SOURCES := $(wildcard src/shunt_tiles/sizing/*.py) src/shunt_tiles/spice.py src/shunt_tiles/params.py
 
 .PHONY: all test unit signoff clean
 
@@ -26,7 +27,7 @@ $(HDL21_VENV)/ready:
 	$(HDL21_VENV)/bin/pip install -q hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
-build/driver/sizing.json: $(VENV)/ready $(SOURCES) .spiceinit
+build/driver/sizing.json: $(VENV)/ready $(SIZING_SOURCES) .spiceinit
 	$(PY) -m shunt_tiles.sizing --out $@
 
 build/gds/driver.gds: build/driver/sizing.json $(SOURCES)

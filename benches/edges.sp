@@ -17,7 +17,8 @@ vcin src in 0
 xdut in out vdd vss driver
 cload out 0 300f
 
-.tran 1p 7n
+* 5 ps maximum step; against 1 ps it moved the edges at ss_hot, 2.97 V by 0.1 ps
+.tran 5p 7n 0 5p
 
 * second rising and falling edge, one period after start-up
 .meas tran rise_s trig v(out) val={0.1*vdd} rise=2 targ v(out) val={0.9*vdd} rise=2

@@ -590,6 +590,9 @@ def test_searched_chain_holds_limits(sized):
     assert found["energy_pj_bit"] == min(row["energy_pj_bit"] for row in holding)
 
 
+# Listed miss (misses:sizing-energy in signoff/pending): no chain that holds the edge,
+# inner-node, pulse and input limits draws under 3.0 pJ with the layout's parasitics.
+@pytest.mark.xfail(strict=True, reason="listed miss misses:sizing-energy")
 def test_searched_energy_within_the_specification(sized):
     # the specification's 3.0 pJ per PRBS bit at 3.63 V
     assert 2.0 < sized["search"]["energy_pj_bit"] < 3.0

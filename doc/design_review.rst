@@ -29,8 +29,10 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - Transition at the slow corner and PRBS energy at 3.63 V are closed in one search, with shared
        drains and a short output wire.
-     - The sizing search reports both figures. The ``prbs`` bench that holds the energy row after
-       extraction is not written yet.
+     - The sizing search reports both figures, with the layout's parasitics in its model. The
+       extraction took more than the plan budgeted, and no chain that holds the edges draws under
+       3.0 pJ in the model (``doc/layout_parasitics.rst``). The ``prbs`` bench that holds the
+       energy row after extraction is not written yet.
    * - R3
      - At 125 C no chain met both the transition and the energy rows.
      - serious
@@ -43,7 +45,8 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - The search bounds every inner node's transition at 0.6 of a bit and requires a single-bit
        pulse to pass.
-     - The constraints of the sizing search. The ``prbs`` bench is not written yet.
+     - The constraints of the sizing search, which chose six stages because no four-stage chain
+       holds them with the layout's parasitics. The ``prbs`` bench is not written yet.
    * - R5
      - The PRBS time base was for 1 Gb/s, so the energy per bit would read twice too high.
      - serious
@@ -94,7 +97,11 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - The crossing study also runs ``edges`` at ss, 100 C, 2.97 V and ``prbs`` at 3.63 V with the
        extracted wiring scaled high, both held to the binding limits.
-     - Not run yet. The case stands in the reason of ``open:study:crossings``.
+     - A one-off run on the extracted netlist of commit e85b213 with every wiring capacitor scaled
+       by 1.10 moved the edges at ss_hot and 2.97 V from 194.1 / 193.5 ps to 196.0 / 195.4 ps,
+       so the hole is real and the present margin covers that much. The run with the kit's own
+       high-wiring factors, and ``prbs`` at 3.63 V, are left to the crossing study, and the case
+       stands in the reason of ``open:study:crossings``.
    * - S2
      - The driver's input had no capacitance limit, and the benches fed it from an ideal source, so
        a chain with a fat first stage passed every row while the user's logic would need several
@@ -102,7 +109,7 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - The ``edges`` bench feeds ``in`` through a stated thick-oxide inverter (1 um / 2.6 um) and
        prints ``c_in_ff``, the charge drawn over one rising edge divided by VDD. Our own row
-       ``c_in`` holds it at 20 fF or less after extraction, and the sizing search keeps the first
-       stage's gate capacitance at 15 fF or less.
+       ``c_in`` holds it at 20 fF or less after extraction, and the sizing search keeps it at
+       18 fF or less in its layout-aware model.
      - The ``c_in`` row in every ``signoff run``. Adding the input charge to the PRBS energy waits
        for the ``prbs`` bench.

@@ -7,7 +7,11 @@ into a ring, and via stacks. They are drawn with klayout.db, and each has a netl
 Hdl21 that takes the same parameters.
 
 The first block is `driver`, a 3.3 V inverter chain that drives a 300 fF modulator segment. It is
-sized in code by logical effort, laid out whole from the tiles, and judged by `signoff`.
+sized in code, first by the bit-rate-first formula and then by a short ngspice search whose model
+carries the layout's parasitics, laid out whole from the tiles, and judged by `signoff`. The
+search chose six stages, because no four-stage chain holds the output edges, the inner nodes and
+the input capacitance together once the layout's parasitics are counted
+(`doc/layout_parasitics.rst`).
 
 ## Set-up
 
@@ -39,9 +43,12 @@ are all listed on `signoff/pending`, which CI prints on every run.
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
+| `tests/faults/` | patches that plant a deliberate bug in a copy, for signoff's faults check |
 
 The sizing step writes `build/driver/sizing.json`, which both the layout and the netlist
-generators read, so the two views can not drift apart.
+generators read, so the two views can not drift apart. The netlists are written by Hdl21. Each
+transistor is an instance of the kit's subcircuit with its finger count as the SPICE multiplier
+`m`, because the kit's own `mult` parameter scales only the mismatch.
 
 ## CI
 

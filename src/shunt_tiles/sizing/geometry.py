@@ -2,15 +2,14 @@
 
 import math
 
-# diffusion strip widths along the channel, in um
-INNER_STRIP_UM = 0.28
-END_STRIP_UM = 0.29
+from shunt_tiles import tech
 
-GRID_UM = 0.005
+# diffusion strip widths along the channel, in um, as the tiles draw them
+INNER_STRIP_UM = tech.INNER_STRIP
+END_STRIP_UM = tech.END_STRIP
 
-
-def snap(width_um):
-    return round(round(width_um / GRID_UM) * GRID_UM, 3)
+GRID_UM = tech.GRID
+snap = tech.snap
 
 
 def strips(nf):

@@ -7,10 +7,11 @@ with `python -m shunt_tiles.sizing.extraction` on a new extraction, and replace 
 signoff figures beside it in sizing_extracted_edges.json.
 """
 
-import math
 from dataclasses import asdict, dataclass
 
+from shunt_tiles import tech
 from shunt_tiles.sizing import geometry
+from shunt_tiles.tiles import via
 
 # per cut, from the extract section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in ohm
 LICON_N_OHM = 185.0
@@ -20,9 +21,9 @@ VIA_OHM = 4.5
 
 # One licon and one mcon column run along each strip over w - 0.12 um, and each drain strip
 # has one via up to the output bus, as mos.py and inverter.py draw them.
-COLUMN_MARGIN_UM = 0.12
-LICON_UM, LICON_SPACE_UM = 0.17, 0.17
-MCON_UM, MCON_SPACE_UM = 0.17, 0.19
+COLUMN_MARGIN_UM = 2 * tech.LICON_DIFF_END
+LICON_UM, LICON_SPACE_UM = via.CUTS["licon"]
+MCON_UM, MCON_SPACE_UM = via.CUTS["mcon"]
 VIAS_PER_DRAIN = 1
 
 
@@ -75,7 +76,7 @@ LAYOUT = Wiring(
 
 def cuts(w, cut, space):
     """Cuts in one column along a finger of width w."""
-    count = math.floor((w - COLUMN_MARGIN_UM + space) / (cut + space) + 1e-9)
+    count = via.count(w - COLUMN_MARGIN_UM, cut, space)
     if count < 1:
         raise ValueError(f"a finger of {w} um holds no {cut} um cut")
     return count

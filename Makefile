@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 SOURCES := $(shell find src -name '*.py')
 SIZING_SOURCES := $(wildcard src/shunt_tiles/sizing/*.py) src/shunt_tiles/spice.py src/shunt_tiles/params.py
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit signoff sizing-report clean
 
 all: build/gds/driver.gds build/spice/driver.spice
 
@@ -35,6 +35,10 @@ build/gds/driver.gds: build/driver/sizing.json $(SOURCES)
 
 build/spice/driver.spice: build/driver/sizing.json $(HDL21_VENV)/ready $(SOURCES)
 	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --sizing $< --out build/spice
+
+# doc/sizing.rst is committed; run this after a sizing change and commit the page
+sizing-report: build/driver/sizing.json
+	$(PY) -m shunt_tiles.sizing.report $< doc/sizing.rst
 
 unit: all
 	$(PY) -m pytest -q

@@ -21,8 +21,9 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - The formula is only the first guess of an ngspice search that aims at 180 ps before layout
        with the real predriver.
-     - ``tests/test_sizing.py`` compares the formula's width with the searched one. The sizing
-       report of all four steps is not written yet.
+     - ``tests/test_sizing.py`` compares the formula's width with the searched one, and
+       ``doc/sizing.rst`` shows the formula's chain beside the searched one (260 ps of fall
+       against 194 ps at the slow corner, with 1.49 times the last-stage width in the search).
    * - R2
      - Chains that meet the transition row draw 2.7 to 2.9 pJ per PRBS bit at 3.63 V before
        extraction, so the old 1 pJ margin did not exist.
@@ -46,7 +47,9 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - The search bounds every inner node's transition at 0.6 of a bit and requires a single-bit
        pulse to pass.
      - The constraints of the sizing search, which chose six stages because no four-stage chain
-       holds them with the layout's parasitics. The ``prbs`` bench is not written yet.
+       holds them with the layout's parasitics, and the single-bit pulse of every chain in
+       ``doc/sizing.rst``, where the two-stage optimum narrows a lone high bit to 260 ps. The
+       ``prbs`` bench is not written yet.
    * - R5
      - The PRBS time base was for 1 Gb/s, so the energy per bit would read twice too high.
      - serious

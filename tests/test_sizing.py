@@ -513,6 +513,40 @@ def test_search_logic_on_a_model(tmp_path):
     assert {len(candidate["stages"]) for candidate in finder.candidates if candidate["round"] > 1} == {4, 6}
 
 
+def test_best_shape_is_followed_until_it_converges(tmp_path):
+    # a round-two chain made the cheapest holding one, 5 ps under the target, is tried again
+    finder = search.Search(CALIBRATION, formula.formula(CALIBRATION), tmp_path, runner=model_runner)
+    finder.evaluate(1, finder.first_round())
+    finder.evaluate(2, finder.next_round(2))
+    chosen = next(candidate for candidate in finder.candidates if candidate["round"] == 2)
+    slow = dict(chosen, **{key: HOLDING[key] for key in search.LIMIT_OF_FIGURE}, violations=[])
+    slow.update(t_rise_ps=search.TARGET_PS - 5, t_fall_ps=search.TARGET_PS - 5, energy_pj_bit=0.5)
+    finder.candidates[finder.candidates.index(chosen)] = slow
+    assert search.pick(finder.candidates) is slow
+    assert chosen["label"] in [label for label, _ in finder.next_round(3)]
+
+    converged = dict(slow, t_rise_ps=search.TARGET_PS - 1)
+    finder.candidates[finder.candidates.index(slow)] = converged
+    assert chosen["label"] not in [label for label, _ in finder.next_round(3)]
+
+
+def test_optimum_chain_is_run_and_never_followed(tmp_path):
+    optimum = Shape(40.0, 3.4, 3.4, 2.4, stage_count=4)
+    finder = search.Search(CALIBRATION, formula.formula(CALIBRATION), tmp_path, runner=model_runner, optimum=optimum)
+    finder.run()
+    runs = [candidate for candidate in finder.candidates if candidate["label"] == "optimum"]
+    assert len(runs) == 1 and runs[0]["round"] == 1 and runs[0]["energy_pj_bit"] is not None
+    assert len(runs[0]["stages"]) == 4
+
+
+def test_formula_takes_the_calibrated_gamma():
+    # the same hand calculation as above, at gamma 2.5: 1.425 fF/um of drain, 950.4 / 43.367 um
+    result = formula.formula(CALIBRATION, gamma=2.5)
+    assert result["gamma"] == 2.5
+    assert result["wn_last_um"] == pytest.approx(21.915, rel=0.005)
+    assert result["wp_last_um"] == pytest.approx(2.5 * result["wn_last_um"], rel=1e-3)
+
+
 def test_search_takes_six_stages_when_four_can_not_hold_the_input(tmp_path, monkeypatch):
     # four stages then need an early effort of 3.0, which the model's inner nodes refuse
     monkeypatch.setattr(search, "C_IN_MAX_FF", 9.0)
@@ -539,7 +573,7 @@ def test_budget_that_cuts_round_one_fails(tmp_path):
 def test_every_round_of_the_grid_fits_the_budget():
     shapes = len(search.grid())
     assert len({label for label, *_ in search.grid()}) == shapes
-    assert 1 + 2 * shapes + (search.ROUNDS - 1) * shapes <= search.MAX_CANDIDATES
+    assert len(search.STARTS) + 2 * shapes + (search.ROUNDS - 1) * shapes <= search.MAX_CANDIDATES
 
 
 # the real search, about 45 s on two cores
@@ -560,7 +594,8 @@ def test_formula_width_is_optimistic(sized):
 
 
 def test_sizing_file_schema(sized):
-    assert list(sized) == ["generator", "l_um", "finger_max_um", "stages", "formula", "search"]
+    assert list(sized) == ["generator", "l_um", "finger_max_um", "stages", "source", "calibration", "optimum",
+                           "formula", "search"]
     assert sized["generator"] == "shunt_tiles.sizing"
     assert sized["l_um"] == 0.5 and sized["finger_max_um"] == FINGER_MAX_UM
     assert sized["search"]["stage_count"] in search.EFFORTS
@@ -572,7 +607,8 @@ def test_sizing_file_schema(sized):
     for key in ("runs", "t_rise_ps", "t_fall_ps", "energy_pj_bit", "c_in_ff"):
         assert key in sized["search"]
     rows = sized["search"]["best_by_stage_count"]
-    assert [row["stage_count"] for row in rows] == sorted(search.EFFORTS)
+    counts = [row["stage_count"] for row in rows]
+    assert counts == sorted(counts) and set(search.EFFORTS) <= set(counts)
     for row in rows:
         assert len(row["stages"]) == row["stage_count"]
         assert row["holds_limits"] == (row["violations"] == [])

@@ -3,19 +3,46 @@
 import argparse
 import json
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 from shunt_tiles.params import FINGER_MAX_UM
-from shunt_tiles.sizing import benches, calibrate, formula, parasitics, search
-from shunt_tiles.sizing.chain import L_UM, LOAD_FF
-from shunt_tiles.spice import SpiceError
+from shunt_tiles.sizing import benches, calibrate, effort, fanout, formula, parasitics, search
+from shunt_tiles.sizing.chain import L_UM, LOAD_FF, Stage
+from shunt_tiles.spice import REPO_ROOT, SpiceError
 
 RESULT_KEYS = (
     "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit",
     "pulse_high_peak_pct", "pulse_low_trough_pct", "pulse_high_width_ps", "pulse_low_width_ps",
 )
+
+
+def source():
+    """The commit that the sizing ran at, marked dirty where the tree differs from it."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=REPO_ROOT,
+                              capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown (git did not answer)"
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown (not a git checkout)"
+
+
+def figures(candidate, calibration):
+    """The simulated figures of one candidate, its stages and round, and its analytic energy."""
+    chain = stages_of(candidate)
+    analytic = effort.analytic_energy_pj(chain, calibration, benches.ENERGY_VDD)
+    return {
+        "round": candidate["round"],
+        "stages": candidate["stages"],
+        **{key: candidate[key] for key in RESULT_KEYS},
+        "analytic": analytic,
+    }
+
+
+def stages_of(candidate):
+    return [Stage(item["nf"], item["wn_um"], item["wp_um"]) for item in candidate["stages"]]
 
 
 def size(out, work):
@@ -26,26 +53,56 @@ def size(out, work):
                 shutil.rmtree(child)
     work.mkdir(parents=True, exist_ok=True)
 
-    calibration = calibrate.calibrate(work / "calibration")
-    first_guess = formula.formula(calibration)
-    runner = search.Search(calibration, first_guess, work)
-    best = runner.run()
-    formula_run = next(item for item in runner.candidates if item["label"] == "formula")
+    # step 1: logical-effort and device calibration
+    corners = fanout.calibrate_corners(work / "calibration")
+    devices = calibrate.calibrate(work / "calibration" / "devices")
+    typical, slow = corners["tt"], corners["ss"]
 
-    first_guess.update({key: formula_run[key] for key in RESULT_KEYS})
-    first_guess["stages"] = formula_run["stages"]
-    first_guess["calibration"] = calibration
+    # step 2: optimum chain from the input bound to the load
+    best_chain = effort.optimum(typical, search.C_IN_MAX_FF)
+    optimum_shape = best_chain.pop("shape")
+    best_chain["c_in_first_ff"] = search.C_IN_MAX_FF
+    best_chain["corner"] = typical["corner"]
+
+    # step 3: bit-rate first, at the slow corner's gamma for equal delays
+    first_guess = formula.formula(devices, gamma=slow["gamma"])
+    ideal, _ = effort.stage_count(first_guess["c_load_ff"] / first_guess["c_in_first_ff"], effort.optimum_effort(slow["p"]))
+    first_guess.update(
+        corner=devices["corner"], temp_c=devices["temp_c"],
+        stages_ideal=round(ideal, 3), stages_off_optimum=round(formula.STAGES - ideal, 3),
+        max_bit_rate_gbps=round(effort.max_bit_rate_gbps(devices, slow["gamma"]), 2),
+    )
+
+    # step 4: refinement
+    runner = search.Search(devices, first_guess, work, optimum=optimum_shape)
+    best = runner.run()
+    by_label = {item["label"]: item for item in runner.candidates if item["round"] == 1}
+    best_chain.update(figures(by_label["optimum"], typical))
+    first_guess.update(figures(by_label["formula"], typical))
+    first_guess["calibration"] = devices
+
+    rows = search.best_by_stage_count(runner.candidates)
+    for row in rows:
+        if "stages" in row:
+            row["analytic"] = effort.analytic_energy_pj(stages_of(row), typical, benches.ENERGY_VDD)
+    chosen = figures(best, typical)
+
     report = {
         "generator": "shunt_tiles.sizing",
         "l_um": L_UM,
         "finger_max_um": FINGER_MAX_UM,
         "stages": best["stages"],
+        "source": source(),
+        "calibration": {"fanout": corners, "devices": devices},
+        "optimum": best_chain,
         "formula": first_guess,
         "search": {
             "runs": runner.runs + 1,
             "candidates": len(runner.candidates),
             "stage_count": best["shape"]["stage_count"],
+            "round": best["round"],
             **{key: best[key] for key in RESULT_KEYS},
+            "analytic": chosen["analytic"],
             "effort_last": best["shape"]["effort_last"],
             "effort_early": best["shape"]["effort_early"],
             "gamma": round(best["wp_last_total"] / best["wn_last_total"], 4),
@@ -53,7 +110,6 @@ def size(out, work):
             "wp_last_total_um": round(best["wp_last_total"], 3),
             "shape_asked": best["shape"],
             "searched_over_formula": round(best["wn_last_total"] / first_guess["wn_last_um"], 3),
-            "round": best["round"],
             "limits": {
                 "t_out_max_ps": search.T_OUT_MAX_PS,
                 "t_inner_max_ps": search.T_INNER_MAX_PS,
@@ -63,7 +119,7 @@ def size(out, work):
                 "target_ps": search.TARGET_PS,
             },
             "efforts": {str(count): efforts for count, efforts in search.EFFORTS.items()},
-            "best_by_stage_count": search.best_by_stage_count(runner.candidates),
+            "best_by_stage_count": rows,
             "benches": {
                 "edges": f"{benches.EDGE_CORNER}, {benches.EDGE_TEMP_C} C, {benches.EDGE_VDD} V",
                 "energy": (

@@ -23,9 +23,9 @@ def last_stage_width(calibration, load_ff=LOAD_FF + WIRE_FF, t_f_ps=T_TRANSITION
     return load_ff * 1e-15 * vdd / charge_per_um, gamma
 
 
-def formula(calibration, load_ff=LOAD_FF + WIRE_FF, t_f_ps=T_TRANSITION_PS):
+def formula(calibration, load_ff=LOAD_FF + WIRE_FF, t_f_ps=T_TRANSITION_PS, gamma=None):
     """The formula's last stage and the chain sized back from it at the thesis effort."""
-    wn, gamma = last_stage_width(calibration, load_ff, t_f_ps)
+    wn, gamma = last_stage_width(calibration, load_ff, t_f_ps, gamma)
     c_par = (calibration["cd_n_ff_um"] + gamma * calibration["cd_p_ff_um"]) * wn
     c_in_last = (calibration["cg_n_ff_um"] + gamma * calibration["cg_p_ff_um"]) * wn
     effort = (load_ff + c_par) / c_in_last

@@ -1,7 +1,7 @@
 """Refinement search that starts from the formula's last stage.
 
 The first round brackets every shape of a small grid of stage counts and efforts at the
-formula's width and at BRACKET times it, next to the formula's own chain. The bracket
+formula's width and at BRACKET times it, next to the formula's and the optimum's own chains. The bracket
 fits t = a + b / W for each shape, the fall against the last-stage NMOS width and the
 rise against its PMOS width. Each later round keeps b, takes a from the shape's latest
 point, and moves the shape to the width and gamma that put both edges on the target. A
@@ -39,9 +39,11 @@ EFFORTS = {
     6: {"last": (1.8, 2.2, 2.6), "early": (1.8, 2.0, 2.2)},
 }
 BRACKET = 1.5
+# chains of round one that are reported but never followed
+STARTS = ("formula", "optimum")
 GAMMA_RANGE = (1.5, 4.0)
 ROUNDS = 4
-# Round one's 37 chains and three full rounds of 18 fit, at about 80 s on two cores.
+# Round one's 38 chains and three full rounds of 18 fit, at about 80 s on two cores.
 MAX_CANDIDATES = 96
 WORKERS = 2
 
@@ -131,7 +133,8 @@ def pick(candidates):
     return min(holding, key=order_key)
 
 
-BEST_KEYS = ("label", "round", "stages", "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit")
+BEST_KEYS = ("label", "round", "stages", "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit",
+             "pulse_high_width_ps", "pulse_low_width_ps")
 
 
 def best_by_stage_count(candidates):
@@ -202,9 +205,11 @@ def converged(candidate):
 class Search:
     """One search: its candidates, rounds and ngspice run count."""
 
-    def __init__(self, calibration, formula_result, folder, runner=run_round, max_candidates=MAX_CANDIDATES):
+    def __init__(self, calibration, formula_result, folder, runner=run_round, max_candidates=MAX_CANDIDATES,
+                 optimum=None):
         self.calibration = calibration
         self.formula = formula_result
+        self.optimum = optimum
         self.folder = Path(folder)
         self.runner = runner
         self.max_candidates = max_candidates
@@ -221,8 +226,8 @@ class Search:
         if not labelled_shapes:
             return []
         chains = [stages(shape) for _, shape in labelled_shapes]
-        # The bracket points only feed the fits, so of round one only the formula's chain gets an energy run.
-        with_energy = [round_number > 1 or label == "formula" for label, _ in labelled_shapes]
+        # The bracket points only feed the fits, so of round one only the two starting chains get an energy run.
+        with_energy = [round_number > 1 or label in STARTS for label, _ in labelled_shapes]
         results = self.runner(chains, self.folder / f"round{round_number}", with_energy)
         self.runs += 2 if any(with_energy) else 1
         added = []
@@ -250,6 +255,8 @@ class Search:
         gamma = self.formula["gamma"]
         effort = self.formula["effort"]
         shapes = [("formula", Shape(wn, effort, effort, gamma))]
+        if self.optimum is not None:
+            shapes.append(("optimum", self.optimum))
         for label, count, effort_last, effort_early in grid():
             for scale in (1.0, BRACKET):
                 shapes.append((label, Shape(wn * scale, effort_last, effort_early, gamma, count)))
@@ -285,8 +292,9 @@ class Search:
                     continue
                 if converged(latest):
                     continue
-                # Closing the edges needs more drive, which only adds energy.
-                if best is not None and latest["energy_pj_bit"] >= best["energy_pj_bit"]:
+                # Closing the edges needs more drive, which only adds energy. The best shape itself
+                # is followed until it converges.
+                if best is not None and best["label"] != label and latest["energy_pj_bit"] >= best["energy_pj_bit"]:
                     self.notes.append(f"round {round_number}: {label} dropped, it already draws more than {best['label']}")
                     continue
             slopes = self.slopes(label)

@@ -7,11 +7,13 @@ into a ring, and via stacks. They are drawn with klayout.db, and each has a netl
 Hdl21 that takes the same parameters.
 
 The first block is `driver`, a 3.3 V inverter chain that drives a 300 fF modulator segment. It is
-sized in code, first by the bit-rate-first formula and then by a short ngspice search whose model
-carries the layout's parasitics, laid out whole from the tiles, and judged by `signoff`. The
-search chose six stages, because no four-stage chain holds the output edges, the inner nodes and
-the input capacitance together once the layout's parasitics are counted
-(`doc/layout_parasitics.rst`).
+sized in code by logical effort, laid out whole from the tiles, and judged by `signoff`. The
+sizing calibrates tau, the parasitic delay and gamma of a unit inverter from ngspice, solves the
+optimum chain, works the bit-rate-first chain back from its last stage, and refines that in a
+short ngspice search whose model carries the layout's parasitics. `doc/sizing.rst` shows the four
+steps side by side. The search chose six stages, because no four-stage chain holds the output
+edges, the inner nodes and the input capacitance together once the layout's parasitics are
+counted (`doc/layout_parasitics.rst`).
 
 ## Set-up
 
@@ -19,6 +21,9 @@ Two commands do all the work:
 
     make        # sizes the driver, writes its GDS and netlists into build/
     make test   # unit tests, then signoff run on every configuration
+
+`make sizing-report` writes `doc/sizing.rst` from the sizes file. The page is committed, so run it
+after a change to the sizing and commit it with the change.
 
 `make` creates two venvs under `build/`: `build/venv` (klayout, numpy, pytest) for the layout, the
 sizing and the tests, and `build/venv-hdl21` (hdl21 7.0.0 and sky130-hdl21 7.0.0) for the netlist
@@ -39,7 +44,7 @@ are all listed on `signoff/pending`, which CI prints on every run.
 | `src/shunt_tiles/tiles/` | `mos`, `inverter`, `urail` and `via`, drawn with klayout.db |
 | `src/shunt_tiles/blocks/driver.py` | the whole driver layout, from the sizes file |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
-| `src/shunt_tiles/sizing/` | bit-rate-first sizing and the short ngspice search |
+| `src/shunt_tiles/sizing/` | calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |

@@ -14,7 +14,7 @@ SIZING_SOURCES := $(wildcard src/shunt_tiles/sizing/*.py) src/shunt_tiles/spice.
 
 .PHONY: all test unit signoff sizing-report clean
 
-all: build/gds/driver.gds build/spice/driver.spice
+all: build/gds/driver.gds build/spice/driver.spice build/benches/prbs.sp
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -35,6 +35,10 @@ build/gds/driver.gds: build/driver/sizing.json $(SOURCES)
 
 build/spice/driver.spice: build/driver/sizing.json $(HDL21_VENV)/ready $(SOURCES)
 	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --sizing $< --out build/spice
+
+# benches/prbs.sp is committed too, and signoff compares it with this one
+build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py src/shunt_tiles/sizing/benches.py
+	$(PY) -m shunt_tiles.prbs $@
 
 # doc/sizing.rst is committed; run this after a sizing change and commit the page
 sizing-report: build/driver/sizing.json

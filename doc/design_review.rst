@@ -32,8 +32,9 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        drains and a short output wire.
      - The sizing search reports both figures, with the layout's parasitics in its model. The
        extraction took more than the plan budgeted, and no chain that holds the edges draws under
-       3.0 pJ in the model (``doc/layout_parasitics.rst``). The ``prbs`` bench that holds the
-       energy row after extraction is not written yet.
+       3.0 pJ in the model (``doc/layout_parasitics.rst``). The ``prbs`` bench holds the energy
+       row after extraction at every corner, and the row is still missed (3.90 pJ at ff_cold,
+       3.63 V, on the layout of commit a485b62, see ``signoff/pending``).
    * - R3
      - At 125 C no chain met both the transition and the energy rows.
      - serious
@@ -49,25 +50,29 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - The constraints of the sizing search, which chose six stages because no four-stage chain
        holds them with the layout's parasitics, and the single-bit pulse of every chain in
        ``doc/sizing.rst``, where the two-stage optimum narrows a lone high bit to 260 ps. The
-       ``prbs`` bench is not written yet.
+       ``eye_height`` row of the ``prbs`` bench in every ``signoff run`` (worst 98.96 % at
+       ss_hot, 2.97 V).
    * - R5
      - The PRBS time base was for 1 Gb/s, so the energy per bit would read twice too high.
      - serious
      - The bench integrates exactly one 127-bit period at 2 Gb/s, and its post script refuses any
        other window.
-     - Not written yet (the ``prbs`` bench and the ideal-switch test of its post script).
+     - ``tests/test_eye.py``: an ideal switch into 300 fF gives 0.823 pJ per PRBS7 bit and
+       1.634 pJ per 1010 bit, and windows of 126, 128, 7 and 9 bits are refused.
    * - R6
      - A phase search within one bit reads a clean eye as about -100 % because the chain delays the
        data by more than a bit.
      - serious
      - The eye search covers a whole-bit latency of 0 to 4 bits as well as the phase.
-     - Not written yet (tests on waveforms delayed by 0.6 and 1.3 bit times).
+     - ``tests/test_eye.py``: waveforms delayed by 0.6 and 1.3 bit times give the eye of the
+       undelayed one.
    * - R7
      - With a 1 ps step an extracted PRBS run takes about 9 minutes, which breaks the CI budget.
      - serious
      - The deck sets a maximum step of 10 ps or less, checked once against 2 ps, and the CI time on
        2 cores is recorded.
-     - The CI time in ``README.md``. The ``prbs`` deck and its step check are not written yet.
+     - ``doc/prbs_step.rst`` (5 ps against 2 ps at ss_hot, 2.97 V) and the CI time on 2 cores in
+       ``README.md``.
    * - R8
      - Signoff's res and cap corners leave the extracted wiring unchanged, so ``ss_hot`` with high
        cap gives the same transition as with nominal cap.
@@ -93,7 +98,8 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        once the clean design meets them.
      - minor
      - Two ``[[fault]]`` entries, one for each row, added once both rows are met.
-     - Not written yet (the planted faults).
+     - The ``[[fault]]`` entries ``halved_output_stage_rise`` and ``halved_output_stage_fall`` in
+       every ``signoff run``.
    * - S1
      - Nothing simulates the slow corner with high wiring capacitance. With 30 fF of output wiring a
        10 % rise adds about 1.4 ps, which can turn 199 ps into 200.4 ps, and 2.99 pJ into 3.02 pJ.
@@ -114,5 +120,38 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        prints ``c_in_ff``, the charge drawn over one rising edge divided by VDD. Our own row
        ``c_in`` holds it at 20 fF or less after extraction, and the sizing search keeps it at
        18 fF or less in its layout-aware model.
-     - The ``c_in`` row in every ``signoff run``. Adding the input charge to the PRBS energy waits
-       for the ``prbs`` bench.
+     - The ``c_in`` row in every ``signoff run``. The ``prbs`` bench adds the input's charge on
+       rising edges, times VDD, to the energy per bit, and ``tests/test_eye.py`` checks that part
+       on a capacitor alone.
+   * - T1
+     - ``urail``, ``via`` and ``guard`` hold no device, and signoff's LVS refuses a cell without
+       one, so listed alone they would fail LVS on every landing.
+     - serious
+     - Tiles without a device are checked inside an example that holds one, and alone only by our
+       own rule check.
+     - Not built yet (the tile examples in signoff).
+   * - T2
+     - The CI time counted a 131-bit PRBS run, not the bench's 143 bits.
+     - minor
+     - A whole CI run on 2 cores is timed again with the ``prbs`` bench.
+     - The CI time on 2 cores in ``README.md``.
+   * - T3
+     - Refusing every window that is not 127 bits would refuse the 8-bit 1010 window, so the
+       periodic energy and the ratio row would never print.
+     - minor
+     - The post script refuses a PRBS window that is not 127 bits and a periodic window that is
+       not 8 bits.
+     - ``tests/test_eye.py``, with windows of 126, 128, 7 and 9 bits.
+   * - T4
+     - The second attempt on the energy was quoted at tt, but the worst point is ff, -40 C,
+       3.63 V.
+     - minor
+     - Every attempt is recorded at tt and at ff.
+     - The ``energy_prbs`` row of every ``signoff run`` gives all 15 points. The energy report of
+       the attempts is not written yet.
+   * - T5
+     - ss, 100 C, 2.97 V, where the transition row is set, is never run with the extracted wiring
+       scaled high.
+     - minor
+     - The crossing study also runs that point with the wiring scaled to the high corner.
+     - Not run yet (the crossing study).

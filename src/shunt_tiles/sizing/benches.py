@@ -40,16 +40,23 @@ def prbs7(seed=0x7F):
     return bits
 
 
-def pwl(bits, vdd):
-    """A PWL source text that holds each bit for one bit time with RAMP_PS edges."""
-    points = [(0.0, bits[0] * vdd)]
+def pwl_points(bits, high):
+    """Time in ps and level of each corner of a waveform that holds each bit for one bit time with
+    RAMP_PS edges; the high level is a number or a parameter text such as {vdd}."""
+    levels = ("0", high if isinstance(high, str) else f"{high:g}")
+    points = [(0.0, levels[bits[0]])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             start = index * BIT_PS
-            points.append((start, bits[index - 1] * vdd))
-            points.append((start + RAMP_PS, bits[index] * vdd))
-    points.append((len(bits) * BIT_PS, bits[-1] * vdd))
-    return "pwl(" + " ".join(f"{time:g}p {level:g}" for time, level in points) + ")"
+            points.append((start, levels[bits[index - 1]]))
+            points.append((start + RAMP_PS, levels[bits[index]]))
+    points.append((len(bits) * BIT_PS, levels[bits[-1]]))
+    return points
+
+
+def pwl(bits, vdd):
+    """A PWL source text that holds each bit for one bit time with RAMP_PS edges."""
+    return "pwl(" + " ".join(f"{time:g}p {level}" for time, level in pwl_points(bits, vdd)) + ")"
 
 
 def ps(bit):

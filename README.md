@@ -45,7 +45,8 @@ are all listed on `signoff/pending`, which CI prints on every run.
 | `src/shunt_tiles/blocks/driver.py` | the whole driver layout, from the sizes file |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
 | `src/shunt_tiles/sizing/` | calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists; `prbs.sp` is written by `python -m shunt_tiles.prbs` |
+| `src/shunt_tiles/eye.py` | the `prbs` bench's post script: eye height, energy per bit and the analytic comparison |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/faults/` | patches that plant a deliberate bug in a copy, for signoff's faults check |

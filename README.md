@@ -61,7 +61,7 @@ transistor is an instance of the kit's subcircuit with its finger count as the S
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`. It fails when the unit
 tests fail or when signoff ends in anything but PASS or OPEN.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 6 min 18 s on this 8-core machine (at
-commit daa881c) and 12 min 43 s on two of its cores (`taskset -c 0,1`, at commit 25f6472), both
-ending in SIGNOFF OPEN. On two cores the unit tests took 2 minutes, and signoff's spec and faults
-checks about 4 minutes each.
+A whole `.ci/run` on a clean clone with an empty HOME took 12 min 22 s on two cores of this
+machine (`taskset -c 0,1`, at commit d04c93d, with the `prbs` bench), ending in SIGNOFF OPEN. Of
+that, the unit tests took 2 min 9 s, signoff's spec check, which runs `edges` and `prbs` at 15
+points each, 7 min 19 s, and its faults check 54 s.

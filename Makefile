@@ -10,11 +10,19 @@ export SPICE_USERINIT_DIR := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find src -name '*.py')
-SIZING_SOURCES := $(wildcard src/shunt_tiles/sizing/*.py) src/shunt_tiles/spice.py src/shunt_tiles/params.py
+SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/prbs.py src/shunt_tiles/eye.py
 
 .PHONY: all test unit signoff sizing-report clean
 
-all: build/gds/driver.gds build/spice/driver.spice build/benches/prbs.sp
+# the tile examples' cells, from the fixed list in src/shunt_tiles/examples.py
+EXAMPLES := $(shell PYTHONPATH=src $(PYTHON) -m shunt_tiles.examples)
+ifeq ($(EXAMPLES),)
+$(error the tile examples could not be listed from src/shunt_tiles/examples.py)
+endif
+EXAMPLE_GDS := $(EXAMPLES:%=build/gds/%.gds)
+EXAMPLE_SPICE := $(EXAMPLES:%=build/spice/%.spice)
+
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -36,8 +44,14 @@ build/gds/driver.gds: build/driver/sizing.json $(SOURCES)
 build/spice/driver.spice: build/driver/sizing.json $(HDL21_VENV)/ready $(SOURCES)
 	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --sizing $< --out build/spice
 
+$(EXAMPLE_GDS) &: $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.layout --examples --out build/gds
+
+$(EXAMPLE_SPICE) &: $(HDL21_VENV)/ready $(SOURCES)
+	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --examples --out build/spice
+
 # benches/prbs.sp is committed too, and signoff compares it with this one
-build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py src/shunt_tiles/sizing/benches.py
+build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py
 	$(PY) -m shunt_tiles.prbs $@
 
 # doc/sizing.rst is committed; run this after a sizing change and commit the page

@@ -128,8 +128,10 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        one, so listed alone they would fail LVS on every landing.
      - serious
      - Tiles without a device are checked inside an example that holds one, and alone only by our
-       own rule check.
-     - Not built yet (the tile examples in signoff).
+       own geometry tests.
+     - The ten tile examples of ``src/shunt_tiles/examples.py`` in every ``signoff run`` (drc and
+       lvs), with ``urail`` inside all of them and ``via`` stacks on every strip of the eight
+       ``mos`` examples, and ``tests/test_tiles.py``, which finds no device-free cell among them.
    * - T2
      - The CI time counted a 131-bit PRBS run, not the bench's 143 bits.
      - minor
@@ -147,11 +149,44 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        3.63 V.
      - minor
      - Every attempt is recorded at tt and at ff.
-     - The ``energy_prbs`` row of every ``signoff run`` gives all 15 points. The energy report of
-       the attempts is not written yet.
+     - The ``energy_prbs`` row of every ``signoff run`` gives all 15 points, and ``doc/energy.rst``
+       records each attempt at tt and at ff_cold.
    * - T5
      - ss, 100 C, 2.97 V, where the transition row is set, is never run with the extracted wiring
        scaled high.
      - minor
      - The crossing study also runs that point with the wiring scaled to the high corner.
      - Not run yet (the crossing study).
+   * - U1
+     - The 95 % eye rule sits on a cliff. A chain with its first two stages halved passes it, but
+       falls to 91 % with 3 % more inner-node capacitance, and minimising energy pushes the search
+       that way.
+     - serious
+     - The search takes the eye with every inner net 10 % heavier than its model, and after
+       layout the ``prbs`` bench runs once at ss, 100 C, 2.97 V with the extracted wiring scaled
+       to the kit's high corner.
+     - ``tests/test_search.py`` (a chain whose eye reads 94.9 % with the margin is refused,
+       and the eye run adds 10 % of each inner net), and the high-wiring runs in
+       ``doc/energy.rst``. They show the finding still holds for the laid-out chain: the eye is
+       97.7 % with 1.1 times the extracted capacitance, 89.8 % with 1.3 times, and gone at the
+       kit's high corner, so the case stays open under ``open:study:crossings``.
+   * - U2
+     - The kit's PMOS model sends a large impact-ionisation current into the n-well for some
+       finger widths. A 2.885 um finger draws several % at tt.
+     - minor
+     - PMOS fingers are kept at 1.6 um or narrower or 4.5 um or wider, the set maximum finger
+       width is 5 um, and the search simulates each kept chain's well current at every corner
+       and holds it to 1 % of every stage's supply charge.
+     - ``tests/test_wells.py`` (3.245 and 4.5 um at ff, -40 C, 2.885 um at tt), and the well
+       table of ``doc/sizing.rst``.
+   * - U3
+     - The 18 fF input bound was met only at tt, and a four-stage chain draws 18.5 fF at ff.
+     - minor
+     - The search holds the bound at ff, -40 C, 3.63 V, through the bench's source inverter.
+     - ``tests/test_search.py`` (a chain 0.01 fF over is refused), and the ``c_in`` row of
+       every ``signoff run``.
+   * - U4
+     - The plan's arithmetic for the second attempt was off by a few hundredths of a pJ.
+     - minor
+     - Corrected in the plan.
+     - None needed.

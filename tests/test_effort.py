@@ -9,7 +9,8 @@ from shunt_tiles.sizing import effort, parasitics, report
 from shunt_tiles.sizing.chain import Stage
 
 WIRING = parasitics.Wiring(
-    gate_ff=1.0, output_ff=0.5, link_ff=2.0, coupling_ff=0.4, coupling_link_ff=0.2,
+    gate_n_ff=1.0, gate_p_ff=0.5, output_n_ff=0.5, output_p_ff=0.25, link_ff=2.0,
+    coupling_n_ff=0.4, coupling_p_ff=0.2, coupling_link_ff=0.2,
     source_n_ohm=3.0, source_p_ohm=4.0, drain_n_ohm=1.0, drain_p_ohm=2.0, gate_finger_ohm=100.0, gate_ohm=10.0,
 )
 
@@ -73,9 +74,9 @@ def test_optimum_chain_against_hand_calculation():
     assert chain["wn_um"] == pytest.approx([2.222, 6.285, 17.778, 50.282], abs=0.002)
     assert chain["delay_ps"] == pytest.approx(306.3, abs=0.1)
     shape = chain["shape"]
-    assert (shape.stage_count, shape.gamma) == (4, 2.0)
+    assert (shape.stage_count, shape.gammas) == (4, (2.0,) * 4)
     assert shape.wn_last_um == pytest.approx(50.28, abs=0.01)
-    assert shape.effort_last == shape.effort_early == pytest.approx(2.828, abs=0.001)
+    assert shape.efforts == pytest.approx((2.828,) * 3, abs=0.001)
 
 
 # slew-limited bit rate
@@ -95,39 +96,46 @@ def test_max_bit_rate_falls_with_gamma():
 
 def test_analytic_energy_against_hand_calculation():
     # gates 1.5 (3 + 12) = 22.5 fF; drains 0.4 * 1 + 0.5 * 2 + 0.4 * 4 + 0.5 * 8 = 7.0 fF
-    # nets: in 2 + 1, middle 2 + 0.5 + 2, out 2 + 1 = 10.5 fF; couplings 2 (0.6 + 1.0) = 3.2 fF
-    # (300 + 13.7 + 7.0 + 22.5) fF * 3.3^2 / 4 = 0.9344 pJ
-    chain = [Stage(1, 1.0, 2.0), Stage(2, 2.0, 4.0)]
+    # nets: in 2 + 1 + 0.5, middle 2 + 0.5 + 0.25 + 2 + 1, out 2 + 1 + 0.5 = 12.75 fF
+    # couplings 2 (0.8 + 1.4) = 4.4 fF; (300 + 17.15 + 7.0 + 22.5) fF * 3.3^2 / 4 = 0.9438 pJ
+    chain = [Stage(1, 1.0, 1, 2.0), Stage(2, 2.0, 2, 4.0)]
     calibration = {"cin_ff_um": 1.5, "cd_n_ff_um": 0.4, "cd_p_ff_um": 0.5}
     found = effort.analytic_energy_pj(chain, calibration, 3.3, wiring=WIRING)
-    assert found["gate_ff"] == 22.5 and found["drain_ff"] == 7.0 and found["wire_ff"] == 13.7
-    assert found["energy_pj_bit"] == pytest.approx(0.9344, abs=1e-4)
+    assert found["gate_ff"] == 22.5 and found["drain_ff"] == 7.0 and found["wire_ff"] == 17.15
+    assert found["energy_pj_bit"] == pytest.approx(0.9438, abs=1e-4)
 
 
 # sizing report
 
 def sizes_file():
-    stage = {"nf": 2, "wn_um": 1.0, "wp_um": 2.5}
+    stage = {"nf_n": 2, "wn_um": 1.0, "nf_p": 1, "wp_um": 2.5}
     figures = {
         "t_rise_ps": 190.0, "t_fall_ps": 185.0, "t_inner_ps": 250.0, "c_in_ff": 12.0, "energy_pj_bit": 3.2,
-        "pulse_high_peak_pct": 101.0, "pulse_low_trough_pct": -1.0, "pulse_high_width_ps": 470.0,
-        "pulse_low_width_ps": 480.0, "analytic": {"energy_pj_bit": 2.9}, "round": 1, "stages": [stage, stage],
+        "eye_pct": 98.7, "pulse_high_peak_pct": 101.0, "pulse_low_trough_pct": -1.0, "pulse_high_width_ps": 470.0,
+        "pulse_low_width_ps": 480.0, "analytic": {"energy_pj_bit": 2.9}, "round": 1, "label": "formula",
+        "stages": [stage, stage],
     }
     corner = {"corner": "tt", "temp_c": 27, "vdd": 3.3, "gamma": 2.4, "tau_ps": 21.5, "p": 1.6, "residual_ps": 0.4,
               "cin_ff_um": 1.7, "cd_n_ff_um": 0.45, "cd_p_ff_um": 0.41, "jn_ua_um": 320.0}
+    wells = {"tt": {"well_share": 0.00123}, "ff": {"well_share": 0.0042}}
     return {
         "stages": [stage, stage],
         "source": "abc1234",
         "calibration": {"fanout": {"tt": corner, "ss": dict(corner, corner="ss", temp_c=100, vdd=2.97)}},
         "optimum": dict(figures, rho=3.9, c_in_first_ff=18.0, path_effort=17.8, stages_ideal=2.1, stage_count=2,
-                        effort=4.2, delay_ps=230.0, t_rise_ps=401.5),
+                        effort=4.2, delay_ps=230.0, t_rise_ps=401.5, label="optimum", eye_pct=None),
         "formula": dict(figures, c_load_ff=320.0, t_f_ps=200.0, corner="ss", temp_c=100, vdd=2.97, wn_last_um=21.7,
                         effort=3.1, stages_ideal=3.2, stages_off_optimum=0.8, max_bit_rate_gbps=11.2, t_fall_ps=277.7),
-        "search": dict(figures, stage_count=6, candidates=52, runs=7, round=3, t_rise_ps=192.9,
-                       limits={"t_out_max_ps": 194.0, "t_inner_max_ps": 300.0, "c_in_max_ff": 18.0},
-                       benches={"edges": "ss, 100 C, 2.97 V", "energy": "tt, 27 C, 3.63 V"},
-                       best_by_stage_count=[dict(figures, stage_count=4, t_rise_ps=198.7, round=2),
-                                            dict(figures, stage_count=6, round=3)]),
+        "search": dict(figures, stage_count=6, candidates=52, runs=7, round=3, t_rise_ps=192.9, label="n6_r3_g2+",
+                       energy_tt_pj_bit=3.15,
+                       limits={"t_out_max_ps": 194.0, "c_in_max_ff": 18.0, "eye_min_pct": 95.0, "inner_margin": 0.1,
+                               "well_max_share": 0.01},
+                       benches={"edges": "ss, 100 C, 2.97 V", "energy": "ff, -40 C, 3.63 V", "eye": "ss, 100 C, 2.97 V"},
+                       wells=[{"label": "n6_r3_g2+", "corners": wells, "holds": True}],
+                       best_by_stage_count=[dict(figures, stage_count=4, t_rise_ps=198.7, round=2, label="n4_r2",
+                                                 holds_limits=True, violations=[]),
+                                            dict(figures, stage_count=6, round=3, label="n6_r3_g2+",
+                                                 holds_limits=True, violations=[])]),
     }
 
 
@@ -137,7 +145,8 @@ def test_report_holds_every_step():
     for label in ("2. optimum", "3. bit-rate first", "4. searched, best of 4 stages", "4. searched, chosen (6 stages)"):
         assert label in text
     for figure in ("401.5 / 185.0", "190.0 / 277.7", "198.7 / 185.0", "192.9 / 185.0", "3.200", "2.900",
-                   "21.50", "1.600", "11.2 Gb/s", "abc1234", "``round3/edges``"):
+                   "21.50", "1.600", "11.2 Gb/s", "abc1234", "round 3, ``n6_r3_g2+``", "2 x 1.000 / 2 x 1.000",
+                   "1 x 2.500", "98.7", "3.150 pJ", "0.123", "0.420"):
         assert figure in text, figure
 
 
@@ -181,9 +190,16 @@ def test_report_command_writes_the_page(tmp_path):
     assert "Driver sizing" in (tmp_path / "sizing.rst").read_text()
 
 
-def test_report_names_pmos_fingers_in_the_band():
+def test_report_marks_a_figure_that_was_not_run():
+    text = report.render(sizes_file())
+    row = text.split("   * - PRBS7 eye, inner nets 10 % heavier (%)\n", 1)[1].splitlines()
+    assert [line.strip() for line in row[:2]] == ["- -", "- 98.7"]
+
+
+def test_report_names_a_stage_count_without_a_holding_chain():
     sizes = sizes_file()
-    assert "inside the 3.0 to 3.5 um band" not in report.render(sizes)
-    sizes["stages"] = [{"nf": 2, "wn_um": 1.0, "wp_um": 3.005}, {"nf": 4, "wn_um": 1.0, "wp_um": 3.5}]
+    assert "No chain of" not in report.render(sizes)
+    sizes["search"]["best_by_stage_count"][0].update(holds_limits=False, violations=["t_fall", "eye"])
     text = report.render(sizes)
-    assert "PMOS fingers of 3.005 um, inside the 3.0 to 3.5 um band" in text
+    assert "4. searched, nearest miss of 4 stages" in text
+    assert "No chain of 4 stages held every limit. Its nearest miss breaks t_fall, eye." in text

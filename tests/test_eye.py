@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from shunt_tiles import eye
-from shunt_tiles.sizing.benches import prbs7
+from shunt_tiles.prbs import prbs7
 
 VDD = 3.3
 BIT = 500.0

@@ -5,15 +5,20 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
+
+from shunt_tiles.examples import examples
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
 KIT_PREFIX = "sky130_fd_pr__"
-CELLS = ("mos", "inverter", "driver")
+CONFIG = ROOT / "signoff" / "driver.toml"
+EXAMPLE_NAMES = [example.name for example in examples()]
+CELLS = ("driver", *EXAMPLE_NAMES)
 
 
 def _environment(**extra):
@@ -33,8 +38,8 @@ def hdl21_python():
     return HDL21_PYTHON
 
 
-def generate(python, sizing, out, **environment):
-    command = [str(python), "-m", "shunt_tiles.netlist", "--sizing", str(sizing), "--out", str(out)]
+def generate(python, sizing, out, *flags, **environment):
+    command = [str(python), "-m", "shunt_tiles.netlist", *(["--sizing", str(sizing)] if sizing else []), *flags, "--out", str(out)]
     return subprocess.run(command, cwd=ROOT, env=_environment(**environment), capture_output=True, text=True, timeout=120)
 
 
@@ -76,8 +81,9 @@ def parse(text):
 @pytest.fixture(scope="module")
 def generated(hdl21_python, tmp_path_factory):
     out = tmp_path_factory.mktemp("spice")
-    result = generate(hdl21_python, CASES / "sizing.json", out)
+    result = generate(hdl21_python, CASES / "sizing.json", out, "--examples")
     assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{cell}.spice" for cell in CELLS)
     return {cell: (out / f"{cell}.spice").read_text() for cell in CELLS}
 
 
@@ -118,8 +124,15 @@ def test_stages_follow_sizing(generated):
         assert ports == ["in", "out", "vdd", "vss"]
         assert len(devices) == 2
         nmos, pmos = sorted(devices, key=lambda device: device[2])
-        check_device(nmos, "nfet_g5v0d10v5", ["out", "in", "vss", "vss"], stage["wn_um"], sizing["l_um"], stage["nf"])
-        check_device(pmos, "pfet_g5v0d10v5", ["out", "in", "vdd", "vdd"], stage["wp_um"], sizing["l_um"], stage["nf"])
+        check_device(nmos, "nfet_g5v0d10v5", ["out", "in", "vss", "vss"], stage["wn_um"], sizing["l_um"], stage["nf_n"])
+        check_device(pmos, "pfet_g5v0d10v5", ["out", "in", "vdd", "vdd"], stage["wp_um"], sizing["l_um"], stage["nf_p"])
+        assert f"nfn{stage['nf_n']}_" in model and f"nfp{stage['nf_p']}_" in model
+
+
+def test_case_has_unequal_counts_both_ways():
+    stages = sizing_case()["stages"]
+    assert any(stage["nf_n"] > stage["nf_p"] for stage in stages)
+    assert any(stage["nf_n"] < stage["nf_p"] for stage in stages)
 
 
 def test_one_subcircuit_per_size(generated):
@@ -139,25 +152,69 @@ def test_driver_is_self_contained(generated):
             assert model in subcircuits or model.startswith(KIT_PREFIX)
 
 
-def test_inverter_cell_matches_driver(generated):
-    inverters = parse(generated["inverter"])
-    in_driver = parse(generated["driver"])
-    del in_driver["driver"]
-    assert inverters == in_driver
-
-
-def test_mos_cell_has_each_device(generated):
-    sizing = sizing_case()
-    first = sizing["stages"][0]
-    subcircuits = parse(generated["mos"])
-    assert len(subcircuits) == 2
-    found = {}
-    for ports, devices in subcircuits.values():
-        assert ports == ["d", "g", "s", "b"]
+# Tile examples
+@pytest.mark.parametrize("example", examples(), ids=EXAMPLE_NAMES)
+def test_example_netlist_follows_the_list(generated, example):
+    subcircuits = parse(generated[example.name])
+    assert list(subcircuits) == [example.name]
+    ports, devices = subcircuits[example.name]
+    assert ports == list(example.ports)
+    values = example.parameters
+    if example.tile == "mos":
         assert len(devices) == 1
-        found[devices[0][2]] = devices[0]
-    check_device(found[KIT_PREFIX + "nfet_g5v0d10v5"], "nfet_g5v0d10v5", ["d", "g", "s", "b"], first["wn_um"], sizing["l_um"], first["nf"])
-    check_device(found[KIT_PREFIX + "pfet_g5v0d10v5"], "pfet_g5v0d10v5", ["d", "g", "s", "b"], first["wp_um"], sizing["l_um"], first["nf"])
+        check_device(devices[0], values["device"], ["d", "g", "s", "b"], values["w"], values["l"], values["nf"])
+    else:
+        nmos, pmos = sorted(devices, key=lambda device: device[2])
+        check_device(nmos, "nfet_g5v0d10v5", ["out", "in", "vss", "vss"], values["wn"], values["l"], values["nf_n"])
+        check_device(pmos, "pfet_g5v0d10v5", ["out", "in", "vdd", "vdd"], values["wp"], values["l"], values["nf_p"])
+
+
+def test_example_netlists_are_the_schematics_in_signoff():
+    with CONFIG.open("rb") as stream:
+        cells = {cell["name"]: cell for cell in tomllib.load(stream)["cell"]}
+    for example in examples():
+        assert cells[example.name]["schematic"] == f"build/spice/{example.name}.spice"
+        assert cells[example.name]["ports"].split() == list(example.ports)
+
+
+def test_sizing_alone_writes_the_driver_alone(hdl21_python, tmp_path):
+    result = generate(hdl21_python, CASES / "sizing.json", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["driver.spice"]
+
+
+def test_nothing_asked_is_refused(hdl21_python, tmp_path):
+    result = generate(hdl21_python, None, tmp_path / "spice")
+    assert result.returncode == 2
+    assert "give --sizing, --examples or both" in result.stderr
+    assert not (tmp_path / "spice").exists()
+
+
+GARBLED_EXAMPLES = """
+import sys
+from shunt_tiles import examples
+from shunt_tiles.netlist.__main__ import main
+
+examples.EXAMPLES = examples.EXAMPLES[:1] + (("mos_bad", "mos", {sizes}),)
+sys.exit(main(["--examples", "--out", sys.argv[1]]))
+"""
+
+
+@pytest.mark.parametrize("sizes, fragments", [
+    ('{"device": "nfet_g5v0d10v5", "l": 0.5, "nf": 2}', ["example mos_bad", "parameter w is missing"]),
+    ('{"device": "nfet_g5v0d10v5", "w": "wide", "l": 0.5, "nf": 2}', ["example mos_bad", "w = 'wide'"]),
+    ('{"device": "nfet_g5v0d10v5", "w": 1.0, "l": 0.5, "nf": 0}', ["example mos_bad", "nf = 0"]),
+], ids=["w_missing", "w_text", "nf_under"])
+def test_bad_example_fails_and_writes_nothing(hdl21_python, tmp_path, sizes, fragments):
+    out = tmp_path / "spice"
+    probe = GARBLED_EXAMPLES.format(sizes=sizes)
+    result = subprocess.run([str(hdl21_python), "-c", probe, str(out)], cwd=ROOT, env=_environment(), capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stderr.startswith("netlist: error: ")
+    for fragment in fragments:
+        assert fragment in result.stderr
+    assert not out.exists()
 
 
 def test_sizes_at_the_limits_pass_and_share(hdl21_python, tmp_path):
@@ -169,14 +226,14 @@ def test_sizes_at_the_limits_pass_and_share(hdl21_python, tmp_path):
     assert len(models) == 2 and models[0] == models[1]
     nmos, pmos = sorted(subcircuits[models[0]][1], key=lambda device: device[2])
     check_device(nmos, "nfet_g5v0d10v5", ["out", "in", "vss", "vss"], 0.42, 0.5, 1)
-    check_device(pmos, "pfet_g5v0d10v5", ["out", "in", "vdd", "vdd"], 4.0, 0.5, 1)
+    check_device(pmos, "pfet_g5v0d10v5", ["out", "in", "vdd", "vdd"], 5.0, 0.5, 1)
 
 
 # Repeatability
 def test_same_input_same_bytes(hdl21_python, tmp_path):
     first, second = tmp_path / "first", tmp_path / "second" / "deeper"
     for out, seed in ((first, "1"), (second, "2")):
-        result = generate(hdl21_python, CASES / "sizing.json", out, PYTHONHASHSEED=seed)
+        result = generate(hdl21_python, CASES / "sizing.json", out, "--examples", PYTHONHASHSEED=seed)
         assert result.returncode == 0, result.stderr
 
     for cell in CELLS:
@@ -189,11 +246,16 @@ def test_same_input_same_bytes(hdl21_python, tmp_path):
 # Bad input
 BAD_SIZING = [
     ("w_under.json", ["stage 2", "NMOS", "w = 0.415", "under the minimum"]),
-    ("w_over.json", ["stage 2", "PMOS", "w = 4.005", "over the set maximum"]),
+    ("w_over.json", ["stage 2", "PMOS", "w = 5.005", "over the set maximum"]),
     ("l_under.json", ["l = 0.495", "under the minimum"]),
-    ("nf_under.json", ["stage 2", "nf = 0", "under the minimum"]),
-    ("nf_fraction.json", ["stage 2", "nf = 2.5", "integer"]),
-    ("finger_max_over.json", ["finger_max = 4.5", "over the library maximum"]),
+    ("nf_under.json", ["stage 2", "NMOS", "nf = 0", "under the minimum"]),
+    ("nf_p_under.json", ["stage 3", "PMOS", "nf = 0", "under the minimum"]),
+    ("nf_fraction.json", ["stage 2", "NMOS", "nf = 2.5", "integer"]),
+    ("nf_p_text.json", ["stage 4", "PMOS", "nf = '32'", "integer"]),
+    ("nf_n_missing.json", ["stage 2 has no nf_n"]),
+    ("nf_p_missing.json", ["stage 3 has no nf_p"]),
+    ("one_count.json", ["stage 1 has no nf_n"]),
+    ("finger_max_over.json", ["finger_max = 5.005", "over the library maximum"]),
     ("wn_nan.json", ["stage 2", "wn_um", "not a finite number"]),
     ("wn_text.json", ["stage 2", "wn_um", "must be a number"]),
     ("wp_missing.json", ["stage 2", "has no wp_um"]),
@@ -226,13 +288,16 @@ calls = {
     "thin-oxide device": lambda: mos("nfet_01v8", 2.0),
     "full model name": lambda: mos("sky130_fd_pr__nfet_g5v0d10v5", 2.0),
     "w under": lambda: mos("nfet_g5v0d10v5", 0.415),
-    "w over": lambda: mos("pfet_g5v0d10v5", 4.005),
+    "w over": lambda: mos("pfet_g5v0d10v5", 5.005),
     "l under": lambda: mos("nfet_g5v0d10v5", 2.0, l=0.495),
     "nf under": lambda: mos("nfet_g5v0d10v5", 2.0, nf=0),
-    "inverter PMOS over": lambda: inverter(2, 2.0, 4.005),
+    "inverter PMOS over": lambda: inverter(2, 2.0, 2, 5.005),
+    "inverter PMOS count under": lambda: inverter(2, 2.0, 0, 4.0),
+    "inverter NMOS count under": lambda: inverter(0, 2.0, 2, 4.0),
     "no stages": lambda: driver([]),
-    "stage 2 NMOS under": lambda: driver([(1, 1.5, 4.0), (2, 0.3, 4.0)]),
-    "odd stage count": lambda: driver([(1, 1.5, 4.0), (2, 2.0, 4.0), (6, 2.0, 4.0)]),
+    "stage 2 NMOS under": lambda: driver([(1, 1.5, 2, 4.0), (2, 0.3, 4, 4.0)]),
+    "stage 2 PMOS count": lambda: driver([(1, 1.5, 2, 4.0), (2, 2.0, 1.5, 4.0)]),
+    "odd stage count": lambda: driver([(1, 1.5, 2, 4.0), (2, 2.0, 4, 4.0), (6, 2.0, 12, 4.0)]),
 }
 found = {}
 for label, call in calls.items():
@@ -248,12 +313,15 @@ API_ERRORS = {
     "thin-oxide device": ["device 'nfet_01v8' is unknown"],
     "full model name": ["device 'sky130_fd_pr__nfet_g5v0d10v5' is unknown"],
     "w under": ["w = 0.415", "under the minimum"],
-    "w over": ["w = 4.005", "over the set maximum"],
+    "w over": ["w = 5.005", "over the set maximum"],
     "l under": ["l = 0.495", "under the minimum"],
     "nf under": ["nf = 0", "under the minimum"],
-    "inverter PMOS over": ["PMOS", "w = 4.005"],
+    "inverter PMOS over": ["PMOS", "w = 5.005"],
+    "inverter PMOS count under": ["PMOS", "nf = 0"],
+    "inverter NMOS count under": ["NMOS", "nf = 0"],
     "no stages": ["stages is empty"],
     "stage 2 NMOS under": ["stage 2 NMOS", "w = 0.3"],
+    "stage 2 PMOS count": ["stage 2 PMOS", "nf = 1.5", "integer"],
     "odd stage count": ["3 stages invert the signal"],
 }
 
@@ -294,23 +362,31 @@ def test_generators_refuse_non_finite_sizes(hdl21_python, w, l):
 # Simulation
 SANITY_DECK = """* netlist sanity at tt
 .lib {kit} tt
-.include {out}/mos.spice
-.include {out}/driver.spice
+{includes}
 vdd vdd 0 3.3
 vn dn 0 3.3
-xn dn vdd 0 0 mos_nfet_g5v0d10v5_nf1_w1p5_l0p5
+xn dn vdd 0 0 mos_nfet_w5_nf1
+vn16 dn16 0 3.3
+xn16 dn16 vdd 0 0 mos_nfet_w5_nf16
 vp dp 0 0
-xp dp 0 vdd vdd mos_pfet_g5v0d10v5_nf1_w4_l0p5
+xp dp 0 vdd vdd mos_pfet_w5_nf1
+vp16 dp16 0 0
+xp16 dp16 0 vdd vdd mos_pfet_w5_nf16
 vo wide 0 3.3
-xwide vdd wide vdd 0 inverter_nf16_wn2_wp4_l0p5
+xwide vdd wide vdd 0 inverter_nfn16_wn2_nfp32_wp4_l0p5
+vq widep 0 0
+xwidep 0 widep vdd 0 inverter_nfn16_wn2_nfp32_wp4_l0p5
 vlow low 0 0
 xlow low out_low vdd 0 driver
 xhigh vdd out_high vdd 0 driver
 .control
 op
-print -i(vn)/1.5
-print i(vp)/4
+print -i(vn)/5
+print -i(vn16)/80
+print i(vp)/5
+print i(vp16)/80
 print -i(vo)/32
+print i(vq)/128
 print v(out_low)
 print v(out_high)
 print v(xlow.n3)
@@ -330,7 +406,8 @@ def test_devices_conduct_in_ngspice(generated, tmp_path):
     for cell in CELLS:
         (tmp_path / f"{cell}.spice").write_text(generated[cell])
     deck = tmp_path / "sanity.sp"
-    deck.write_text(SANITY_DECK.format(kit=kit, out=tmp_path))
+    includes = "\n".join(f".include {tmp_path}/{cell}.spice" for cell in CELLS)
+    deck.write_text(SANITY_DECK.format(kit=kit, includes=includes))
     result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, env=_environment(SPICE_USERINIT_DIR=str(ROOT)),
                             capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
@@ -338,17 +415,21 @@ def test_devices_conduct_in_ngspice(generated, tmp_path):
     assert not re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE), log
 
     values = dict(re.findall(r"^(\S+) = ([-+0-9.e]+)\s*$", log, re.MULTILINE))
-    assert len(values) == 6, log
-    nmos_per_um = float(values["-i(vn)/1.5"])
-    pmos_per_um = float(values["i(vp)/4"])
+    assert len(values) == 9, log
+    nmos_per_um = float(values["-i(vn)/5"])
+    pmos_per_um = float(values["i(vp)/5"])
     wide_per_um = float(values["-i(vo)/32"])
+    wide_p_per_um = float(values["i(vq)/128"])
 
-    # thick-oxide saturation current at 3.3 V, in A per um of gate
-    assert 250e-6 < nmos_per_um < 450e-6
-    assert 100e-6 < pmos_per_um < 250e-6
+    # thick-oxide saturation current at 3.3 V, in A per um of gate, for 5 um fingers and the driver's 2 and 4 um ones
+    for nmos in (nmos_per_um, wide_per_um):
+        assert 250e-6 < nmos < 450e-6
+    for pmos in (pmos_per_um, wide_p_per_um):
+        assert 100e-6 < pmos < 250e-6
 
-    # sixteen 2 um fingers carry 32 um worth, which only m gives
-    assert wide_per_um == pytest.approx(nmos_per_um, rel=0.05)
+    # sixteen fingers carry sixteen times one, which only m gives
+    assert float(values["-i(vn16)/80"]) == pytest.approx(nmos_per_um, rel=1e-3)
+    assert float(values["i(vp16)/80"]) == pytest.approx(pmos_per_um, rel=1e-3)
 
     assert float(values["v(out_low)"]) < 0.01
     assert float(values["v(out_high)"]) > 3.29

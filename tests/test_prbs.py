@@ -3,7 +3,7 @@
 import re
 
 from shunt_tiles import prbs
-from shunt_tiles.sizing.benches import BIT_PS, prbs7
+from shunt_tiles.prbs import BIT_PS, prbs7
 
 
 def test_bits_are_warmup_period_and_1010():

@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from shunt_tiles.sizing.benches import PRBS_BITS, prbs7
+from shunt_tiles.prbs import PRBS_BITS, prbs7
 
 WAVE = "prbs_wave.txt"
 WINDOWS = "prbs_windows.txt"

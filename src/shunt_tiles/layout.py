@@ -1,4 +1,4 @@
-"""Writes the GDS of the driver and of one example of each tile."""
+"""Writes the GDS of the driver and of the tile examples."""
 
 import argparse
 import sys
@@ -6,17 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from shunt_tiles import sizes, tech
+from shunt_tiles import examples, params, sizes, tech
 from shunt_tiles.blocks import driver
-from shunt_tiles.tiles import inverter, mos, urail
-
-# the tile examples take the input stage's sizes, as the netlist generator's examples do
-EXAMPLES = {
-    "mos_nfet": lambda layout, s: mos.build(layout, "nfet_g5v0d10v5", s.stages[0].wn, s.l, s.stages[0].nf, s.finger_max),
-    "mos_pfet": lambda layout, s: mos.build(layout, "pfet_g5v0d10v5", s.stages[0].wp, s.l, s.stages[0].nf, s.finger_max),
-    "inverter": lambda layout, s: inverter.build(layout, s.stages[0].nf, s.stages[0].wn, s.stages[0].wp, s.l, s.finger_max),
-    "urail": lambda layout, s: urail.build(layout, 10.0, 3.0),
-}
+from shunt_tiles.tiles import inverter, mos
 
 
 def new_layout():
@@ -34,23 +26,46 @@ def write(layout, cell, path):
     layout.write(str(path), options)
 
 
+def draw_example(layout, example):
+    """The example's tile, its top cell named after the example."""
+    values = example.parameters
+    if example.tile == "mos":
+        cell = mos.build(layout, values["device"], values["w"], values["l"], values["nf"], rails=True)
+    else:
+        cell = inverter.build(layout, values["nf_n"], values["wn"], values["nf_p"], values["wp"], values["l"])
+    cell.name = example.name
+    return cell
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sizing", required=True)
+    parser.add_argument("--sizing", help="sizes file of the driver, such as build/driver/sizing.json")
+    parser.add_argument("--examples", action="store_true", help="the tile examples of shunt_tiles.examples")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    if not args.sizing and not args.examples:
+        parser.error("give --sizing, --examples or both")
     out = Path(args.out)
+
+    # everything is drawn before anything is written, so a bad input leaves no file behind
+    drawn = []
     try:
-        sizing = sizes.load(args.sizing)
-    except sizes.SizingError as error:
+        if args.sizing:
+            layout = new_layout()
+            drawn.append((layout, driver.build(layout, sizes.load(args.sizing)), "driver"))
+        if args.examples:
+            for example in examples.examples():
+                layout = new_layout()
+                try:
+                    drawn.append((layout, draw_example(layout, example), example.name))
+                except params.ParameterError as error:
+                    raise examples.ExampleError(f"example {example.name}: {error}") from None
+    except (sizes.SizingError, examples.ExampleError, params.ParameterError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
 
-    layout = new_layout()
-    write(layout, driver.build(layout, sizing), out / "driver.gds")
-    for name, make in EXAMPLES.items():
-        layout = new_layout()
-        write(layout, make(layout, sizing), out / f"{name}.gds")
+    for layout, cell, name in drawn:
+        write(layout, cell, out / f"{name}.gds")
     return 0
 
 

@@ -10,7 +10,7 @@ L_MIN_UM = 0.5
 NF_MIN = 1
 
 # the set maximum finger width; longer fingers add gate and diffusion resistance
-FINGER_MAX_UM = 4.0
+FINGER_MAX_UM = 5.0
 
 
 class ParameterError(ValueError):

@@ -1,11 +1,12 @@
-"""Writes the prbs bench deck, run as python -m shunt_tiles.prbs benches/prbs.sp."""
+"""The prbs bench: its PRBS7 stimulus, and its deck, written by python -m shunt_tiles.prbs benches/prbs.sp."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from shunt_tiles.sizing.benches import BIT_PS, PRBS_BITS, prbs7, pwl_points
-
+BIT_PS = 500.0
+RAMP_PS = 50.0
+PRBS_BITS = 127
 WARMUP_BITS = 4
 PERIODIC_WARMUP_BITS = 4
 PERIODIC_BITS = 8
@@ -15,6 +16,31 @@ MAX_STEP_PS = 5
 WAVE_FILE = "prbs_wave.txt"
 WINDOWS_FILE = "prbs_windows.txt"
 POINTS_PER_LINE = 6
+
+
+def prbs7(seed=0x7F):
+    """One period of x^7 + x^6 + 1, starting from seed."""
+    state = seed
+    bits = []
+    for _ in range(PRBS_BITS):
+        bits.append(state & 1)
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+def pwl_points(bits, high):
+    """Time in ps and level of each corner of a waveform that holds each bit for one bit time with
+    RAMP_PS edges; the high level is a number or a parameter text such as {vdd}."""
+    levels = ("0", high if isinstance(high, str) else f"{high:g}")
+    points = [(0.0, levels[bits[0]])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = index * BIT_PS
+            points.append((start, levels[bits[index - 1]]))
+            points.append((start + RAMP_PS, levels[bits[index]]))
+    points.append((len(bits) * BIT_PS, levels[bits[-1]]))
+    return points
 
 
 def bits():

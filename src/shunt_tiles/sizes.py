@@ -16,8 +16,9 @@ class SizingError(ValueError):
 
 
 class Stage(NamedTuple):
-    nf: int
+    nf_n: int
     wn: float
+    nf_p: int
     wp: float
 
 
@@ -69,17 +70,18 @@ def read_sizing(path):
         stage_where = f"{path}: stage {index}"
         if not isinstance(record, dict):
             raise SizingError(f"{stage_where} must be a JSON object")
-        if "nf" not in record:
-            raise SizingError(f"{stage_where} has no nf")
+        for key in ("nf_n", "nf_p"):
+            if key not in record:
+                raise SizingError(f"{stage_where} has no {key}")
         wn = _number(record, "wn_um", stage_where)
         wp = _number(record, "wp_um", stage_where)
-        stages.append(Stage(record["nf"], wn, wp))
+        stages.append(Stage(record["nf_n"], wn, record["nf_p"], wp))
 
     return Sizing(l, finger_max, tuple(stages))
 
 
-def check_inverter(nf, wn, wp, l, finger_max):
-    for device, w, side in ((NFET, wn, "NMOS"), (PFET, wp, "PMOS")):
+def check_inverter(nf_n, wn, nf_p, wp, l, finger_max):
+    for device, nf, w, side in ((NFET, nf_n, wn, "NMOS"), (PFET, nf_p, wp, "PMOS")):
         try:
             check_mos(device, w, l, nf, finger_max)
         except ParameterError as error:
@@ -91,9 +93,9 @@ def check_stages(stages, l, finger_max):
         raise ParameterError("stages is empty; the driver needs at least one stage")
     if len(stages) % 2:
         raise ParameterError(f"stages: {len(stages)} stages invert the signal; the driver needs an even count")
-    for index, (nf, wn, wp) in enumerate(stages, start=1):
+    for index, (nf_n, wn, nf_p, wp) in enumerate(stages, start=1):
         try:
-            check_inverter(nf, wn, wp, l, finger_max)
+            check_inverter(nf_n, wn, nf_p, wp, l, finger_max)
         except ParameterError as error:
             raise ParameterError(f"stage {index} {error}") from None
 

@@ -128,14 +128,17 @@ def parse_measures(log, names):
     return result
 
 
-def compose(title, corner, body, temp=None):
-    """A whole deck: title, kit models at the corner, the circuit and its analyses, and the echo."""
+def compose(title, corner, body, temp=None, control=()):
+    """A whole deck: title, kit models at the corner, the circuit and its analyses, and the echo.
+
+    In batch mode ngspice runs the dot analyses only after the control block, so an analysis
+    whose vectors must be written goes into control, ahead of the echo.
+    """
     settings = expected_settings()
     lines = [f"* {title}", model_lib(corner)]
     if temp is not None:
         lines.append(f".temp {temp}")
-    # In batch mode ngspice runs the dot analyses by itself, so the control block only echoes.
-    lines += [body.rstrip(), ".control", *settings_echo(settings), ".endc", ".end", ""]
+    lines += [body.rstrip(), ".control", *control, *settings_echo(settings), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,10 +1,10 @@
-"""Hdl21 generators for the mos and inverter tiles and for the inverter-chain driver.
+"""Hdl21 generators for the mos and inverter tiles, their examples and the inverter-chain driver.
 
 Each generator checks its sizes with check_mos from shunt_tiles.params before it builds
-anything, and returns one Hdl21 module per distinct size, named after that size, so that
-equal stages share a subcircuit and two files never define one name in two ways. Every
-transistor is an instance of the kit's subcircuit with w and l in um and the finger count
-written as the SPICE multiplier m.
+anything, and returns one Hdl21 module per distinct size, named after that size (or after the
+tile example that asks for it), so that equal stages share a subcircuit and two files never define one name in two ways. Every
+transistor is an instance of the kit's subcircuit with w and l in um and its own finger count
+written as the SPICE multiplier m, so an inverter's NMOS and PMOS may have different counts.
 """
 
 import io
@@ -55,10 +55,10 @@ def _transistor(device, w, l, nf):
     return _kit_device(device)(FingerParams(w=float(w), l=float(l), m=nf))
 
 
-# Modules by size
+# Modules by size, or by an example's name
 @cache
-def _mos(device, w, l, nf):
-    module = h.Module(name=f"mos_{device}_nf{nf}_w{_tag(w)}_l{_tag(l)}")
+def _mos(device, w, l, nf, name=None):
+    module = h.Module(name=name or f"mos_{device}_nf{nf}_w{_tag(w)}_l{_tag(l)}")
     for port in ("d", "g", "s", "b"):
         module.add(h.Inout(name=port))
     module.add(_transistor(device, w, l, nf)(d=module.d, g=module.g, s=module.s, b=module.b), name="m")
@@ -66,14 +66,14 @@ def _mos(device, w, l, nf):
 
 
 @cache
-def _inverter(nf, wn, wp, l):
-    module = h.Module(name=f"inverter_nf{nf}_wn{_tag(wn)}_wp{_tag(wp)}_l{_tag(l)}")
+def _inverter(nf_n, wn, nf_p, wp, l, name=None):
+    module = h.Module(name=name or f"inverter_nfn{nf_n}_wn{_tag(wn)}_nfp{nf_p}_wp{_tag(wp)}_l{_tag(l)}")
     gate = module.add(h.Input(name="in"))
     drain = module.add(h.Output(name="out"))
     vdd = module.add(h.Inout(name="vdd"))
     vss = module.add(h.Inout(name="vss"))
-    module.add(_transistor(NFET, wn, l, nf)(d=drain, g=gate, s=vss, b=vss), name="n")
-    module.add(_transistor(PFET, wp, l, nf)(d=drain, g=gate, s=vdd, b=vdd), name="p")
+    module.add(_transistor(NFET, wn, l, nf_n)(d=drain, g=gate, s=vss, b=vss), name="n")
+    module.add(_transistor(PFET, wp, l, nf_p)(d=drain, g=gate, s=vdd, b=vdd), name="p")
     return module
 
 
@@ -88,25 +88,25 @@ def _driver(stages, l):
     inner = [module.add(h.Signal(name=f"n{index}")) for index in range(1, len(stages))]
     nets = [source, *inner, sink]
     for index, stage in enumerate(stages, start=1):
-        cell = _inverter(stage.nf, stage.wn, stage.wp, l)
+        cell = _inverter(stage.nf_n, stage.wn, stage.nf_p, stage.wp, l)
         module.add(cell(**{"in": nets[index - 1], "out": nets[index], "vdd": vdd, "vss": vss}), name=f"stage{index}")
     return module
 
 
 # Checked entry points
-def mos(device, w, l=L_MIN_UM, nf=1, finger_max=FINGER_MAX_UM):
+def mos(device, w, l=L_MIN_UM, nf=1, finger_max=FINGER_MAX_UM, name=None):
     check_mos(device, w, l, nf, finger_max)
-    return _mos(device, float(w), float(l), nf)
+    return _mos(device, float(w), float(l), nf, name)
 
 
-def inverter(nf, wn, wp, l=L_MIN_UM, finger_max=FINGER_MAX_UM):
-    check_inverter(nf, wn, wp, l, finger_max)
-    return _inverter(nf, float(wn), float(wp), float(l))
+def inverter(nf_n, wn, nf_p, wp, l=L_MIN_UM, finger_max=FINGER_MAX_UM, name=None):
+    check_inverter(nf_n, wn, nf_p, wp, l, finger_max)
+    return _inverter(nf_n, float(wn), nf_p, float(wp), float(l), name)
 
 
 def driver(stages, l=L_MIN_UM, finger_max=FINGER_MAX_UM):
     check_stages(stages, l, finger_max)
-    checked = tuple(Stage(nf, float(wn), float(wp)) for nf, wn, wp in stages)
+    checked = tuple(Stage(nf_n, float(wn), nf_p, float(wp)) for nf_n, wn, nf_p, wp in stages)
     return _driver(checked, float(l))
 
 
@@ -118,22 +118,19 @@ def spice(modules, domain):
     return text.getvalue()
 
 
-def cell_netlists(sizing):
-    """Text of mos.spice, inverter.spice and driver.spice for one sizing."""
-    first = sizing.stages[0]
-    devices = [
-        mos(NFET, first.wn, sizing.l, first.nf, sizing.finger_max),
-        mos(PFET, first.wp, sizing.l, first.nf, sizing.finger_max),
-    ]
-    top = driver(sizing.stages, sizing.l, sizing.finger_max)
+def driver_netlist(sizing):
+    """Text of driver.spice for one sizing."""
+    return spice([driver(sizing.stages, sizing.l, sizing.finger_max)], "driver")
 
-    inverters = {}
-    for stage in sizing.stages:
-        cell = inverter(stage.nf, stage.wn, stage.wp, sizing.l, sizing.finger_max)
-        inverters.setdefault(cell.name, cell)
 
-    return {
-        "mos": spice(devices, "mos"),
-        "inverter": spice(inverters.values(), "inverter"),
-        "driver": spice([top], "driver"),
-    }
+def example_netlists(examples):
+    """Text of <name>.spice for each checked example, its ports in the example's order."""
+    texts = {}
+    for example in examples:
+        values = example.parameters
+        if example.tile == "mos":
+            module = mos(values["device"], values["w"], values["l"], values["nf"], name=example.name)
+        else:
+            module = inverter(values["nf_n"], values["wn"], values["nf_p"], values["wp"], values["l"], name=example.name)
+        texts[example.name] = spice([module], example.name)
+    return texts

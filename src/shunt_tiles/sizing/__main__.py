@@ -10,13 +10,11 @@ from pathlib import Path
 
 from shunt_tiles.params import FINGER_MAX_UM
 from shunt_tiles.sizing import benches, calibrate, effort, fanout, formula, parasitics, search
-from shunt_tiles.sizing.chain import L_UM, LOAD_FF, Stage
+from shunt_tiles.prbs import PRBS_BITS, WARMUP_BITS
+from shunt_tiles.sizing.chain import L_UM, LOAD_FF, Shape, from_dict
 from shunt_tiles.spice import REPO_ROOT, SpiceError
 
-RESULT_KEYS = (
-    "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit",
-    "pulse_high_peak_pct", "pulse_low_trough_pct", "pulse_high_width_ps", "pulse_low_width_ps",
-)
+RESULT_KEYS = (*search.EDGE_KEYS, *search.PRBS_KEYS)
 
 
 def source():
@@ -30,26 +28,23 @@ def source():
 
 
 def figures(candidate, calibration):
-    """The simulated figures of one candidate, its stages and round, and its analytic energy."""
-    chain = stages_of(candidate)
-    analytic = effort.analytic_energy_pj(chain, calibration, benches.ENERGY_VDD)
+    """The simulated figures of one candidate, its stages and round, and its analytic energy at 3.63 V."""
+    chain = [from_dict(record) for record in candidate["stages"]]
     return {
+        "label": candidate["label"],
         "round": candidate["round"],
         "stages": candidate["stages"],
+        "shape": candidate["shape"],
         **{key: candidate[key] for key in RESULT_KEYS},
-        "analytic": analytic,
+        "analytic": effort.analytic_energy_pj(chain, calibration, search.WELL_VDD),
     }
-
-
-def stages_of(candidate):
-    return [Stage(item["nf"], item["wn_um"], item["wp_um"]) for item in candidate["stages"]]
 
 
 def size(out, work):
     # clear the folders of an earlier sizing, and nothing else under work
     if work.exists():
         for child in work.iterdir():
-            if child.is_dir() and (child.name == "calibration" or child.name.startswith("round")):
+            if child.is_dir() and (child.name in ("calibration", "wells") or child.name.startswith("round")):
                 shutil.rmtree(child)
     work.mkdir(parents=True, exist_ok=True)
 
@@ -61,8 +56,7 @@ def size(out, work):
     # step 2: optimum chain from the input bound to the load
     best_chain = effort.optimum(typical, search.C_IN_MAX_FF)
     optimum_shape = best_chain.pop("shape")
-    best_chain["c_in_first_ff"] = search.C_IN_MAX_FF
-    best_chain["corner"] = typical["corner"]
+    best_chain.update(c_in_first_ff=search.C_IN_MAX_FF, corner=typical["corner"])
 
     # step 3: bit-rate first, at the slow corner's gamma for equal delays
     first_guess = formula.formula(devices, gamma=slow["gamma"])
@@ -72,19 +66,21 @@ def size(out, work):
         stages_ideal=round(ideal, 3), stages_off_optimum=round(formula.STAGES - ideal, 3),
         max_bit_rate_gbps=round(effort.max_bit_rate_gbps(devices, slow["gamma"]), 2),
     )
+    formula_shape = Shape(first_guess["wn_last_um"], (first_guess["effort"],) * (formula.STAGES - 1),
+                          (first_guess["gamma"],) * formula.STAGES)
 
     # step 4: refinement
-    runner = search.Search(devices, first_guess, work, optimum=optimum_shape)
-    best = runner.run()
+    runner = search.Search(devices, work, starts=[("formula", formula_shape), ("optimum", optimum_shape)])
+    best, wells = runner.run()
     by_label = {item["label"]: item for item in runner.candidates if item["round"] == 1}
     best_chain.update(figures(by_label["optimum"], typical))
     first_guess.update(figures(by_label["formula"], typical))
     first_guess["calibration"] = devices
 
-    rows = search.best_by_stage_count(runner.candidates)
+    rows = search.best_by_stage_count([item for item in runner.candidates if item["label"] not in search.STARTS])
     for row in rows:
-        if "stages" in row:
-            row["analytic"] = effort.analytic_energy_pj(stages_of(row), typical, benches.ENERGY_VDD)
+        row["analytic"] = effort.analytic_energy_pj([from_dict(record) for record in row["stages"]], typical,
+                                                    search.WELL_VDD)
     chosen = figures(best, typical)
 
     report = {
@@ -97,42 +93,34 @@ def size(out, work):
         "optimum": best_chain,
         "formula": first_guess,
         "search": {
-            "runs": runner.runs + 1,
+            "runs": runner.runs,
             "candidates": len(runner.candidates),
             "stage_count": best["shape"]["stage_count"],
-            "round": best["round"],
-            **{key: best[key] for key in RESULT_KEYS},
-            "analytic": chosen["analytic"],
-            "effort_last": best["shape"]["effort_last"],
-            "effort_early": best["shape"]["effort_early"],
-            "gamma": round(best["wp_last_total"] / best["wn_last_total"], 4),
-            "wn_last_total_um": round(best["wn_last_total"], 3),
-            "wp_last_total_um": round(best["wp_last_total"], 3),
-            "shape_asked": best["shape"],
-            "searched_over_formula": round(best["wn_last_total"] / first_guess["wn_last_um"], 3),
+            **chosen,
+            "energy_tt_pj_bit": wells["corners"]["tt"]["energy_pj_bit"],
+            "wells": runner.wells,
             "limits": {
                 "t_out_max_ps": search.T_OUT_MAX_PS,
-                "t_inner_max_ps": search.T_INNER_MAX_PS,
+                "target_ps": search.TARGET_PS,
                 "c_in_max_ff": search.C_IN_MAX_FF,
+                "eye_min_pct": search.EYE_MIN_PCT,
+                "inner_margin": search.INNER_MARGIN,
+                "well_max_share": search.WELL_MAX_SHARE,
                 "pulse_peak_min_pct": search.PULSE_PEAK_MIN_PCT,
                 "pulse_width_ps": list(search.PULSE_WIDTH_PS),
-                "target_ps": search.TARGET_PS,
             },
-            "efforts": {str(count): efforts for count, efforts in search.EFFORTS.items()},
             "best_by_stage_count": rows,
             "benches": {
-                "edges": f"{benches.EDGE_CORNER}, {benches.EDGE_TEMP_C} C, {benches.EDGE_VDD} V",
-                "energy": (
-                    f"{benches.ENERGY_CORNER}, {benches.ENERGY_TEMP_C} C, {benches.ENERGY_VDD} V, PRBS7 at 2 Gb/s, "
-                    f"{benches.WARMUP_BITS} bits of warm-up, then one {benches.PRBS_BITS}-bit period integrated"
-                ),
+                "edges": "{}, {} C, {} V".format(*search.CORNERS["edges"]),
+                "energy": "{}, {} C, {} V".format(*search.CORNERS["energy"]) + (
+                    f", PRBS7 at 2 Gb/s through the source inverter, {WARMUP_BITS} bits of warm-up, then one "
+                    f"{PRBS_BITS}-bit period integrated, with the input's charge"),
+                "eye": "{}, {} C, {} V".format(*search.CORNERS["eye"]) + (
+                    f", every inner net {100 * search.INNER_MARGIN:.0f} % heavier"),
+                "wells": ", ".join(f"{corner} {temp} C" for corner, temp in search.WELL_CORNERS) + f" at {search.WELL_VDD} V",
                 "pulse": (
                     "a lone high bit and a lone low bit of 500 ps; each must reach within 5 % of its rail at the "
                     "output, and its width, the output's area over 2.5 ns divided by VDD, must lie within 400 to 600 ps"
-                ),
-                "c_in": (
-                    "charge into the first stage and its wiring over the first rising input edge at the edge "
-                    "corner, over VDD"
                 ),
                 "load_ff": LOAD_FF,
                 "parasitics": parasitics.LAYOUT.as_dict(),
@@ -147,36 +135,30 @@ def size(out, work):
     return report
 
 
+def widths(stages):
+    return "/".join(f"{stage['nf_n']}x{stage['wn_um']:g}+{stage['nf_p']}x{stage['wp_um']:g}" for stage in stages)
+
+
 def best_line(row):
     """One line on the best chain of one stage count."""
-    head = f"best of {row['stage_count']} stages"
-    if "stages" not in row:
-        return f"{head}: none with a simulated energy among {row['candidates']} candidates"
-    widths = "/".join(f"{stage['nf'] * stage['wn_um']:.1f}" for stage in row["stages"])
     verdict = "holds every limit" if row["holds_limits"] else f"nearest miss, breaks {', '.join(row['violations'])}"
-    return (f"{head}: {row['label']}, Wn {widths} um, rise {row['t_rise_ps']:.1f} ps, fall {row['t_fall_ps']:.1f} ps, "
-            f"inner {row['t_inner_ps']:.1f} ps, C_in {row['c_in_ff']:.2f} fF, {row['energy_pj_bit']:.3f} pJ/bit; {verdict}")
+    energy = "no PRBS run" if row["energy_pj_bit"] is None else f"{row['energy_pj_bit']:.3f} pJ/bit at ff"
+    return (f"best of {row['stage_count']} stages: {row['label']}, {widths(row['stages'])} um, rise {row['t_rise_ps']:.1f} ps, "
+            f"fall {row['t_fall_ps']:.1f} ps, {energy}; {verdict}")
 
 
 def summary(report):
-    first, found = report["formula"], report["search"]
+    found = report["search"]
     lines = [
-        f"formula   Wn,N = {first['wn_last_um']:.2f} um, gamma {first['gamma']:.2f}, effort {first['effort']:.2f}: "
-        f"rise {first['t_rise_ps']:.1f} ps, fall {first['t_fall_ps']:.1f} ps, "
-        f"{first['energy_pj_bit']:.3f} pJ/bit, C_in {first['c_in_ff']:.2f} fF",
-        f"searched  {found['stage_count']} stages, Wn,N = {found['wn_last_total_um']:.2f} um, gamma {found['gamma']:.2f}, "
-        f"efforts {found['effort_last']:.2f} last, {found['effort_early']:.2f} early: "
-        f"rise {found['t_rise_ps']:.1f} ps, fall {found['t_fall_ps']:.1f} ps, inner {found['t_inner_ps']:.1f} ps, "
-        f"{found['energy_pj_bit']:.3f} pJ/bit, C_in {found['c_in_ff']:.2f} fF",
-        f"single-bit pulse at the output: peak {found['pulse_high_peak_pct']:.1f} %, trough "
-        f"{found['pulse_low_trough_pct']:.1f} %, widths {found['pulse_high_width_ps']:.0f} and "
-        f"{found['pulse_low_width_ps']:.0f} ps",
+        f"searched  {found['stage_count']} stages: rise {found['t_rise_ps']:.1f} ps, fall {found['t_fall_ps']:.1f} ps, "
+        f"eye {found['eye_pct']:.1f} %, C_in {found['c_in_ff']:.2f} fF, {found['energy_pj_bit']:.3f} pJ/bit at ff, "
+        f"{found['energy_tt_pj_bit']:.3f} at tt",
         f"{found['candidates']} candidates in {found['runs']} ngspice runs",
     ]
-    for row in found["best_by_stage_count"]:
-        lines.append(best_line(row))
-    for index, stage in enumerate(report["stages"], start=1):
-        lines.append(f"stage {index}: nf {stage['nf']}, wn {stage['wn_um']} um, wp {stage['wp_um']} um")
+    lines += [best_line(row) for row in found["best_by_stage_count"]]
+    for record in found["wells"]:
+        lines.append(f"n-well share of {record['label']}: worst {100 * record['well_share_worst']:.2f} %")
+    lines.append(f"stages: {widths(report['stages'])} um")
     return "\n".join(lines)
 
 

@@ -3,11 +3,12 @@ and signoff's own edges deck around a model chain."""
 
 from pathlib import Path
 
-from shunt_tiles import spice
+import numpy as np
+
+from shunt_tiles import eye, prbs, spice
+from shunt_tiles.prbs import BIT_PS, PRBS_BITS, WARMUP_BITS, prbs7, pwl_points
 from shunt_tiles.sizing.chain import chain_lines
 
-BIT_PS = 500.0
-RAMP_PS = 50.0
 
 EDGE_CORNER = "ss"
 EDGE_TEMP_C = 100
@@ -20,38 +21,12 @@ ENERGY_VDD = 3.63
 EDGE_BITS = [0] + [1] * 4 + [0] * 4 + [1] + [0] * 4 + [1] * 4 + [0] + [1] * 4
 HIGH_PULSE_BIT = 9
 LOW_PULSE_BIT = 18
-WARMUP_BITS = 4
-PRBS_BITS = 127
 MAX_STEP_PS = 10
+PRBS_WAVE = "prbs_wave.txt"
 
 SIGNOFF_EDGES = spice.REPO_ROOT / "benches" / "edges.sp"
 SIGNOFF_FIGURES = ("t_rise_ps", "t_fall_ps", "c_in_ff")
 DUT_PORTS = ["in", "out", "vdd", "vss", "driver"]
-
-
-def prbs7(seed=0x7F):
-    """One period of x^7 + x^6 + 1, starting from seed."""
-    state = seed
-    bits = []
-    for _ in range(PRBS_BITS):
-        bits.append(state & 1)
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
-    return bits
-
-
-def pwl_points(bits, high):
-    """Time in ps and level of each corner of a waveform that holds each bit for one bit time with
-    RAMP_PS edges; the high level is a number or a parameter text such as {vdd}."""
-    levels = ("0", high if isinstance(high, str) else f"{high:g}")
-    points = [(0.0, levels[bits[0]])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            start = index * BIT_PS
-            points.append((start, levels[bits[index - 1]]))
-            points.append((start + RAMP_PS, levels[bits[index]]))
-    points.append((len(bits) * BIT_PS, levels[bits[-1]]))
-    return points
 
 
 def pwl(bits, vdd):
@@ -127,43 +102,105 @@ def edge_figures(measured, count, vdd=EDGE_VDD):
     return results
 
 
-def energy_body(chains, vdd=ENERGY_VDD):
-    """PRBS7 bench body; every chain has its own supply so its charge can be integrated.
-
-    The run starts with the last WARMUP_BITS bits of the pattern and integrates exactly one
-    period after them, so the window sees the periodic steady state.
-    """
-    pattern = prbs7()
-    bits = pattern[-WARMUP_BITS:] + pattern
-    start, stop = ps(WARMUP_BITS), ps(WARMUP_BITS + PRBS_BITS)
-    lines = [f"vin in 0 {pwl(bits, vdd)}"]
-    measures = []
-    for index, chain in enumerate(chains):
-        tag = f"c{index}"
-        lines.append(f"vdd_{tag} vdd_{tag} 0 {vdd}")
-        devices, _ = chain_lines(tag, chain, "in", f"out_{tag}", f"vdd_{tag}")
-        lines += devices
-        lines.append(f".meas tran q_{tag} integ i(vdd_{tag}) from={start} to={stop}")
-        measures.append(f"q_{tag}")
-    lines.append(f".tran 1p {stop} 0 {MAX_STEP_PS}p")
-    return "\n".join(lines), measures
-
-
-def energy_figures(measured, count, vdd=ENERGY_VDD):
-    """Energy per bit in pJ; the supply source's current is negative while it delivers."""
-    return [-measured[f"q_c{index}"] * vdd / PRBS_BITS * 1e12 for index in range(count)]
-
-
 def run_edges(chains, folder):
     body, measures = edge_body(chains)
     deck = spice.compose(f"edges {EDGE_CORNER} {EDGE_TEMP_C} C {EDGE_VDD} V", EDGE_CORNER, body, temp=EDGE_TEMP_C)
     return edge_figures(spice.run(deck, folder, measures), len(chains))
 
 
-def run_energy(chains, folder):
-    body, measures = energy_body(chains)
-    deck = spice.compose(f"prbs7 energy {ENERGY_CORNER} {ENERGY_TEMP_C} C {ENERGY_VDD} V", ENERGY_CORNER, body, temp=ENERGY_TEMP_C)
-    return energy_figures(spice.run(deck, folder, measures), len(chains))
+def prbs_body(chains, vdd, extra=None, probes=False):
+    """The prbs bench of signoff for model chains: each chain has its own source inverter, supply and input ammeter.
+
+    extra holds, for each chain, the capacitance to add to each of its inner nets. The vectors
+    that prbs_figures reads are written by the control lines.
+    """
+    lines = [f"vsrc vsrc 0 {vdd}", f"vstim stim 0 {pwl([1 - bit for bit in prbs.bits()], vdd)}"]
+    vectors = ["v(stim)"]
+    for index, chain in enumerate(chains):
+        tag = f"c{index}"
+        lines += [
+            f"vdd_{tag} vdd_{tag} 0 {vdd}",
+            f"X{tag}_sn src_{tag} stim 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5",
+            f"X{tag}_sp src_{tag} stim vsrc vsrc sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=0.5",
+            f"vcin_{tag} src_{tag} in_{tag} 0",
+        ]
+        devices, _ = chain_lines(tag, chain, f"in_{tag}", f"out_{tag}", f"vdd_{tag}",
+                                 extra_ff=extra[index] if extra else None, probes=probes)
+        lines += devices
+        vectors += [f"v(src_{tag})", f"v(out_{tag})", f"i(vdd_{tag})", f"i(vcin_{tag})"]
+        if probes:
+            for stage in range(1, len(chain) + 1):
+                vectors += [f"i(v{tag}_s{stage})", f"i(v{tag}_b{stage})"]
+    stop = len(prbs.bits()) * BIT_PS
+    control = [
+        f"tran {MAX_STEP_PS}p {stop:g}p 0 {MAX_STEP_PS}p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {PRBS_WAVE} {' '.join(vectors)}",
+    ]
+    return "\n".join(lines), control
+
+
+def read_columns(path):
+    """Columns of a wrdata file by lower-case name, time in ps."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"{path} does not exist; the deck's wrdata writes it")
+    text = path.read_text().splitlines()
+    if len(text) < 3:
+        raise spice.SpiceError(f"{path} holds {len(text)} lines, too few for a transient")
+    names = [name.lower() for name in text[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in text[1:] if line.strip()])
+    except ValueError as error:
+        raise spice.SpiceError(f"{path}: a value does not parse ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
+        raise spice.SpiceError(f"{path}: rows do not match the {len(names)} names of its header")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    columns["time"] = columns["time"] * 1e12
+    return columns
+
+
+def prbs_figures(columns, count, vdd, stage_counts=None):
+    """Per chain: eye in % of vdd, energy per bit with the input's part, C_in, and with probes each stage's well share."""
+    window = prbs.windows()
+    bit, start, stop = window["bit_ps"], window["prbs_from_ps"], window["prbs_to_ps"]
+    time = columns["time"]
+
+    # The data are read from the ideal stimulus, which the source inverter turns round, because
+    # a chain with a heavy input may not have crossed mid-rail by the middle of a bit.
+    bits = ~eye.input_bits(time, columns["v(stim)"], vdd, start, bit, PRBS_BITS)
+    if not eye.is_prbs7_period(bits):
+        raise spice.SpiceError("the stimulus does not carry one PRBS7 period over the window")
+    results = []
+    for index in range(count):
+        tag = f"c{index}"
+        height, _, _ = eye.eye(time, columns[f"v(out_{tag})"], bits, vdd, start, bit, window["max_latency_bits"])
+        supply = eye.supply_charge(time, columns[f"i(vdd_{tag})"], start, stop)
+        drawn = eye.input_charge(time, columns[f"i(vcin_{tag})"], bits, start, bit)
+        rises = int(np.count_nonzero(np.diff(np.concatenate(([0], bits.astype(int)))) == 1))
+        figures = {
+            "eye_pct": float(height),
+            "energy_pj_bit": float((supply + drawn) * vdd / PRBS_BITS),
+            "c_in_ff": float(drawn / rises / vdd * 1e3),
+        }
+        if stage_counts:
+            shares = []
+            for stage in range(1, stage_counts[index] + 1):
+                source = eye.integral(time, columns[f"i(v{tag}_s{stage})"], start, stop)
+                well = abs(eye.integral(time, columns[f"i(v{tag}_b{stage})"], start, stop))
+                shares.append(float(well / (source + well)))
+            figures["well_share"] = shares
+        results.append(figures)
+    return results
+
+
+def run_prbs(chains, folder, corner, temp, vdd, extra=None, probes=False):
+    body, control = prbs_body(chains, vdd, extra, probes)
+    deck = spice.compose(f"prbs7 {corner} {temp} C {vdd} V", corner, body, temp=temp, control=control)
+    spice.run(deck, folder)
+    counts = [len(chain) for chain in chains] if probes else None
+    return prbs_figures(read_columns(Path(folder) / PRBS_WAVE), len(chains), vdd, counts)
 
 
 def signoff_edges_body(chain, vdd=EDGE_VDD, deck=SIGNOFF_EDGES):

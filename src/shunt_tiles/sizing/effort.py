@@ -3,7 +3,7 @@
 import math
 
 from shunt_tiles.sizing import parasitics
-from shunt_tiles.sizing.chain import LOAD_FF, WIRE_FF, Shape
+from shunt_tiles.sizing.chain import LOAD_FF, WIRE_FF, Shape, counts
 
 BISECTIONS = 200
 
@@ -68,7 +68,7 @@ def optimum(calibration, c_in_first_ff, load_ff=LOAD_FF + WIRE_FF):
         "c_in_ff": [round(gate, 3) for gate in gates],
         "wn_um": [round(width, 3) for width in widths],
         "delay_ps": round(count * (effort + calibration["p"]) * calibration["tau_ps"], 1),
-        "shape": Shape(widths[-1], effort, effort, gamma, count),
+        "shape": Shape(widths[-1], (effort,) * (count - 1), (gamma,) * count),
     }
 
 
@@ -91,10 +91,9 @@ def analytic_energy_pj(chain, calibration, vdd, wiring=parasitics.LAYOUT, load_f
     """
     gates = sum(calibration["cin_ff_um"] * (item.wn_total + item.wp_total) for item in chain)
     drains = sum(calibration["cd_n_ff_um"] * item.wn_total + calibration["cd_p_ff_um"] * item.wp_total for item in chain)
-    nfs = [item.nf for item in chain]
-    nets = [parasitics.net_ff(0, nfs[0], wiring)]
-    nets += [parasitics.net_ff(nfs[index], nfs[index + 1] if index + 1 < len(nfs) else 0, wiring) for index in range(len(nfs))]
-    wire = sum(nets) + 2 * sum(parasitics.coupling_ff(nf, wiring) for nf in nfs)
+    pairs = [(0, 0)] + [counts(item) for item in chain] + [(0, 0)]
+    nets = [parasitics.net_ff(driver, load, wiring) for driver, load in zip(pairs, pairs[1:])]
+    wire = sum(nets) + 2 * sum(parasitics.coupling_ff(*counts(item), wiring) for item in chain)
     total = load_ff + wire + drains + gates
     return {
         "load_ff": load_ff,

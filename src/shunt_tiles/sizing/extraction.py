@@ -1,13 +1,4 @@
-"""Fits the wiring constants of parasitics.py to a sign-off extraction of the driver.
-
-The extraction is the flat netlist that `signoff extract` writes: the ports in, out, vdd and vss,
-one device per finger, and resistors and capacitors between pieces of nets named NET__piece. The
-chain is traced from `in` through each stage's drains to `out`, capacitance is summed per pair of
-nets, and the resistance of each group of terminals is solved from its net's resistor network.
-
-Run as `python -m shunt_tiles.sizing.extraction build/extracted/driver.spice`; it prints the
-figures of each stage and a `LAYOUT = Wiring(...)` to put into parasitics.py.
-"""
+"""Fits the wiring constants of parasitics.py to the flat netlist that `signoff extract` writes."""
 
 import argparse
 import math
@@ -51,14 +42,21 @@ class Netlist:
 
 @dataclass
 class Stage:
-    """One traced stage: its nets, sizes and terminal nodes."""
+    """One traced stage: its nets, the finger count and width of each device, and its terminal nodes."""
 
     gate_net: str
     output_net: str
-    nf: int
+    nf_n: int
     wn: float
+    nf_p: int
     wp: float
     nodes: dict
+
+    def nf(self, kind):
+        return self.nf_n if kind == "n" else self.nf_p
+
+    def w(self, kind):
+        return self.wn if kind == "n" else self.wp
 
 
 def net(node):
@@ -115,6 +113,8 @@ def parse_element(words, where):
 
 
 def read(path):
+    """The flat netlist: ports in, out, vdd and vss, one device per finger, and resistors and
+    capacitors between pieces of nets named NET__piece."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"{path} does not exist; `signoff extract signoff/driver.toml driver` writes it")
@@ -152,11 +152,15 @@ def read(path):
 
 
 def trace(netlist):
-    """Stages from `in` to `out`, each device's terminals sorted into drain, source and gate."""
+    """Stages from `in` to `out`, each device's terminals sorted into drain, source and gate.
+
+    The NMOS and the PMOS of a stage have finger counts of their own, and all fingers of one
+    device one width.
+    """
     stages, used = [], 0
     gate_net = "in"
     while gate_net != "out":
-        nodes = defaultdict(list)
+        nodes = {f"{kind}_{role}": [] for kind in "np" for role in ("drain", "source", "gate")}
         outputs, widths = set(), defaultdict(set)
         for item in netlist.devices:
             drain, gate, source, bulk = item.terminals
@@ -170,21 +174,23 @@ def trace(netlist):
             kind = item.device[0]
             nodes[f"{kind}_drain"].append(drain)
             nodes[f"{kind}_source"].append(source)
-            nodes["gate"].append(gate)
+            nodes[f"{kind}_gate"].append(gate)
             outputs.add(net(drain))
             widths[kind].add(item.w)
-        if not nodes:
+        if not nodes["n_gate"] and not nodes["p_gate"]:
             raise ExtractionError(f"no device has its gate on {gate_net}, so the chain does not reach out")
+        for kind, name in (("n", "NMOS"), ("p", "PMOS")):
+            if not nodes[f"{kind}_gate"]:
+                raise ExtractionError(f"the stage on {gate_net} has no {name} finger")
+        for kind, name in (("n", "NMOS"), ("p", "PMOS")):
+            if len(widths[kind]) != 1:
+                raise ExtractionError(f"the stage on {gate_net} has {name} fingers of unequal width")
         if len(outputs) != 1:
             raise ExtractionError(f"the stage on {gate_net} drives {len(outputs)} nets: {', '.join(sorted(outputs))}")
-        nf = len(nodes["n_drain"])
-        if nf != len(nodes["p_drain"]) or not nf:
-            raise ExtractionError(f"the stage on {gate_net} has {nf} NMOS and {len(nodes['p_drain'])} PMOS fingers")
-        if len(widths["n"]) != 1 or len(widths["p"]) != 1:
-            raise ExtractionError(f"the stage on {gate_net} has fingers of unequal width")
         output = outputs.pop()
-        stages.append(Stage(gate_net, output, nf, widths["n"].pop(), widths["p"].pop(), dict(nodes)))
-        used += 2 * nf
+        nf_n, nf_p = len(nodes["n_gate"]), len(nodes["p_gate"])
+        stages.append(Stage(gate_net, output, nf_n, widths["n"].pop(), nf_p, widths["p"].pop(), nodes))
+        used += nf_n + nf_p
         if output in (stage.gate_net for stage in stages):
             raise ExtractionError(f"the chain loops back to {output}")
         gate_net = output
@@ -267,107 +273,204 @@ class Network:
         def mean(nodes):
             return sum(voltage[index[node]] for node in nodes) / len(nodes)
 
-        return mean(sources) - mean(sinks)
+        return float(mean(sources) - mean(sinks))
+
+
+def choices(groups):
+    """Each group alone and all of them together."""
+    return [(index,) for index in range(len(groups))] + [tuple(range(len(groups)))]
+
+
+def arms(network, name, drains, gates):
+    """Arm resistances of the drain groups and the gate groups of one inner net, in ohm.
+
+    The net is taken as the drain groups around one hub and the gate groups around another,
+    with a route between the hubs. The drops from each drain group, and from all of them,
+    to each gate group, and to all of them, give these five by least squares. A group's share
+    of a drop goes with the square of its share of the fingers. The route carries the charge of
+    the gates alone, so it counts in each gate arm.
+    """
+    groups = drains + gates
+    rows, drops = [], []
+    for sources in choices(drains):
+        for sinks in choices(gates):
+            row = np.zeros(len(groups) + 1)
+            for picked, offset in ((sources, 0), (sinks, len(drains))):
+                total = sum(len(groups[offset + index]) for index in picked)
+                for index in picked:
+                    row[offset + index] = (len(groups[offset + index]) / total) ** 2
+            row[-1] = 1.0
+            rows.append(row)
+            drops.append(network.drop(name, [node for index in sources for node in drains[index]],
+                                      [node for index in sinks for node in gates[index]]))
+    solved, *_ = np.linalg.lstsq(np.array(rows), np.array(drops), rcond=None)
+    route = solved[-1]
+    return [float(arm) for arm in solved[:len(drains)]], [float(arm + route) for arm in solved[len(drains):-1]]
 
 
 def resistance(netlist, stages):
-    """Per stage, in ohm: source and drain resistance of each device type, and the gate resistance.
+    """Per stage, in ohm: source, drain and gate resistance of each device type.
 
-    Within a signal net the drains of the two device types and the next stage's gates form a star:
-    the drops from the NMOS drains, from the PMOS drains and from both to the gates give its three
-    arms. The output stage's drains and the input stage's gates are taken to their ports.
+    Drains and gates meet on the signal nets, whose arms come from arms(). The output stage's
+    drains and the input stage's gates are taken to their ports.
     """
     network = Network(netlist)
     figures = [{} for _ in stages]
-    figures[0]["gate"] = network.drop("in", stages[0].nodes["gate"], ["in"])
+    for kind in "np":
+        figures[0][f"{kind}_gate"] = network.drop("in", stages[0].nodes[f"{kind}_gate"], ["in"])
     for index, stage in enumerate(stages):
         figure = figures[index]
         figure["n_source"] = network.drop("vss", stage.nodes["n_source"], ["vss"])
         figure["p_source"] = network.drop("vdd", stage.nodes["p_source"], ["vdd"])
         if stage.output_net == "out":
-            figure["n_drain"] = network.drop("out", stage.nodes["n_drain"], ["out"])
-            figure["p_drain"] = network.drop("out", stage.nodes["p_drain"], ["out"])
+            for kind in "np":
+                figure[f"{kind}_drain"] = network.drop("out", stage.nodes[f"{kind}_drain"], ["out"])
             continue
-        gates = stages[index + 1].nodes["gate"]
-        n_arm = network.drop(stage.output_net, stage.nodes["n_drain"], gates)
-        p_arm = network.drop(stage.output_net, stage.nodes["p_drain"], gates)
-        both = network.drop(stage.output_net, stage.nodes["n_drain"] + stage.nodes["p_drain"], gates)
-        # n_arm = Rn + Rg, p_arm = Rp + Rg, both = (Rn + Rp) / 4 + Rg
-        figure["n_drain"] = (3 * (n_arm - both) + (p_arm - both)) / 2
-        figure["p_drain"] = (3 * (p_arm - both) + (n_arm - both)) / 2
-        figures[index + 1]["gate"] = p_arm - figure["p_drain"]
+        after = stages[index + 1]
+        drains, gates = arms(network, stage.output_net, [stage.nodes["n_drain"], stage.nodes["p_drain"]],
+                             [after.nodes["n_gate"], after.nodes["p_gate"]])
+        figure["n_drain"], figure["p_drain"] = drains
+        figures[index + 1]["n_gate"], figures[index + 1]["p_gate"] = gates
     return figures
 
 
-def fit(netlist):
-    """The wiring constants, and the figures of each stage that they were fitted to."""
-    stages = trace(netlist)
-    if len(stages) < 2:
-        raise ExtractionError("one stage gives two nets, too few to fit three capacitance constants")
-    to_rails, couplings = capacitance(netlist, stages)
-    resistances = resistance(netlist, stages)
-    nfs = np.array([stage.nf for stage in stages], dtype=float)
+def solve(rows, values, what, hint=""):
+    """Least squares of each value's relative error, for a fit that its rows determine.
+
+    We weigh each net or stage by its own figure, so that the light input net, which sets the
+    driver's input capacitance, counts as much as the heavy inner ones.
+    """
+    rows = np.asarray(rows, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise ExtractionError(f"the finger counts do not determine the {what}{hint}")
+    weights = 1 / values
+    solved, *_ = np.linalg.lstsq(rows * weights[:, None], values * weights, rcond=None)
+    return [float(amount) for amount in solved]
+
+
+CAPACITANCES = ("gate_n_ff", "gate_p_ff", "output_n_ff", "output_p_ff", "link_ff")
+
+
+@dataclass
+class Chain:
+    """One extraction's stages and the figures that the fit takes from it."""
+
+    stages: list
+    to_rails: dict
+    couplings: list
+    resistances: list
+
+    @property
+    def counts(self):
+        return [(stage.nf_n, stage.nf_p) for stage in self.stages]
+
+    def nets(self):
+        """Each net's name and its driver's and load's (nf_n, nf_p), (0, 0) at the ports."""
+        counts = self.counts
+        return list(zip(self.to_rails, [(0, 0)] + counts, counts + [(0, 0)]))
+
+
+def fit(*netlists):
+    """The wiring constants over one or more extractions, and the chain of each that they were fitted to."""
+    chains = []
+    for netlist in netlists:
+        stages = trace(netlist)
+        to_rails, couplings = capacitance(netlist, stages)
+        chains.append(Chain(stages, to_rails, couplings, resistance(netlist, stages)))
+    stage_count = sum(len(chain.stages) for chain in chains)
+    net_count = sum(len(chain.to_rails) for chain in chains)
+    if net_count < len(CAPACITANCES):
+        raise ExtractionError(f"{stage_count} stages give {net_count} nets, too few to fit "
+                              f"{len(CAPACITANCES)} capacitance constants")
+    for chain in chains:
+        for name, amount in chain.to_rails.items():
+            if amount <= 0:
+                raise ExtractionError(f"net {name} has no capacitance to the rails, so the fit has nothing to weigh")
+        for index, amount in enumerate(chain.couplings, start=1):
+            if amount <= 0:
+                raise ExtractionError(f"stage {index} has no coupling from its input to its output")
+    counts = [count for chain in chains for count in chain.counts]
+    stages = [stage for chain in chains for stage in chain.stages]
+    resistances = [figure for chain in chains for figure in chain.resistances]
+    hint = ""
+    if all(nf_n == nf_p for nf_n, nf_p in counts):
+        hint = "; every stage has as many NMOS as PMOS fingers, so the NMOS and PMOS parts can not be told apart"
 
     # columns: fingers of the stage the net feeds, of the stage that drives it, and the link
-    rows = np.array([[load, driver, 1.0] for load, driver in zip(list(nfs) + [0], [0] + list(nfs))])
-    (gate_ff, output_ff, link_ff), *_ = np.linalg.lstsq(rows, np.array(list(to_rails.values())), rcond=None)
-    for name, amount in (("gate_ff", gate_ff), ("output_ff", output_ff), ("link_ff", link_ff)):
+    nets = [item for chain in chains for item in chain.nets()]
+    solved = solve([[*load, *driver, 1.0] for _, driver, load in nets],
+                   [chain.to_rails[name] for chain in chains for name in chain.to_rails], "capacitance to the rails", hint)
+    capacitances = dict(zip(CAPACITANCES, solved))
+    for name, amount in capacitances.items():
         if amount < 0:
             raise ExtractionError(f"the capacitance fit gives a negative {name} of {amount:.3f} fF")
-    (coupling_link_ff, coupling_ff), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(nfs), nfs]), couplings, rcond=None)
-    if min(coupling_link_ff + coupling_ff * nf for nf in nfs) < 0:
+    coupling_link_ff, coupling_n_ff, coupling_p_ff = solve(
+        [[1.0, *count] for count in counts], [amount for chain in chains for amount in chain.couplings],
+        "input-output coupling", hint)
+    if min(coupling_link_ff + coupling_n_ff * nf_n + coupling_p_ff * nf_p for nf_n, nf_p in counts) < 0:
         raise ExtractionError("the coupling fit leaves a stage a negative coupling")
 
-    # A stage's drive goes with nf, so each error counts times nf in the least squares.
+    # A device's drive goes with nf, so each error counts times nf in the least squares.
     wiring_ohm = {}
-    for kind, device in (("n", "nfet_g5v0d10v5"), ("p", "pfet_g5v0d10v5")):
+    for kind, device, name in (("n", "nfet_g5v0d10v5", "NMOS"), ("p", "pfet_g5v0d10v5", "PMOS")):
+        nfs = np.array([stage.nf(kind) for stage in stages], dtype=float)
         for role, drain in (("source", False), ("drain", True)):
             contacts = []
             for stage, figure in zip(stages, resistances):
-                w = stage.wn if kind == "n" else stage.wp
-                contacts.append(parasitics.contact_ohm(device, w, stage.nf, drain))
+                contacts.append(parasitics.contact_ohm(device, stage.w(kind), stage.nf(kind), drain))
                 figure[f"{kind}_{role}_contact"] = contacts[-1]
             excess = np.array([figure[f"{kind}_{role}"] for figure in resistances]) - contacts
             wire = float(np.dot(excess, nfs ** 2) / np.dot(nfs, nfs))
-            for index, contact in enumerate(contacts, start=1):
+            for stage, contact in zip(stages, contacts):
                 if contact + wire <= 0:
-                    raise ExtractionError(f"the fit leaves stage {index} a {kind}-type {role} resistance under zero")
+                    raise ExtractionError(f"the fit leaves the {name} of the stage on {stage.gate_net} a {role} "
+                                          "resistance under zero")
             wiring_ohm[f"{role}_{kind}_ohm"] = wire
-    per_finger = np.array([figure["gate"] for figure in resistances]) * nfs
-    (gate_finger_ohm, gate_ohm), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(nfs), nfs]), per_finger, rcond=None)
-    if min(gate_finger_ohm / nf + gate_ohm for nf in nfs) <= 0:
-        raise ExtractionError("the fit leaves a stage a gate resistance under zero")
+
+    # Gate resistance times nf, over both devices of every stage. The capacitance fit has made
+    # sure of two finger counts at least, which this line needs.
+    devices = [(stage.nf(kind), figure[f"{kind}_gate"]) for stage, figure in zip(stages, resistances) for kind in "np"]
+    rows = np.array([[1.0, nf] for nf, _ in devices])
+    (gate_finger_ohm, gate_ohm), *_ = np.linalg.lstsq(rows, np.array([ohm * nf for nf, ohm in devices]), rcond=None)
+    if min(gate_finger_ohm / nf + gate_ohm for nf, _ in devices) <= 0:
+        raise ExtractionError("the fit leaves a device a gate resistance under zero")
 
     wiring = Wiring(
-        gate_ff=round(float(gate_ff), 3),
-        output_ff=round(float(output_ff), 3),
-        link_ff=round(float(link_ff), 3),
-        coupling_ff=round(float(coupling_ff), 3),
-        coupling_link_ff=round(float(coupling_link_ff), 3),
+        **{name: round(amount, 3) for name, amount in capacitances.items()},
+        coupling_n_ff=round(coupling_n_ff, 3),
+        coupling_p_ff=round(coupling_p_ff, 3),
+        coupling_link_ff=round(coupling_link_ff, 3),
         **{key: round(amount, 1) for key, amount in wiring_ohm.items()},
         gate_finger_ohm=round(float(gate_finger_ohm), 1),
         gate_ohm=round(float(gate_ohm), 1),
     )
-    for stage, figure, coupling in zip(stages, resistances, couplings):
-        figure["coupling_ff"] = coupling
-    return wiring, stages, to_rails, resistances
+    return wiring, chains
 
 
-def report(path, wiring, stages, to_rails, resistances):
-    lines = [f"{path}: {len(stages)} stages of nf {' '.join(str(stage.nf) for stage in stages)}", ""]
-    lines.append("net   to rails fF  model fF")
-    nfs = [stage.nf for stage in stages]
-    for name, load, driver in zip(to_rails, nfs + [0], [0] + nfs):
-        model = parasitics.net_ff(driver, load, wiring)
-        lines.append(f"{name:<5} {to_rails[name]:11.2f} {model:9.2f}")
-    lines += ["", "stage  nf  coupling fF  source n/p ohm (contacts)      drain n/p ohm (contacts)      gate ohm"]
-    for index, (stage, figure) in enumerate(zip(stages, resistances), start=1):
-        lines.append(
-            f"{index:5} {stage.nf:3} {figure['coupling_ff']:11.2f}  "
-            f"{figure['n_source']:6.2f} {figure['p_source']:6.2f} ({figure['n_source_contact']:5.2f} "
-            f"{figure['p_source_contact']:5.2f})   {figure['n_drain']:6.2f} {figure['p_drain']:6.2f} "
-            f"({figure['n_drain_contact']:5.2f} {figure['p_drain_contact']:5.2f})   {figure['gate']:6.2f}")
-    lines += ["", "LAYOUT = Wiring("]
+def report(paths, wiring, chains):
+    lines = []
+    for path, chain in zip(paths, chains):
+        counts = " ".join(f"{nf_n}/{nf_p}" for nf_n, nf_p in chain.counts)
+        lines += [f"{path}: {len(chain.stages)} stages of nf_n/nf_p {counts}", ""]
+        lines.append("net   to rails fF  model fF")
+        for name, driver, load in chain.nets():
+            model = parasitics.net_ff(driver, load, wiring)
+            lines.append(f"{name:<5} {chain.to_rails[name]:11.2f} {model:9.2f}")
+        lines += ["", "stage nf_n nf_p  coupling fF  model fF"]
+        for index, (stage, coupling) in enumerate(zip(chain.stages, chain.couplings), start=1):
+            model = parasitics.coupling_ff(stage.nf_n, stage.nf_p, wiring)
+            lines.append(f"{index:5} {stage.nf_n:4} {stage.nf_p:4} {coupling:12.2f} {model:9.2f}")
+        lines += ["", "stage device  source ohm (contact)  drain ohm (contact)  gate ohm  model"]
+        for index, (stage, figure) in enumerate(zip(chain.stages, chain.resistances), start=1):
+            for kind in "np":
+                lines.append(
+                    f"{index:5} {kind}mos {stage.nf(kind):2}  {figure[f'{kind}_source']:10.2f} "
+                    f"({figure[f'{kind}_source_contact']:6.2f})  {figure[f'{kind}_drain']:9.2f} "
+                    f"({figure[f'{kind}_drain_contact']:6.2f})  {figure[f'{kind}_gate']:8.2f} "
+                    f"{parasitics.gate_ohm(stage.nf(kind), wiring):6.2f}")
+        lines.append("")
+    lines.append("LAYOUT = Wiring(")
     lines += [f"    {key}={amount}," for key, amount in wiring.as_dict().items()]
     lines.append(")")
     return "\n".join(lines)
@@ -375,12 +478,14 @@ def report(path, wiring, stages, to_rails, resistances):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shunt_tiles.sizing.extraction",
-                                     description="fit the wiring constants to an extraction of the driver")
-    parser.add_argument("netlist", type=Path, nargs="?", default=Path("build/extracted/driver.spice"))
+                                     description="fit the wiring constants to extractions of the driver, and "
+                                                 "print them as LAYOUT = Wiring(...) for parasitics.py")
+    parser.add_argument("netlists", type=Path, nargs="*", default=[Path("build/extracted/driver.spice")],
+                        help="flat netlists from signoff extract, fitted together")
     args = parser.parse_args(argv)
     try:
-        netlist = read(args.netlist)
-        print(report(args.netlist, *fit(netlist)))
+        netlists = [read(path) for path in args.netlists]
+        print(report(args.netlists, *fit(*netlists)))
     except ExtractionError as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,10 @@
 """The driver layout's parasitics, as the pre-layout chain model takes them.
 
 Contact resistance follows the cut counts that the tiles draw and Magic's per-cut values. The
-wiring constants are fitted to a sign-off extraction (Magic, parasitics "rc") of the laid-out
-driver, kept as tests/cases/sizing_extracted_driver.spice. When the layout changes, fit them again
-with `python -m shunt_tiles.sizing.extraction` on a new extraction, and replace that file and the
-signoff figures beside it in sizing_extracted_edges.json.
+wiring constants are fitted to sign-off extractions (Magic, parasitics "rc") of laid-out drivers,
+kept in tests/cases and listed under "fit" in sizing_extracted_edges.json. When the layout changes,
+extract those chains again, fit with `python -m shunt_tiles.sizing.extraction` on all of them, and
+replace the files and the signoff figures in sizing_extracted_edges.json.
 """
 
 from dataclasses import asdict, dataclass
@@ -29,15 +29,18 @@ VIAS_PER_DRAIN = 1
 
 @dataclass(frozen=True)
 class Wiring:
-    """Wiring of the layout: capacitance in fF per finger or per net, resistance in ohm per stage.
+    """Wiring of the layout: capacitance in fF per finger of each device or per net, resistance in ohm.
 
-    The gate resistance has a part per finger too, in ohm times fingers.
+    Each device has its own gate resistor, with a part per finger in ohm times fingers.
     """
 
-    gate_ff: float
-    output_ff: float
+    gate_n_ff: float
+    gate_p_ff: float
+    output_n_ff: float
+    output_p_ff: float
     link_ff: float
-    coupling_ff: float
+    coupling_n_ff: float
+    coupling_p_ff: float
     coupling_link_ff: float
     source_n_ohm: float
     source_p_ohm: float
@@ -50,27 +53,30 @@ class Wiring:
         return asdict(self)
 
 
-# Fitted by `python -m shunt_tiles.sizing.extraction` to the extraction of the stages nf 2/4/12/24.
+# Fitted to the extractions of three four-stage chains with the widths of the sized chain, nf_n/nf_p
+# 1/1 2/3 6/8 10/19 (sizing_extracted_driver.spice), 1/2 3/2 5/10 12/16 and 2/1 2/4 8/6 8/20
+# (sizing_extraction_mixed_a and _b). We fit all three together because within the first chain the
+# PMOS count follows the NMOS count too closely to split them, and its fit alone goes negative.
 LAYOUT = Wiring(
-    # least squares of each signal net's capacitance to the rails over the fingers of the
-    # stage it feeds, the fingers of the stage that drives it, and one link per net
-    gate_ff=0.738,
-    output_ff=0.523,
-    link_ff=2.299,
-    # least squares of each stage's input-output capacitance over its fingers and one link
-    coupling_ff=0.356,
-    coupling_link_ff=0.256,
-    # Each stage's source and drain resistance in the extraction less its contacts, by least
-    # squares of the error times nf, as a stage's drive goes with nf. Magic joins each device
-    # to one point of its strip, so current also runs along the diffusion, and the rails and
-    # the output bus add a few ohm that do not shrink with more fingers.
-    source_n_ohm=3.5,
-    source_p_ohm=3.6,
-    drain_n_ohm=1.4,
-    drain_p_ohm=1.1,
-    # each stage's gate resistance times nf, as a straight line over nf
-    gate_finger_ohm=142.5,
-    gate_ohm=10.5,
+    # each signal net's capacitance to the rails, by least squares of the relative error
+    gate_n_ff=0.672,
+    gate_p_ff=0.701,
+    output_n_ff=0.378,
+    output_p_ff=0.393,
+    link_ff=4.1,
+    # each stage's input-output capacitance, the same way
+    coupling_n_ff=0.246,
+    coupling_p_ff=0.285,
+    coupling_link_ff=0.685,
+    # Each device's source and drain resistance less its contacts, by least squares of the error
+    # times nf. The one- and two-finger devices of the small stages lie tens of ohm above this.
+    source_n_ohm=5.0,
+    source_p_ohm=4.1,
+    drain_n_ohm=1.8,
+    drain_p_ohm=1.2,
+    # each device's gate resistance times nf, as a straight line over nf
+    gate_finger_ohm=184.8,
+    gate_ohm=4.5,
 )
 
 
@@ -116,10 +122,11 @@ def gate_ohm(nf, wiring=LAYOUT):
     return wiring.gate_finger_ohm / nf + wiring.gate_ohm
 
 
-def net_ff(driver_nf, load_nf, wiring=LAYOUT):
-    """Wiring to the rails of one signal net; driver_nf is 0 at the input and load_nf 0 at the output."""
-    return wiring.link_ff + wiring.output_ff * driver_nf + wiring.gate_ff * load_nf
+def net_ff(driver, load, wiring=LAYOUT):
+    """Wiring to the rails of one signal net; driver and load are (nf_n, nf_p), (0, 0) at the ports."""
+    return (wiring.link_ff + wiring.output_n_ff * driver[0] + wiring.output_p_ff * driver[1]
+            + wiring.gate_n_ff * load[0] + wiring.gate_p_ff * load[1])
 
 
-def coupling_ff(nf, wiring=LAYOUT):
-    return wiring.coupling_link_ff + wiring.coupling_ff * nf
+def coupling_ff(nf_n, nf_p, wiring=LAYOUT):
+    return wiring.coupling_link_ff + wiring.coupling_n_ff * nf_n + wiring.coupling_p_ff * nf_p

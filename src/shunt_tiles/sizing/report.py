@@ -5,7 +5,6 @@ import json
 import sys
 from pathlib import Path
 
-from shunt_tiles.sizing.fanout import PFET_BAND_UM
 
 HEADER = """\
 ..
@@ -36,6 +35,11 @@ def number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
+def optional(value, digits):
+    """A figure that the search did not simulate, because the chain's edges failed first, reads as a dash."""
+    return "-" if value is None else number(value, digits)
+
+
 def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -44,8 +48,8 @@ def table(header, rows):
     return lines
 
 
-def widths(stages, key):
-    return " / ".join(number(stage["nf"] * stage[key]) for stage in stages)
+def widths(stages, count, key):
+    return " / ".join(f"{stage[count]} x {number(stage[key], 3)}" for stage in stages)
 
 
 CORNER_ORDER = ("tt", "ss")
@@ -82,7 +86,8 @@ def chain_columns(report):
         ("3. bit-rate first", need(report, "formula", where="the sizes file")),
     ]
     for row in other:
-        columns.append((f"4. searched, best of {row['stage_count']} stages", row))
+        kind = "best" if row["holds_limits"] else "nearest miss"
+        columns.append((f"4. searched, {kind} of {row['stage_count']} stages", row))
     columns.append((f"4. searched, chosen ({chosen_count} stages)", found))
     return columns
 
@@ -102,35 +107,40 @@ def chain_section(report):
         rows.append([label, *[render(column) for _, column in columns]])
 
     row("stages", lambda column: str(len(stages_of(report, column))))
-    row("fingers", lambda column: " / ".join(str(stage["nf"]) for stage in stages_of(report, column)))
-    row("NMOS width of each stage (um)", lambda column: widths(stages_of(report, column), "wn_um"))
-    row("PMOS width of each stage (um)", lambda column: widths(stages_of(report, column), "wp_um"))
+    row("NMOS fingers x width (um)", lambda column: widths(stages_of(report, column), "nf_n", "wn_um"))
+    row("PMOS fingers x width (um)", lambda column: widths(stages_of(report, column), "nf_p", "wp_um"))
     row("rise / fall at the output (ps)",
         lambda column: f"{number(column['t_rise_ps'])} / {number(column['t_fall_ps'])}")
     row("slowest inner transition (ps)", lambda column: number(column["t_inner_ps"]))
     row("single-bit pulse, high / low (ps)",
         lambda column: f"{number(column['pulse_high_width_ps'], 0)} / {number(column['pulse_low_width_ps'], 0)}")
-    row("input capacitance with wiring (fF)", lambda column: number(column["c_in_ff"], 2))
-    row("simulated PRBS7 energy (pJ per bit)", lambda column: number(column["energy_pj_bit"], 3))
+    row("PRBS7 eye, inner nets 10 % heavier (%)", lambda column: optional(column["eye_pct"], 1))
+    row("input capacitance at ff (fF)", lambda column: optional(column["c_in_ff"], 2))
+    row("simulated PRBS7 energy at ff (pJ per bit)", lambda column: optional(column["energy_pj_bit"], 3))
     row("analytic PRBS7 energy (pJ per bit)", lambda column: number(column["analytic"]["energy_pj_bit"], 3))
-    row("run", lambda column: f"``round{column['round']}/edges`` and ``round{column['round']}/energy``")
+    row("run", lambda column: f"round {column['round']}, ``{column['label']}``")
     return table(header, rows)
 
 
-def band_note(report):
-    """A sentence on the chosen chain's PMOS fingers that fall in the band the unit inverter avoids."""
-    low, high = PFET_BAND_UM
-    inside = sorted({stage["wp_um"] for stage in need(report, "stages", where="the sizes file") if low < stage["wp_um"] < high})
-    if not inside:
-        return []
-    widths = ", ".join(number(width, 3) for width in inside)
-    return [
-        f"Note that the chosen chain has PMOS fingers of {widths} um, inside the {low} to {high} um band that",
-        "the calibration keeps its unit PMOS out of. The kit's model gives such fingers more current per um",
-        "at tt and ff than at either side of the band, so the energy at tt is read with a PMOS that is",
-        "stronger than the slow corner's sizing assumed.",
-        "",
-    ]
+def miss_note(report):
+    """A sentence for each stage count in which no chain held every limit."""
+    lines = []
+    for row in need(report, "search", "best_by_stage_count", where="the sizes file"):
+        if not row["holds_limits"]:
+            lines += [f"No chain of {row['stage_count']} stages held every limit. Its nearest miss breaks "
+                      f"{', '.join(row['violations'])}.", ""]
+    return lines
+
+
+def well_section(report):
+    found = need(report, "search", where="the sizes file")
+    records = need(found, "wells", where="the search")
+    corners = list(records[0]["corners"]) if records else []
+    header = ["Chain", *[f"{corner} (%)" for corner in corners], "holds"]
+    rows = [[f"``{record['label']}``",
+             *[number(100 * record["corners"][corner]["well_share"], 3) for corner in corners],
+             "yes" if record["holds"] else "no"] for record in records]
+    return table(header, rows)
 
 
 def render(report):
@@ -183,25 +193,40 @@ def render(report):
         "",
         "The formula ignores the slope of the stage before and the time the NMOS spends in triode, and",
         "the layout adds contact, gate and wiring parasitics, so its chain is far too slow. A short",
-        "ngspice search over the last-stage width, the efforts and gamma, with the layout's parasitics in",
-        f"its model, holds the edges at {number(found['limits']['t_out_max_ps'], 0)} ps at the slow corner,",
-        f"every inner transition at {number(found['limits']['t_inner_max_ps'], 0)} ps, the input at",
-        f"{number(found['limits']['c_in_max_ff'], 0)} fF and a single-bit pulse, and keeps the chain with the",
-        f"lowest PRBS7 energy. It ran {found['candidates']} chains in {found['runs']} ngspice runs. The plan's",
-        "180 ps before layout stood for the share of the edge that extraction takes, and the model now carries",
-        "the layout's parasitics (``doc/layout_parasitics.rst``), so it holds the edge closer to the limit.",
+        "ngspice search over chains of four and six stages, with an effort for each interface and a gamma",
+        "for each stage, and the layout's parasitics in its model, holds the edges at",
+        f"{number(found['limits']['t_out_max_ps'], 0)} ps at the slow corner, a single-bit pulse, the input at",
+        f"{number(found['limits']['c_in_max_ff'], 0)} fF at ff, and a PRBS7 eye of",
+        f"{number(found['limits']['eye_min_pct'], 0)} % at the slow corner with every inner net",
+        f"{number(100 * found['limits']['inner_margin'], 0)} % heavier than the model, and keeps the chain with",
+        f"the lowest PRBS7 energy at ff, -40 C, 3.63 V. It ran {found['candidates']} chains in {found['runs']}",
+        "ngspice runs. The plan's 180 ps before layout stood for the share of the edge that extraction takes,",
+        "and the model carries the layout's parasitics (``doc/layout_parasitics.rst``), so it holds the edge",
+        "closer to the limit. PMOS fingers are drawn 1.6 um wide or narrower, or 4.5 um or wider, because",
+        "fingers of about 2 to 2.9 um and 3.1 to 4.4 um send a large impact-ionisation current into the",
+        "n-well in the kit's model.",
         "",
         "Results",
         "-------",
         "",
-        f"Edges, inner transitions and pulses are at {benches['edges']}. Energy is at {benches['energy']}.",
-        "The analytic energy is (C_L + C_wire + sum C_par + sum C_in) VDD^2 / 4 with the",
-        f"capacitances per um at tt ({tt['vdd']} V) and the layout's wiring, each stage's input-output",
-        "coupling counted twice.",
+        f"Edges, inner transitions and pulses are at {benches['edges']}. Energy and input are at",
+        f"{benches['energy']}. The eye is at {benches['eye']}. The analytic energy is",
+        "(C_L + C_wire + sum C_par + sum C_in) VDD^2 / 4 at 3.63 V with the capacitances per um at tt",
+        f"({tt['vdd']} V) and the layout's wiring, each stage's input-output coupling counted twice. A dash",
+        "marks a figure that the search did not simulate, because the chain's edges failed first.",
         "",
         *chain_section(report),
         "",
-        *band_note(report),
+        *miss_note(report),
+        f"The chosen chain draws {number(found['energy_tt_pj_bit'], 3)} pJ per PRBS7 bit at tt, 27 C, 3.63 V.",
+        "",
+        "The cheapest chains that hold every limit are run once more at every corner at 3.63 V with an",
+        "ammeter in each PMOS's n-well, and the first whose well takes at most",
+        f"{number(100 * found['limits']['well_max_share'], 0)} % of any stage's supply charge is chosen. The",
+        "table gives the largest share of any stage at each corner.",
+        "",
+        *well_section(report),
+        "",
     ]
     return "\n".join(lines)
 

@@ -1,116 +1,161 @@
-"""Refinement search that starts from the formula's last stage.
+"""Refinement search over chains of four and six stages, with an effort for each interface and a gamma for each stage.
 
-The first round brackets every shape of a small grid of stage counts and efforts at the
-formula's width and at BRACKET times it, next to the formula's and the optimum's own chains. The bracket
-fits t = a + b / W for each shape, the fall against the last-stage NMOS width and the
-rise against its PMOS width. Each later round keeps b, takes a from the shape's latest
-point, and moves the shape to the width and gamma that put both edges on the target. A
-round is one edge deck at the slow corner and one PRBS7 energy deck at 3.63 V, run side
-by side, and the chain with the lowest energy among those that hold every limit wins,
-whatever its stage count. Energy is the objective and not a limit here.
+Round one runs a few seeds of each stage count at two widths of the last stage, which gives the
+slope of each output edge against the width that drives it. Every later round takes the best chain
+of each count, moves its last stage so that both edges land on the target, and tries it with each
+interface effort and each earlier stage's gamma moved up and down by a step that shrinks from round
+to round. A round is an edge deck at the slow corner for every chain, then, for the chains whose
+edges and pulses hold, a PRBS7 deck at ff, -40 C, 3.63 V for the energy and the input, and one at
+the slow corner with every inner net 10 % heavier for the eye. The chain with the lowest energy at
+ff that holds every limit wins, once the n-well current of its PMOS holds at every corner.
 """
 
+import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from shunt_tiles.prbs import BIT_PS
 from shunt_tiles.sizing import benches
-from shunt_tiles.sizing.chain import Shape, input_capacitance_ff, stages
+from shunt_tiles.sizing.chain import Shape, from_dict, inner_ff, shape_from_dict, stages
 
-# Limits held in the model. It carries the layout's parasitics and matches the extracted
-# edges within about 1 %, so the edges are held 3 % under the 200 ps of the specification.
+# Limits held in the model. It carries the layout's parasitics and follows the extracted edges
+# within about 1 %, so the edges are held 3 % under the 200 ps of the specification.
 T_OUT_MAX_PS = 194.0
-T_INNER_MAX_PS = 0.6 * benches.BIT_PS
-# Signoff holds the input at 20 fF at every corner, and ff at -40 C and 3.63 V reads about
-# 0.7 fF over this bench's corner, so the input with its wiring keeps about 1.3 fF clear of that.
+# Signoff holds the input at 20 fF at every corner; the search holds it at ff, where it is largest.
 C_IN_MAX_FF = 18.0
 PULSE_PEAK_MIN_PCT = 95.0
-PULSE_WIDTH_PS = (0.8 * benches.BIT_PS, 1.2 * benches.BIT_PS)
+PULSE_WIDTH_PS = (0.8 * BIT_PS, 1.2 * BIT_PS)
+# The eye falls steeply once the early stages are too small, so it is held with every inner net
+# 10 % heavier than the model.
+EYE_MIN_PCT = 95.0
+INNER_MARGIN = 0.10
+WELL_MAX_SHARE = 0.01
 
 # Aim a little under the limit, so that the width grid and the fit's error stay inside it.
 TARGET_PS = 192.0
-CONVERGED_PS = 3.0
 
-# Efforts of the last interface and of every earlier one, by stage count. Six stages take
-# lower early efforts: at 2.2 their small first stages, slowed by wiring that does not
-# shrink with them, already break the inner-node limit, and at 1.8 the input still holds.
-EFFORTS = {
-    4: {"last": (1.8, 2.2, 2.6), "early": (2.2, 2.6, 3.0)},
-    6: {"last": (1.8, 2.2, 2.6), "early": (1.8, 2.0, 2.2)},
+CORNERS = {
+    "edges": ("ss", 100, 2.97),
+    "energy": ("ff", -40, 3.63),
+    "eye": ("ss", 100, 2.97),
+}
+WELL_CORNERS = (("tt", 27), ("ss", 100), ("ff", -40), ("sf", 27), ("fs", 27))
+WELL_VDD = 3.63
+
+# Seeds: the last NMOS width, the effort of each interface and the gamma of each stage. With the
+# tile's wiring, a four-stage chain that keeps its input at 18 fF leaves the first stages too slow
+# for the eye through the source inverter, so the six-stage seeds carry most of the search.
+SEEDS = {
+    4: [
+        (36.0, (2.86, 2.64, 2.08), (2.72, 1.98, 1.78, 2.44)),
+        (36.0, (2.4, 2.4, 2.2), (2.0, 2.0, 2.0, 2.4)),
+    ],
+    6: [
+        (34.0, (2.2, 1.8, 1.8, 1.8, 1.9), (1.6, 1.6, 1.6, 1.6, 1.6, 2.5)),
+        (34.0, (1.8, 1.8, 1.8, 1.8, 1.6), (2.6, 2.6, 2.6, 2.6, 2.6, 2.5)),
+    ],
 }
 BRACKET = 1.5
+STEPS = (0.2, 0.12, 0.07, 0.04)
+ROUNDS = 1 + len(STEPS)
+GAMMA_RANGE = (1.0, 4.0)
+EFFORT_RANGE = (1.3, 6.0)
+# round one's seeds and starts, and four rounds of 1 + 2 (3 + 3) and 1 + 2 (5 + 5) chains
+MAX_CANDIDATES = 160
+WELL_TRIES = 4
+WORKERS = 2
+
 # chains of round one that are reported but never followed
 STARTS = ("formula", "optimum")
-GAMMA_RANGE = (1.5, 4.0)
-ROUNDS = 4
-# Round one's 38 chains and three full rounds of 18 fit, at about 80 s on two cores.
-MAX_CANDIDATES = 96
-WORKERS = 2
+EDGE_KEYS = ("t_rise_ps", "t_fall_ps", "t_inner_ps", "pulse_high_peak_pct", "pulse_low_trough_pct",
+             "pulse_high_width_ps", "pulse_low_width_ps")
+PRBS_KEYS = ("energy_pj_bit", "c_in_ff", "eye_pct")
 
 
 class SizingError(RuntimeError):
     pass
 
 
-def grid():
-    """Label, stage count and efforts of every shape that the search follows."""
-    return [
-        (f"n{count}_fl{effort_last}_fe{effort_early}", count, effort_last, effort_early)
-        for count, efforts in EFFORTS.items()
-        for effort_last in efforts["last"]
-        for effort_early in efforts["early"]
-    ]
-
-
-LIMIT_OF_FIGURE = {
-    "t_rise_ps": "t_rise",
-    "t_fall_ps": "t_fall",
-    "t_inner_ps": "t_inner",
-    "c_in_ff": "c_in",
-    "pulse_high_peak_pct": "pulse_swing",
-    "pulse_low_trough_pct": "pulse_swing",
-    "pulse_high_width_ps": "pulse_width",
-    "pulse_low_width_ps": "pulse_width",
-    "energy_pj_bit": "energy",
-}
-
-
-def violations(candidate):
-    """Names of the limits that a simulated candidate breaks, or whose figure is not a number."""
+def edge_violations(candidate):
     low, high = PULSE_WIDTH_PS
-    # an energy of None was not simulated, and pick passes over it
-    present = [key for key in LIMIT_OF_FIGURE if not (key == "energy_pj_bit" and candidate[key] is None)]
-    broken = [LIMIT_OF_FIGURE[key] for key in present if not math.isfinite(candidate[key])]
+    broken = [key for key in EDGE_KEYS if not math.isfinite(candidate[key])]
     checks = (
         ("t_rise", candidate["t_rise_ps"] > T_OUT_MAX_PS),
         ("t_fall", candidate["t_fall_ps"] > T_OUT_MAX_PS),
-        ("t_inner", candidate["t_inner_ps"] > T_INNER_MAX_PS),
-        ("c_in", candidate["c_in_ff"] > C_IN_MAX_FF),
         ("pulse_swing", candidate["pulse_high_peak_pct"] < PULSE_PEAK_MIN_PCT),
         ("pulse_swing", candidate["pulse_low_trough_pct"] > 100 - PULSE_PEAK_MIN_PCT),
         ("pulse_width", not low <= candidate["pulse_high_width_ps"] <= high),
         ("pulse_width", not low <= candidate["pulse_low_width_ps"] <= high),
     )
-    broken += [name for name, failed in checks if failed]
-    return list(dict.fromkeys(broken))
+    return list(dict.fromkeys([f"{key} not finite" for key in broken] + [name for name, failed in checks if failed]))
+
+
+def violations(candidate):
+    """Names of the limits that a candidate breaks; a candidate without PRBS figures breaks 'prbs'."""
+    broken = edge_violations(candidate)
+    if any(candidate.get(key) is None for key in PRBS_KEYS):
+        return broken + ["prbs not run"]
+    if not all(math.isfinite(candidate[key]) for key in PRBS_KEYS):
+        return broken + ["prbs not finite"]
+    if candidate["c_in_ff"] > C_IN_MAX_FF:
+        broken.append("c_in")
+    if candidate["eye_pct"] < EYE_MIN_PCT:
+        broken.append("eye")
+    return broken
 
 
 def order_key(candidate):
-    shape = candidate["shape"]
-    return (candidate["energy_pj_bit"], shape["stage_count"], shape["wn_last_um"], shape["effort_last"],
-            shape["effort_early"], shape["gamma"])
+    return (candidate["energy_pj_bit"], candidate["shape"]["stage_count"], candidate["label"])
+
+
+def holding(candidates):
+    return sorted((candidate for candidate in candidates if not violations(candidate)), key=order_key)
+
+
+def pick(candidates):
+    """The candidate with the lowest energy at ff among those that hold every limit."""
+    found = holding(candidates)
+    if not found:
+        raise SizingError(f"none of {len(candidates)} candidates holds every limit; {misses(candidates)}")
+    return found[0]
+
+
+def shortfall(candidate):
+    """How far a candidate lies outside its limits, as the sum of each miss relative to its limit."""
+    low, high = PULSE_WIDTH_PS
+    figures = [candidate[key] for key in EDGE_KEYS]
+    if not all(math.isfinite(value) for value in figures):
+        return math.inf
+    misses = [
+        (candidate["t_rise_ps"] - T_OUT_MAX_PS) / T_OUT_MAX_PS,
+        (candidate["t_fall_ps"] - T_OUT_MAX_PS) / T_OUT_MAX_PS,
+        (PULSE_PEAK_MIN_PCT - candidate["pulse_high_peak_pct"]) / 100,
+        (candidate["pulse_low_trough_pct"] - (100 - PULSE_PEAK_MIN_PCT)) / 100,
+        (low - candidate["pulse_high_width_ps"]) / low,
+        (low - candidate["pulse_low_width_ps"]) / low,
+        (candidate["pulse_high_width_ps"] - high) / high,
+        (candidate["pulse_low_width_ps"] - high) / high,
+    ]
+    if candidate.get("c_in_ff") is not None and candidate.get("eye_pct") is not None:
+        misses += [(candidate["c_in_ff"] - C_IN_MAX_FF) / C_IN_MAX_FF, (EYE_MIN_PCT - candidate["eye_pct"]) / 100]
+    return sum(max(0.0, miss) for miss in misses)
 
 
 def nearest(candidates):
-    """The simulated candidate that breaks the fewest limits, or None."""
-    simulated = [candidate for candidate in candidates if candidate["energy_pj_bit"] is not None]
-    if not simulated:
+    """The candidate that lies least outside its limits, the slowest edge nearest the target first."""
+    if not candidates:
         return None
-    return min(simulated, key=lambda candidate: (len(violations(candidate)), order_key(candidate)))
+
+    def closeness(candidate):
+        slowest = max(candidate["t_rise_ps"], candidate["t_fall_ps"])
+        return (shortfall(candidate), abs(slowest - TARGET_PS) if math.isfinite(slowest) else math.inf,
+                candidate["label"])
+
+    return min(candidates, key=closeness)
 
 
 def misses(candidates):
-    """How many candidates break each limit, and the simulated candidate that breaks the fewest."""
     counts = {}
     for candidate in candidates:
         for name in violations(candidate):
@@ -118,65 +163,31 @@ def misses(candidates):
     broken = ", ".join(f"{name} by {count}" for name, count in sorted(counts.items(), key=lambda item: -item[1]))
     closest = nearest(candidates)
     if closest is None:
-        return f"limits broken: {broken or 'none'}; no candidate has a simulated energy"
-    figures = ", ".join(f"{key} {closest[key]:.1f}" for key in ("t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff"))
-    return (f"limits broken: {broken or 'none'}; nearest: {closest['label']} of round {closest['round']} "
-            f"breaks {', '.join(violations(closest)) or 'nothing'} ({figures}, {closest['energy_pj_bit']:.3f} pJ)")
+        return "no candidate was run"
+    return f"limits broken: {broken or 'none'}; nearest: {closest['label']} breaks {', '.join(violations(closest))}"
 
 
-def pick(candidates):
-    """The candidate with the lowest energy among those that hold every limit and have an energy."""
-    holding = [candidate for candidate in candidates if not violations(candidate) and candidate["energy_pj_bit"] is not None]
-    if not holding:
-        raise SizingError(
-            f"none of {len(candidates)} candidates holds every limit with a simulated energy; {misses(candidates)}")
-    return min(holding, key=order_key)
-
-
-BEST_KEYS = ("label", "round", "stages", "t_rise_ps", "t_fall_ps", "t_inner_ps", "c_in_ff", "energy_pj_bit",
-             "pulse_high_width_ps", "pulse_low_width_ps")
+BEST_KEYS = ("label", "round", "stages", "shape", *EDGE_KEYS, *PRBS_KEYS)
 
 
 def best_by_stage_count(candidates):
-    """Per stage count, the chain that pick would take among that count alone.
-
-    A count without a holding chain shows its nearest miss and what that breaks, and a
-    count without any simulated energy shows no chain.
-    """
-    counts = sorted({candidate["shape"]["stage_count"] for candidate in candidates})
+    """Per stage count, the chain that pick would take among that count alone, or its nearest miss."""
     rows = []
-    for count in counts:
+    for count in sorted({candidate["shape"]["stage_count"] for candidate in candidates}):
         group = [candidate for candidate in candidates if candidate["shape"]["stage_count"] == count]
-        try:
-            chosen = pick(group)
-        except SizingError:
-            chosen = nearest(group)
-        row = {"stage_count": count, "candidates": len(group)}
-        if chosen is None:
-            row["holds_limits"] = False
-        else:
-            row.update(holds_limits=not violations(chosen), violations=violations(chosen))
-            row.update({key: chosen[key] for key in BEST_KEYS})
+        found = holding(group)
+        chosen = found[0] if found else nearest(group)
+        row = {"stage_count": count, "candidates": len(group), "holds_limits": bool(found),
+               "violations": violations(chosen)}
+        row.update({key: chosen.get(key) for key in BEST_KEYS})
         rows.append(row)
     return rows
-
-
-def run_round(chains, folder, with_energy):
-    """Edge figures of every chain and the energy of those flagged, from two ngspice runs side by side."""
-    folder = Path(folder)
-    energy_chains = [chain for chain, flag in zip(chains, with_energy) if flag]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        edges = pool.submit(benches.run_edges, chains, folder / "edges")
-        energy = pool.submit(benches.run_energy, energy_chains, folder / "energy") if energy_chains else None
-        edge_figures = edges.result()
-        energies = iter(energy.result() if energy else [])
-    return [dict(figures, energy_pj_bit=next(energies) if flag else None) for figures, flag in zip(edge_figures, with_energy)]
 
 
 def fit(points, width_key, time_key):
     """Coefficients a and b of t = a + b / W through the two points, or None."""
     (w1, t1), (w2, t2) = [(point[width_key], point[time_key]) for point in points]
-    if abs(w1 - w2) < 1e-6 * max(w1, w2):
+    if abs(w1 - w2) < 1e-6 * max(w1, w2) or not (math.isfinite(t1) and math.isfinite(t2)):
         return None
     b = (t1 - t2) / (1 / w1 - 1 / w2)
     if b <= 0:
@@ -184,38 +195,87 @@ def fit(points, width_key, time_key):
     return t1 - b / w1, b
 
 
-def project(latest, slopes, effort_last, effort_early, stage_count, target=TARGET_PS):
-    """The shape whose edges the slopes put on the target from the latest point, or None."""
+def project(candidate, slopes, target=TARGET_PS):
+    """The candidate's shape with the last stage moved so that both edges land on the target."""
+    shape = shape_from_dict(candidate["shape"])
     widths = []
     for (width_key, time_key), slope in zip((("wn_last_total", "t_fall_ps"), ("wp_last_total", "t_rise_ps")), slopes):
-        intrinsic = latest[time_key] - slope / latest[width_key]
-        if intrinsic >= target:
-            return None
-        widths.append(slope / (target - intrinsic))
+        width = candidate[width_key]
+        intrinsic = candidate[time_key] - slope / width
+        # an edge that the slope says no width can reach grows the stage by half and tries again
+        widths.append(slope / (target - intrinsic) if intrinsic < target - 1 else 1.5 * width)
     wn, wp = widths
     gamma = min(max(wp / wn, GAMMA_RANGE[0]), GAMMA_RANGE[1])
-    return Shape(wn, effort_last, effort_early, gamma, stage_count)
+    return Shape(wn, shape.efforts, shape.gammas[:-1] + (gamma,))
 
 
-def converged(candidate):
-    slowest = max(candidate["t_rise_ps"], candidate["t_fall_ps"])
-    return not violations(candidate) and slowest >= TARGET_PS - CONVERGED_PS
+def clamp(value, bounds):
+    return min(max(value, bounds[0]), bounds[1])
+
+
+def neighbours(shape, step):
+    """The shape with each interface effort and each earlier stage's gamma moved up and down by step."""
+    moved = []
+    for index in range(len(shape.efforts)):
+        for factor in (1 + step, 1 - step):
+            efforts = list(shape.efforts)
+            efforts[index] = clamp(efforts[index] * factor, EFFORT_RANGE)
+            moved.append((f"e{index + 1}{'+' if factor > 1 else '-'}", Shape(shape.wn_last_um, tuple(efforts), shape.gammas)))
+    for index in range(len(shape.gammas) - 1):
+        for factor in (1 + step, 1 - step):
+            gammas = list(shape.gammas)
+            gammas[index] = clamp(gammas[index] * factor, GAMMA_RANGE)
+            moved.append((f"g{index + 1}{'+' if factor > 1 else '-'}", Shape(shape.wn_last_um, shape.efforts, tuple(gammas))))
+    return moved
+
+
+class Runner:
+    """The ngspice benches of the search, one folder each."""
+
+    def __init__(self, calibration):
+        self.calibration = calibration
+
+    def edges(self, chains, folder):
+        return benches.run_edges(chains, folder)
+
+    def prbs(self, chains, folder):
+        """Energy and input at ff, and the eye at the slow corner with heavier inner nets, side by side."""
+        folder = Path(folder)
+        extra = [[INNER_MARGIN * value for value in inner_ff(chain, self.calibration)] for chain in chains]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            energy = pool.submit(benches.run_prbs, chains, folder / "energy", *CORNERS["energy"])
+            eye = pool.submit(benches.run_prbs, chains, folder / "eye", *CORNERS["eye"], extra=extra)
+            energy, eye = energy.result(), eye.result()
+        return [{"energy_pj_bit": one["energy_pj_bit"], "c_in_ff": one["c_in_ff"], "eye_pct": other["eye_pct"]}
+                for one, other in zip(energy, eye)]
+
+    def wells(self, chains, folder):
+        """Each chain's largest n-well share of a stage's supply charge, and its energy, at each corner at WELL_VDD."""
+        folder = Path(folder)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = {corner: pool.submit(benches.run_prbs, chains, folder / f"well_{corner}", corner, temp, WELL_VDD,
+                                        probes=True)
+                    for corner, temp in WELL_CORNERS}
+            results = {corner: run.result() for corner, run in runs.items()}
+        return [{corner: {"well_share": max(results[corner][index]["well_share"]),
+                          "energy_pj_bit": results[corner][index]["energy_pj_bit"]}
+                 for corner, _ in WELL_CORNERS} for index in range(len(chains))]
 
 
 class Search:
     """One search: its candidates, rounds and ngspice run count."""
 
-    def __init__(self, calibration, formula_result, folder, runner=run_round, max_candidates=MAX_CANDIDATES,
-                 optimum=None):
+    def __init__(self, calibration, folder, starts=(), runner=None, max_candidates=MAX_CANDIDATES):
         self.calibration = calibration
-        self.formula = formula_result
-        self.optimum = optimum
         self.folder = Path(folder)
-        self.runner = runner
+        self.starts = list(starts)
+        self.runner = runner or Runner(calibration)
         self.max_candidates = max_candidates
         self.candidates = []
+        self.slopes = {}
         self.runs = 0
         self.notes = []
+        self.wells = []
 
     def evaluate(self, round_number, labelled_shapes):
         room = self.max_candidates - len(self.candidates)
@@ -226,12 +286,12 @@ class Search:
         if not labelled_shapes:
             return []
         chains = [stages(shape) for _, shape in labelled_shapes]
-        # The bracket points only feed the fits, so of round one only the two starting chains get an energy run.
-        with_energy = [round_number > 1 or label in STARTS for label, _ in labelled_shapes]
-        results = self.runner(chains, self.folder / f"round{round_number}", with_energy)
-        self.runs += 2 if any(with_energy) else 1
+        folder = self.folder / f"round{round_number}"
+        edges = self.runner.edges(chains, folder / "edges")
+        self.runs += 1
+
         added = []
-        for (label, shape), chain, figures in zip(labelled_shapes, chains, results):
+        for (label, shape), chain, figures in zip(labelled_shapes, chains, edges):
             candidate = {
                 "round": round_number,
                 "label": label,
@@ -239,82 +299,92 @@ class Search:
                 "stages": [item.as_dict() for item in chain],
                 "wn_last_total": round(chain[-1].wn_total, 4),
                 "wp_last_total": round(chain[-1].wp_total, 4),
-                "c_in_estimate_ff": round(input_capacitance_ff(chain[0], self.calibration), 3),
-                **{key: None if value is None else round(value, 4) for key, value in figures.items()},
+                **{key: round(figures[key], 4) for key in EDGE_KEYS},
+                **{key: None for key in PRBS_KEYS},
             }
+            added.append((candidate, chain))
+
+        # PRBS runs only for chains whose edges hold, and for the starts, which are reported
+        chosen = [(candidate, chain) for candidate, chain in added
+                  if not edge_violations(candidate) or candidate["label"] in STARTS]
+        if chosen:
+            results = self.runner.prbs([chain for _, chain in chosen], folder)
+            self.runs += 2
+            for (candidate, _), figures in zip(chosen, results):
+                candidate.update({key: round(figures[key], 4) for key in PRBS_KEYS})
+        for candidate, _ in added:
             candidate["violations"] = violations(candidate)
             self.candidates.append(candidate)
-            added.append(candidate)
-        return added
-
-    def history(self, label):
-        return [candidate for candidate in self.candidates if candidate["label"] == label]
+        (self.folder / "candidates.json").write_text(json.dumps(self.candidates, indent=1) + "\n")
+        return [candidate for candidate, _ in added]
 
     def first_round(self):
-        wn = self.formula["wn_last_um"]
-        gamma = self.formula["gamma"]
-        effort = self.formula["effort"]
-        shapes = [("formula", Shape(wn, effort, effort, gamma))]
-        if self.optimum is not None:
-            shapes.append(("optimum", self.optimum))
-        for label, count, effort_last, effort_early in grid():
-            for scale in (1.0, BRACKET):
-                shapes.append((label, Shape(wn * scale, effort_last, effort_early, gamma, count)))
+        shapes = list(self.starts)
+        for count, seeds in SEEDS.items():
+            for index, (width, efforts, gammas) in enumerate(seeds, start=1):
+                for scale in (1.0, BRACKET):
+                    shapes.append((f"n{count}_seed{index}", Shape(width * scale, efforts, gammas)))
         return shapes
 
-    def slopes(self, label):
-        """The b of the fall and rise fits through the shape's two bracket points."""
-        bracket = [candidate for candidate in self.history(label) if candidate["round"] == 1]
-        if len(bracket) != 2:
-            return None
-        fall = fit(bracket, "wn_last_total", "t_fall_ps")
-        rise = fit(bracket, "wp_last_total", "t_rise_ps")
-        if fall is None or rise is None:
-            return None
-        return fall[1], rise[1]
+    def fit_slopes(self):
+        """The fall and rise slopes of each stage count, from the first seed whose bracket fits."""
+        for count, seeds in SEEDS.items():
+            for index in range(1, len(seeds) + 1):
+                bracket = [candidate for candidate in self.candidates if candidate["label"] == f"n{count}_seed{index}"]
+                if len(bracket) != 2:
+                    continue
+                fall = fit(bracket, "wn_last_total", "t_fall_ps")
+                rise = fit(bracket, "wp_last_total", "t_rise_ps")
+                if fall and rise:
+                    self.slopes[count] = (fall[1], rise[1])
+                    break
+            else:
+                self.notes.append(f"round 1: no seed of {count} stages gives both slopes, so the count is not followed")
 
     def next_round(self, round_number):
+        step = STEPS[round_number - 2]
         proposals = []
-        try:
-            best = pick(self.candidates)
-        except SizingError:
-            best = None
-        for label, count, effort_last, effort_early in grid():
-            history = self.history(label)
-            # a shape that the candidate budget left out of its round is not followed
-            if not history or history[-1]["round"] < round_number - 1:
+        seen = [candidate["stages"] for candidate in self.candidates]
+        for count in sorted(self.slopes):
+            group = [candidate for candidate in self.candidates
+                     if candidate["shape"]["stage_count"] == count and candidate["label"] not in STARTS]
+            found = holding(group)
+            parent = found[0] if found else nearest(group)
+            if parent is None:
                 continue
-            latest = history[-1]
-            # Round one runs at the calibrated gamma, so only a projected point can rule a shape out.
-            if latest["round"] > 1:
-                if {"t_inner", "pulse_swing", "pulse_width"} & set(latest["violations"]):
-                    self.notes.append(f"round {round_number}: {label} dropped, it breaks {', '.join(latest['violations'])}")
+            projected = project(parent, self.slopes[count])
+            for suffix, shape in [("", projected), *neighbours(projected, step)]:
+                layout = [item.as_dict() for item in stages(shape)]
+                if layout in seen:
                     continue
-                if converged(latest):
-                    continue
-                # Closing the edges needs more drive, which only adds energy. The best shape itself
-                # is followed until it converges.
-                if best is not None and best["label"] != label and latest["energy_pj_bit"] >= best["energy_pj_bit"]:
-                    self.notes.append(f"round {round_number}: {label} dropped, it already draws more than {best['label']}")
-                    continue
-            slopes = self.slopes(label)
-            shape = None if slopes is None else project(latest, slopes, effort_last, effort_early, count)
-            if shape is None:
-                self.notes.append(f"round {round_number}: {label} dropped, its fit does not reach {TARGET_PS} ps")
-                continue
-            chain = stages(shape)
-            c_in = input_capacitance_ff(chain[0], self.calibration)
-            if c_in > C_IN_MAX_FF:
-                self.notes.append(f"round {round_number}: {label} dropped, it needs {c_in:.1f} fF at the input")
-                continue
-            if any(candidate["stages"] == [item.as_dict() for item in chain] for candidate in self.candidates):
-                continue
-            proposals.append((label, shape))
+                seen.append(layout)
+                proposals.append((f"n{count}_r{round_number}{'_' + suffix if suffix else ''}", shape))
         return proposals
+
+    def check_wells(self):
+        """The first holding chains, cheapest first, with their well shares and energies at every corner."""
+        tried = holding(self.candidates)[:WELL_TRIES]
+        if not tried:
+            raise SizingError(f"none of {len(self.candidates)} candidates holds every limit; {misses(self.candidates)}")
+        chains = [[from_dict(record) for record in candidate["stages"]] for candidate in tried]
+        results = self.runner.wells(chains, self.folder / "wells")
+        self.runs += len(WELL_CORNERS)
+        for candidate, corners in zip(tried, results):
+            worst = max(corners.values(), key=lambda figures: figures["well_share"])
+            self.wells.append({"label": candidate["label"], "round": candidate["round"], "corners": corners,
+                               "well_share_worst": worst["well_share"],
+                               "holds": all(figures["well_share"] <= WELL_MAX_SHARE for figures in corners.values())})
+        for candidate, record in zip(tried, self.wells):
+            if record["holds"]:
+                return candidate, record
+        worst = ", ".join(f"{record['label']} {100 * record['well_share_worst']:.2f} %" for record in self.wells)
+        raise SizingError(f"every chain tried draws more than {100 * WELL_MAX_SHARE:.0f} % of a stage's supply charge "
+                          f"into the n-well at some corner: {worst}")
 
     def run(self):
         self.evaluate(1, self.first_round())
+        self.fit_slopes()
         for round_number in range(2, ROUNDS + 1):
             if not self.evaluate(round_number, self.next_round(round_number)):
                 break
-        return pick(self.candidates)
+        return self.check_wells()

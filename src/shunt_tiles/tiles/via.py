@@ -2,6 +2,8 @@
 
 import math
 
+import klayout.db as db
+
 from shunt_tiles import tech
 
 CUTS = {
@@ -10,11 +12,12 @@ CUTS = {
     "via": (tech.VIA, tech.VIA_SPACE),
 }
 
-# cut between a layer and the one above, with the enclosures of that pair
+# cut between a layer and the one above, with the side and end enclosures of that pair
 STACK = [
-    ("li", "mcon", "met1", (0.0, 0.0), (0.03, tech.MET1_MCON_END)),
+    ("li", "mcon", "met1", (0.0, 0.0), (tech.MET1_MCON_SIDE, tech.MET1_MCON_END)),
     ("met1", "via", "met2", (tech.VIA_SIDE, tech.VIA_END), (tech.VIA_SIDE, tech.VIA_END)),
 ]
+LAYERS = [step[0] for step in STACK] + [STACK[-1][2]]
 
 
 def count(length, cut, space):
@@ -44,15 +47,32 @@ def array(cell, name, area):
 
 
 def stack(cell, bottom, top, area):
-    """Cuts from layer bottom up to layer top inside area, with every layer between drawn over area."""
-    names = [step[0] for step in STACK] + [STACK[-1][2]]
-    first, last = names.index(bottom), names.index(top)
+    """Cuts from layer bottom up to layer top inside area; returns the cut boxes of each level.
+
+    Every layer above bottom is drawn over area, and bottom only around its cuts, so that a stack
+    can stand on a terminal narrower than area, such as a finger's li. Cuts keep the end
+    enclosure along the long side of area and the side enclosure across it.
+    """
+    for name in (bottom, top):
+        if name not in LAYERS:
+            raise ValueError(f"via stack: {name!r} is not one of {', '.join(LAYERS)}")
+    first, last = LAYERS.index(bottom), LAYERS.index(top)
     if last <= first:
         raise ValueError(f"via stack from {bottom} to {top} goes nowhere")
     layout = cell.layout()
+    upright = area.height() >= area.width()
+    levels = []
     for lower, cut, upper, lower_enclosure, upper_enclosure in STACK[first:last]:
-        margin = max(lower_enclosure[1], upper_enclosure[1])
-        inner = tech.box(area.left + margin, area.bottom + margin, area.right - margin, area.top - margin)
-        array(cell, cut, inner)
-        cell.shapes(tech.layer(layout, lower)).insert(area)
+        side = max(lower_enclosure[0], upper_enclosure[0])
+        end = max(lower_enclosure[1], upper_enclosure[1])
+        across, along = (side, end) if upright else (end, side)
+        cuts = array(cell, cut, area.enlarged(-across, -along))
+        if lower == bottom:
+            hull = db.DBox()
+            for box in cuts:
+                hull += box
+            across, along = lower_enclosure if upright else lower_enclosure[::-1]
+            cell.shapes(tech.layer(layout, lower)).insert(hull.enlarged(across, along))
         cell.shapes(tech.layer(layout, upper)).insert(area)
+        levels.append(cuts)
+    return levels

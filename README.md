@@ -48,13 +48,55 @@ are all listed on `signoff/pending`, which CI prints on every run.
 | `benches/` | ngspice decks that signoff runs on the extracted netlists; `prbs.sp` is written by `python -m shunt_tiles.prbs` |
 | `src/shunt_tiles/eye.py` | the `prbs` bench's post script: eye height, energy per bit and the analytic comparison |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the sizing report (`sizing.rst`), the energy attempts (`energy.rst`) and the design review table |
 | `tests/faults/` | patches that plant a deliberate bug in a copy, for signoff's faults check |
 
 The sizing step writes `build/driver/sizing.json`, which both the layout and the netlist
 generators read, so the two views can not drift apart. The netlists are written by Hdl21. Each
 transistor is an instance of the kit's subcircuit with its finger count as the SPICE multiplier
 `m`, because the kit's own `mult` parameter scales only the mismatch.
+
+## Tiles
+
+Each tile is drawn by its module in `src/shunt_tiles/tiles/`, and the two that hold a device have
+Hdl21 generators in `src/shunt_tiles/netlist/generators.py` that take the same parameters. Lengths
+are in um and on the 0.005 um grid.
+
+| Tile | Parameters | Limits |
+|---|---|---|
+| `mos` | `device`, `w`, `l`, `nf`, `finger_max`, `rails` | `device` is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`; 0.42 <= `w` <= `finger_max` <= 5.0; `l` >= 0.5; `nf` a whole number >= 1 |
+| `inverter` | `nf_n`, `wn`, `nf_p`, `wp`, `l`, `finger_max` | each device within the `mos` limits, with its own finger count |
+| `urail` | `length`, `arm_length` | `length` >= 1.54, room for two 0.7 um arms a met1 space apart; the bar is 1.2 um tall |
+| `via` | `bottom`, `top`, `area` | a stack from `li`, `met1` or `met2` up to a higher one of them; `area` must hold a cut at each level |
+
+A `mos` with `rails=True` stands alone. Its U-shaped rail is a met1 bar over a contacted tap strip,
+with an arm up each side, open on the drain side. An NMOS gets a substrate tap below it; a PMOS
+gets an nwell tap above it, and one nwell covers the device and its tap. Every source and drain
+strip rises to met2 in a `via` stack, the sources join a met2 bus on the rail's side and the
+drains one on the open side, and met1 straps over both gate contact rows meet at a spine on the
+left. The pins are d and s on met2, and g and b on met1. Without rails a `mos` has no taps and no
+pins, for the blocks that wire it themselves, and `tests/test_tiles.py` holds its GDS to fixed hashes.
+
+The tile examples are the fixed list `EXAMPLES` in `src/shunt_tiles/examples.py`. `make all` writes
+`build/gds/<cell>.gds` and `build/spice/<cell>.spice` for each, and each is a `[[cell]]` of
+`signoff/driver.toml`.
+
+| Cell | Tile | Sizes | Ports, in order |
+|---|---|---|---|
+| `mos_nfet_w0p42_nf1`, `mos_nfet_w0p42_nf16`, `mos_nfet_w5_nf1`, `mos_nfet_w5_nf16` | `mos` with rails | `w` 0.42 or 5.0, `nf` 1 or 16, `l` 0.5 | d g s b |
+| `mos_pfet_w0p42_nf1`, `mos_pfet_w0p42_nf16`, `mos_pfet_w5_nf1`, `mos_pfet_w5_nf16` | `mos` with rails | the same | d g s b |
+| `inverter_nfn1_nfp3` | `inverter` | `nf_n` 1, `wn` 0.42, `nf_p` 3, `wp` 5.0, `l` 0.5 | in out vdd vss |
+| `inverter_nfn4_nfp2` | `inverter` | `nf_n` 4, `wn` 5.0, `nf_p` 2, `wp` 0.42, `l` 0.5 | in out vdd vss |
+
+`urail` and `via` are never cells alone, because signoff's lvs refuses a cell that holds no
+device. They are judged inside the examples instead.
+
+| Tile | signoff (drc, lvs) | pytest geometry checks (`tests/test_tiles.py`) |
+|---|---|---|
+| `mos` | its 8 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
+| `inverter` | its 2 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
+| `urail` | inside all 10 examples | one open U that never rings; too short for two arms refused |
+| `via` | the stacks on every strip of the 8 `mos` examples | cuts enclosed at each level; a wrong pair or too small an area refused |
 
 ## CI
 

@@ -17,14 +17,27 @@ from shunt_tiles.spice import REPO_ROOT, SpiceError
 RESULT_KEYS = (*search.EDGE_KEYS, *search.PRBS_KEYS)
 
 
-def source():
-    """The commit that the sizing ran at, marked dirty where the tree differs from it."""
+# the files whose change can change a sizing, as the Makefile lists them
+SOURCES = ("src/shunt_tiles/sizing", "src/shunt_tiles/spice.py", "src/shunt_tiles/params.py",
+           "src/shunt_tiles/prbs.py", "src/shunt_tiles/eye.py", ".spiceinit")
+
+
+def git(*words):
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=REPO_ROOT,
-                              capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["git", *words], cwd=REPO_ROOT, capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired):
-        return "unknown (git did not answer)"
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown (not a git checkout)"
+        return None
+    return done
+
+
+def source():
+    """The last commit that changed the sizing's own files, marked modified where they differ from it."""
+    last = git("log", "-1", "--format=%h", "--", *SOURCES)
+    if last is None or last.returncode != 0 or not last.stdout.strip():
+        return "unknown (not a git checkout)"
+    changed = git("diff", "--quiet", "HEAD", "--", *SOURCES)
+    modified = changed is None or changed.returncode != 0
+    return last.stdout.strip() + (" with local changes" if modified else "")
 
 
 def figures(candidate, calibration):

@@ -155,7 +155,7 @@ def render(report):
     lines += [
         "The driver is sized in four steps by ``python -m shunt_tiles.sizing``, following the logical-effort",
         "method of the driver design chapter of the reference thesis (sections 4.1.2 and 4.1.4). Every figure",
-        f"on this page comes from one run of ``make`` at commit {source}, from the sizes file",
+        f"on this page comes from one run of ``make`` on the sizing code of commit {source}, from the sizes file",
         "``build/driver/sizing.json`` and the ngspice runs under ``build/driver/sizing_runs/``.",
         "",
         "Calibration",

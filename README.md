@@ -103,7 +103,7 @@ device. They are judged inside the examples instead.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`. It fails when the unit
 tests fail or when signoff ends in anything but PASS or OPEN.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 12 min 22 s on two cores of this
-machine (`taskset -c 0,1`, at commit d04c93d, with the `prbs` bench), ending in SIGNOFF OPEN. Of
-that, the unit tests took 2 min 9 s, signoff's spec check, which runs `edges` and `prbs` at 15
-points each, 7 min 19 s, and its faults check 54 s.
+A whole `.ci/run` on a clean clone with an empty HOME took 9 min 42 s on two cores of this machine
+(`taskset -c 0,1`, at commit 68a6315, with the tile examples), ending in SIGNOFF OPEN. Of that, the
+sizing search in `make` took 3 min 31 s, the unit tests 1 min 42 s, signoff's spec check, which
+runs `edges` and `prbs` at 15 points each, 2 min 53 s, and its faults check 43 s.

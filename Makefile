@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 SOURCES := $(shell find src -name '*.py')
 SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/prbs.py src/shunt_tiles/eye.py
 
-.PHONY: all test unit signoff sizing-report clean
+.PHONY: all test unit rules signoff sizing-report crossings clean
 
 # the tile examples' cells, from the fixed list in src/shunt_tiles/examples.py
 EXAMPLES := $(shell PYTHONPATH=src $(PYTHON) -m shunt_tiles.examples)
@@ -20,13 +20,19 @@ ifeq ($(EXAMPLES),)
 $(error the tile examples could not be listed from src/shunt_tiles/examples.py)
 endif
 EXAMPLE_GDS := $(EXAMPLES:%=build/gds/%.gds)
+
+# the set maximum finger width that the driver and the examples are sized to
+FINGER_MAX_UM := $(shell PYTHONPATH=src $(PYTHON) -c 'from shunt_tiles.params import FINGER_MAX_UM; print(FINGER_MAX_UM)')
+ifeq ($(FINGER_MAX_UM),)
+$(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
+endif
 EXAMPLE_SPICE := $(EXAMPLES:%=build/spice/%.spice)
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q klayout==0.30.12 numpy==2.4.6 pytest==9.2.0
+	$(VENV)/bin/pip install -q klayout==0.30.12 numpy==2.4.6 pytest==9.2.0 matplotlib==3.10.8
 	touch $@
 
 # Hdl21 pins its own pydantic, so it gets a venv of its own
@@ -54,17 +60,40 @@ $(EXAMPLE_SPICE) &: $(HDL21_VENV)/ready $(SOURCES)
 build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py
 	$(PY) -m shunt_tiles.prbs $@
 
+# views/driver.lef and views/driver.sym are committed too; signoff compares the LEF and a test the symbol
+build/views/driver.lef: build/gds/driver.gds $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.views.lef $< $@
+
+build/views/driver.sym: $(HDL21_VENV)/ready $(SOURCES)
+	$(HDL21_VENV)/bin/python -m shunt_tiles.views.symbol $@
+
+# views/driver.va is written by python -m shunt_tiles.views.characterise from the extracted driver;
+# openvaf builds for the host's own CPU unless told otherwise
+build/views/driver.osdi: views/driver.va
+	mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
+
 # doc/sizing.rst is committed; run this after a sizing change and commit the page
 sizing-report: build/driver/sizing.json
 	$(PY) -m shunt_tiles.sizing.report $< doc/sizing.rst
 
+# outside CI: the corner crossings of the driver's edges bench, and doc/crossings.rst from them
+crossings: all
+	$(PY) -m shunt_tiles.crossings
+	$(PY) -m shunt_tiles.crossings --report doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
+
 unit: all
 	$(PY) -m pytest -q
+
+# the project's rule check; each example takes its supplies and any allowed closed ring from src/shunt_tiles/examples.py
+rules: all
+	$(PY) -m shunt_tiles.rules build/gds/driver.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss
+	$(PY) -m shunt_tiles.rules --examples build/gds --finger-max $(FINGER_MAX_UM)
 
 signoff: all
 	signoff run signoff/driver.toml
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build

@@ -40,7 +40,8 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - The hot corner is 100 C, the range at which the kit characterizes its thick-oxide IO cells.
        No limit changed.
-     - The locked ``ss_hot`` corner in every ``signoff run``. The crossing study has not been run.
+     - The locked ``ss_hot`` corner in every ``signoff run``, and ``doc/crossings.rst``, where ss at
+       -40 C and ff at 100 C, both at 2.97 V, hold the edges.
    * - R4
      - At the logical-effort optimum the inner nodes are too slow for 2 Gb/s, so a single 500 ps
        pulse narrows to 303 ps and the PRBS7 eye is 46 %.
@@ -79,7 +80,10 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
      - serious
      - The crossing study scales the extracted wiring by the kit's corner factors, and the datasheet
        says what the corners do not cover.
-     - Not run yet (the crossing study).
+     - ``doc/crossings.rst`` (the extracted wiring scaled by the kit's OpenRCX factors by
+       ``make crossings``) and the datasheet ``doc/driver.rst``. With the kit's high wiring at
+       ss, 100 C, 2.97 V the edges reach 216 / 221 ps, which stands on ``signoff/pending`` as a
+       ``tool:`` row because signoff can not run that point.
    * - R9
      - The charge pump's UP source has no headroom at 2.97 V and 2.8 V out, and a single-type pair
        can not follow both 0.5 V and 2.8 V.
@@ -108,9 +112,10 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        extracted wiring scaled high, both held to the binding limits.
      - A one-off run on the extracted netlist of commit e85b213 with every wiring capacitor scaled
        by 1.10 moved the edges at ss_hot and 2.97 V from 194.1 / 193.5 ps to 196.0 / 195.4 ps,
-       so the hole is real and the present margin covers that much. The run with the kit's own
-       high-wiring factors, and ``prbs`` at 3.63 V, are left to the crossing study, and the case
-       stands in the reason of ``open:study:crossings``.
+       so the hole is real and the present margin covers that much. ``doc/crossings.rst`` runs the
+       kit's own high-wiring factors on the present layout: the edges reach 216 / 221 ps, listed on
+       ``signoff/pending``. ``prbs`` at 3.63 V with high wiring is not run; at 2.97 V the eye of
+       ``doc/energy.rst`` already fails there.
    * - S2
      - The driver's input had no capacitance limit, and the benches fed it from an ideal source, so
        a chain with a fat first stage passed every row while the user's logic would need several
@@ -156,7 +161,7 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        scaled high.
      - minor
      - The crossing study also runs that point with the wiring scaled to the high corner.
-     - Not run yet (the crossing study).
+     - ``doc/crossings.rst``: 216 / 221 ps against 200 ps, listed on ``signoff/pending``.
    * - U1
      - The 95 % eye rule sits on a cliff. A chain with its first two stages halved passes it, but
        falls to 91 % with 3 % more inner-node capacitance, and minimising energy pushes the search

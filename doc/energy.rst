@@ -371,5 +371,6 @@ factors with the resistance at 1.16.
 The chain holds the eye with 10 % more wiring, as the search asked, but it falls under 90 % at 1.3
 times the extracted capacitance and stops passing single bits well before the kit's high corner.
 The eye falls off the cliff that the 10 % margin of the search stands in front of, and the high
-wiring corner lies past it. This case is listed under ``open:study:crossings`` until the crossing
-study decides how the wiring corner is held and the chain is mended for it.
+wiring corner lies past it. ``doc/crossings.rst`` finds the edges over their limit at the same
+point, and the case stands on ``signoff/pending`` as ``open:crossings:high-wiring`` until the chain
+is mended for it.

@@ -163,7 +163,7 @@ def test_example_netlist_follows_the_list(generated, example):
     if example.tile == "mos":
         assert len(devices) == 1
         check_device(devices[0], values["device"], ["d", "g", "s", "b"], values["w"], values["l"], values["nf"])
-    else:
+    elif example.tile == "inverter":
         nmos, pmos = sorted(devices, key=lambda device: device[2])
         check_device(nmos, "nfet_g5v0d10v5", ["out", "in", "vss", "vss"], values["wn"], values["l"], values["nf_n"])
         check_device(pmos, "pfet_g5v0d10v5", ["out", "in", "vdd", "vdd"], values["wp"], values["l"], values["nf_p"])

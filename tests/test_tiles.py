@@ -718,7 +718,7 @@ BAD_EXAMPLES = [
     ("wn under", changed(GOOD_INVERTER, wn=0.415), ["NMOS (nf_n, wn)", "w = 0.415"]),
     ("nf_p under", changed(GOOD_INVERTER, nf_p=0), ["PMOS (nf_p, wp)", "nf = 0"]),
     ("unknown parameter", changed(GOOD_MOS, m=2), ["parameter m is unknown"]),
-    ("unknown tile", ("mirror_one", "mirror", {}), ["tile 'mirror' is unknown"]),
+    ("unknown tile", ("ladder_one", "ladder", {}), ["tile 'ladder' is unknown"]),
     ("urail alone", ("urail_alone", "urail", {}), ["urail holds no device"]),
     ("via alone", ("via_alone", "via", {}), ["via holds no device"]),
     ("bad name", ("Mos good", "mos", GOOD_MOS[2]), ["'Mos good'"]),

@@ -9,15 +9,23 @@ from shunt_tiles import params
 
 NFET, PFET = params.DEVICES
 
-# Only tiles that hold a device stand alone: signoff's lvs refuses a cell with none, so urail and
-# via are judged inside these (every mos strip goes up in a via stack, and both tiles draw U-rails).
+# Only tiles that hold a device stand alone: signoff's lvs refuses a cell with none, so urail, via
+# and guard are judged inside these (every mos strip goes up in a via stack, the mos and inverter
+# draw U-rails, and guarded_mos is a mos in a closed guard).
 TILES = {
     "mos": {"parameters": ("device", "w", "l", "nf"), "ports": ("d", "g", "s", "b")},
     "inverter": {"parameters": ("nf_n", "wn", "nf_p", "wp", "l"), "ports": ("in", "out", "vdd", "vss")},
+    "mirror": {"parameters": ("device", "w", "l", "m_ref", "ratio"), "ports": ("ref", "out", "s", "b")},
+    "pair": {"parameters": ("device", "w", "l", "nf"), "ports": ("g1", "g2", "d1", "d2", "s", "b")},
+    "guarded_mos": {"parameters": ("device", "w", "l", "nf"), "ports": ("d", "g", "s", "b")},
 }
-DEVICE_FREE = ("urail", "via")
+DEVICE_FREE = ("urail", "via", "guard")
 
-INTEGERS = ("nf", "nf_n", "nf_p")
+INTEGERS = ("nf", "nf_n", "nf_p", "m_ref", "ratio")
+
+# An entry may end with a dict of options. Every example is held to the project's rule check, and
+# one whose supply metal closes into a ring by design says so with its reason in closed_ring_allowed.
+OPTIONS = ("closed_ring_allowed",)
 
 EXAMPLES = (
     ("mos_nfet_w0p42_nf1", "mos", {"device": NFET, "w": 0.42, "l": 0.5, "nf": 1}),
@@ -30,6 +38,14 @@ EXAMPLES = (
     ("mos_pfet_w5_nf16", "mos", {"device": PFET, "w": 5.0, "l": 0.5, "nf": 16}),
     ("inverter_nfn1_nfp3", "inverter", {"nf_n": 1, "wn": 0.42, "nf_p": 3, "wp": 5.0, "l": 0.5}),
     ("inverter_nfn4_nfp2", "inverter", {"nf_n": 4, "wn": 5.0, "nf_p": 2, "wp": 0.42, "l": 0.5}),
+    ("mirror_nfet_1to4", "mirror", {"device": NFET, "w": 2.0, "l": 1.0, "m_ref": 2, "ratio": 4}),
+    ("mirror_pfet_1to2", "mirror", {"device": PFET, "w": 2.0, "l": 1.0, "m_ref": 2, "ratio": 2}),
+    ("pair_nfet_nf8", "pair", {"device": NFET, "w": 2.0, "l": 1.0, "nf": 8},
+     {"closed_ring_allowed": "the pair's guard ring closes round it on the body net b"}),
+    ("pair_pfet_nf4", "pair", {"device": PFET, "w": 2.0, "l": 1.0, "nf": 4},
+     {"closed_ring_allowed": "the pair's guard ring closes round it on the body net b"}),
+    ("guarded_mos_nfet_nf4", "guarded_mos", {"device": NFET, "w": 2.0, "l": 0.5, "nf": 4},
+     {"closed_ring_allowed": "the example is a mos in a closed guard ring on the body net b"}),
 )
 
 
@@ -41,6 +57,7 @@ class Example(NamedTuple):
     name: str
     tile: str
     parameters: dict
+    closed_ring_allowed: str = ""
 
     @property
     def ports(self):
@@ -62,10 +79,11 @@ def _checked_value(where, key, value):
 
 
 def check(entry):
-    """One entry (name, tile, parameters) as an Example, or an ExampleError that names what is wrong."""
-    if not isinstance(entry, (tuple, list)) or len(entry) != 3:
-        raise ExampleError(f"example {entry!r} is not (name, tile, parameters)")
-    name, tile, given = entry
+    """One entry (name, tile, parameters[, options]) as an Example, or an ExampleError that names what is wrong."""
+    if not isinstance(entry, (tuple, list)) or len(entry) not in (3, 4):
+        raise ExampleError(f"example {entry!r} is not (name, tile, parameters) or (name, tile, parameters, options)")
+    name, tile, given = entry[:3]
+    options = entry[3] if len(entry) == 4 else {}
     if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
         raise ExampleError(f"example name {name!r} is not a cell name of lower-case letters, digits and _")
     where = f"example {name}"
@@ -75,6 +93,14 @@ def check(entry):
         raise ExampleError(f"{where}: tile {tile!r} is unknown; use one of {', '.join(TILES)}")
     if not isinstance(given, dict):
         raise ExampleError(f"{where}: the parameters must be a dict, not {type(given).__name__}")
+    if not isinstance(options, dict):
+        raise ExampleError(f"{where}: the options must be a dict, not {type(options).__name__}")
+    for key in options:
+        if key not in OPTIONS:
+            raise ExampleError(f"{where}: option {key!r} is unknown; use {', '.join(OPTIONS)}")
+    reason = options.get("closed_ring_allowed", "")
+    if "closed_ring_allowed" in options and (not isinstance(reason, str) or not reason.strip()):
+        raise ExampleError(f"{where}: closed_ring_allowed needs its reason as text, not {reason!r}")
 
     wanted = TILES[tile]["parameters"]
     for key in wanted:
@@ -86,8 +112,12 @@ def check(entry):
     values = {key: _checked_value(where, key, given[key]) for key in wanted}
 
     try:
-        if tile == "mos":
+        if tile in ("mos", "guarded_mos"):
             params.check_mos(values["device"], values["w"], values["l"], values["nf"])
+        elif tile == "mirror":
+            params.check_mirror(values["device"], values["w"], values["l"], values["m_ref"], values["ratio"])
+        elif tile == "pair":
+            params.check_pair(values["device"], values["w"], values["l"], values["nf"])
         else:
             for side, device, nf, w in (("NMOS", NFET, "nf_n", "wn"), ("PMOS", PFET, "nf_p", "wp")):
                 try:
@@ -96,7 +126,7 @@ def check(entry):
                     raise params.ParameterError(f"{side} ({nf}, {w}): {error}") from None
     except params.ParameterError as error:
         raise ExampleError(f"{where}: {error}") from None
-    return Example(name, tile, values)
+    return Example(name, tile, values, reason.strip())
 
 
 def examples(entries=None):

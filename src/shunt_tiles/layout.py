@@ -8,7 +8,7 @@ import klayout.db as db
 
 from shunt_tiles import examples, params, sizes, tech
 from shunt_tiles.blocks import driver
-from shunt_tiles.tiles import inverter, mos
+from shunt_tiles.tiles import guard, inverter, mirror, mos, pair
 
 
 def new_layout():
@@ -31,6 +31,12 @@ def draw_example(layout, example):
     values = example.parameters
     if example.tile == "mos":
         cell = mos.build(layout, values["device"], values["w"], values["l"], values["nf"], rails=True)
+    elif example.tile == "mirror":
+        cell = mirror.build(layout, values["device"], values["w"], values["l"], values["m_ref"], values["ratio"])
+    elif example.tile == "pair":
+        cell = pair.build(layout, values["device"], values["w"], values["l"], values["nf"])
+    elif example.tile == "guarded_mos":
+        cell = guard.build_with_mos(layout, values["device"], values["w"], values["l"], values["nf"])
     else:
         cell = inverter.build(layout, values["nf_n"], values["wn"], values["nf_p"], values["wp"], values["l"])
     cell.name = example.name

@@ -36,3 +36,50 @@ def check_mos(device, w, l, nf, finger_max=FINGER_MAX_UM):
         raise ParameterError(f"l = {l} um is under the minimum of {L_MIN_UM} um")
     if finger_max > FINGER_MAX_UM:
         raise ParameterError(f"finger_max = {finger_max} um is over the library maximum of {FINGER_MAX_UM} um")
+
+
+def _whole(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{name} = {value!r} must be a whole number")
+    if value < least:
+        raise ParameterError(f"{name} = {value} is under the minimum of {least}")
+
+
+def check_mirror(device, w, l, m_ref, ratio, finger_max=FINGER_MAX_UM):
+    """A 1:ratio mirror whose reference has m_ref fingers; each drain is shared by two fingers of one device."""
+    check_mos(device, w, l, 1, finger_max)
+    _whole("m_ref", m_ref, 2)
+    if m_ref % 2:
+        raise ParameterError(f"m_ref = {m_ref} must be even, because two fingers share each drain")
+    _whole("ratio", ratio, 1)
+
+
+def check_pair(device, w, l, nf, finger_max=FINGER_MAX_UM):
+    """A differential pair of nf fingers per device, half of them in each of two rows, in drain-sharing twos."""
+    check_mos(device, w, l, 1, finger_max)
+    _whole("nf", nf, 4)
+    if nf % 4:
+        raise ParameterError(f"nf = {nf} must be a multiple of 4, so that each row holds an even count of each device")
+
+
+GUARD_KINDS = ("p", "n")
+GUARD_SIDES = ("bottom", "top", "left", "right")
+
+# one licon along each side, clear of the contacts in the corners
+GUARD_SIDE_MIN_UM = 0.31
+
+
+def check_guard(kind, box, open_side=None):
+    """A p (substrate) or n (nwell) tap ring around box = (left, bottom, right, top) in um, closed or open on one side."""
+    if kind not in GUARD_KINDS:
+        raise ParameterError(f"kind {kind!r} is unknown; use 'p' for a substrate ring or 'n' for an nwell ring")
+    if open_side is not None and open_side not in GUARD_SIDES:
+        raise ParameterError(f"open_side {open_side!r} is unknown; use None for a closed ring or one of {', '.join(GUARD_SIDES)}")
+    if (not isinstance(box, (tuple, list)) or len(box) != 4
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) for value in box)):
+        raise ParameterError(f"box = {box!r} is not (left, bottom, right, top) in um")
+    left, bottom, right, top = box
+    if right <= left or top <= bottom:
+        raise ParameterError(f"box = {tuple(box)} has zero size; it needs a width and a height")
+    if min(right - left, top - bottom) < GUARD_SIDE_MIN_UM:
+        raise ParameterError(f"box = {tuple(box)} has a side under the minimum of {GUARD_SIDE_MIN_UM} um")

@@ -14,7 +14,7 @@ from functools import cache
 import hdl21 as h
 from sky130_hdl21.primitives.prim_dicts import xtors
 
-from shunt_tiles.params import FINGER_MAX_UM, KIT_PREFIX, L_MIN_UM, ParameterError, check_mos
+from shunt_tiles.params import FINGER_MAX_UM, KIT_PREFIX, L_MIN_UM, ParameterError, check_guard, check_mirror, check_mos, check_pair
 
 from shunt_tiles.sizes import NFET, PFET, Stage, check_inverter, check_stages
 
@@ -130,7 +130,75 @@ def example_netlists(examples):
         values = example.parameters
         if example.tile == "mos":
             module = mos(values["device"], values["w"], values["l"], values["nf"], name=example.name)
+        elif example.tile in ("mirror", "pair", "guarded_mos"):
+            module = analog_example_module(example)
         else:
             module = inverter(values["nf_n"], values["wn"], values["nf_p"], values["wp"], values["l"], name=example.name)
         texts[example.name] = spice([module], example.name)
     return texts
+
+
+# Analog tiles: the mirror, the pair and the guard ring. Dummy fingers are kit devices with drain,
+# gate and source on one net, as drawn; LVS drops them on both sides.
+@cache
+def _mirror(device, w, l, m_ref, ratio, name=None):
+    module = h.Module(name=name or f"mirror_{device}_mref{m_ref}_1to{ratio}_w{_tag(w)}_l{_tag(l)}")
+    for port in ("ref", "out", "s", "b"):
+        module.add(h.Inout(name=port))
+    module.add(_transistor(device, w, l, m_ref)(d=module.ref, g=module.ref, s=module.s, b=module.b), name="reference")
+    module.add(_transistor(device, w, l, m_ref * ratio)(d=module.out, g=module.ref, s=module.s, b=module.b), name="output")
+    module.add(_transistor(device, w, l, 2)(d=module.s, g=module.s, s=module.s, b=module.b), name="dummies")
+    return module
+
+
+@cache
+def _pair(device, w, l, nf, name=None):
+    module = h.Module(name=name or f"pair_{device}_nf{nf}_w{_tag(w)}_l{_tag(l)}")
+    for port in ("g1", "g2", "d1", "d2", "s", "b"):
+        module.add(h.Inout(name=port))
+    module.add(_transistor(device, w, l, nf)(d=module.d1, g=module.g1, s=module.s, b=module.b), name="one")
+    module.add(_transistor(device, w, l, nf)(d=module.d2, g=module.g2, s=module.s, b=module.b), name="two")
+    module.add(_transistor(device, w, l, 4)(d=module.s, g=module.s, s=module.s, b=module.b), name="dummies")
+    return module
+
+
+@cache
+def _guard(kind, box, open_side, name=None):
+    side = open_side or "closed"
+    module = h.Module(name=name or f"guard_{kind}_{_tag(box[2] - box[0])}x{_tag(box[3] - box[1])}_{side}")
+    module.add(h.Inout(name="b"))
+    return module
+
+
+def mirror(device, w, l=1.0, m_ref=2, ratio=1, finger_max=FINGER_MAX_UM, name=None):
+    check_mirror(device, w, l, m_ref, ratio, finger_max)
+    return _mirror(device, float(w), float(l), m_ref, ratio, name)
+
+
+def pair(device, w, l=1.0, nf=4, finger_max=FINGER_MAX_UM, name=None):
+    check_pair(device, w, l, nf, finger_max)
+    return _pair(device, float(w), float(l), nf, name)
+
+
+def guard(kind, box, open_side=None, name=None):
+    """The ring alone is one net, b; the kit's taps are wires, so it holds no device."""
+    check_guard(kind, box, open_side)
+    return _guard(kind, tuple(float(value) for value in box), open_side, name)
+
+
+def guarded_mos(device, w, l=L_MIN_UM, nf=1, finger_max=FINGER_MAX_UM, name=None):
+    """A mos in a closed ring: the ring is its body, b."""
+    return mos(device, w, l, nf, finger_max, name)
+
+
+def analog_example_module(example):
+    """The module of a mirror, pair or guarded_mos example, named after it."""
+    values = example.parameters
+    common = (values["device"], values["w"], values["l"])
+    if example.tile == "mirror":
+        return mirror(*common, values["m_ref"], values["ratio"], name=example.name)
+    if example.tile == "pair":
+        return pair(*common, values["nf"], name=example.name)
+    if example.tile == "guarded_mos":
+        return guarded_mos(*common, values["nf"], name=example.name)
+    raise ParameterError(f"example {example.name}: tile {example.tile!r} has no analog generator")

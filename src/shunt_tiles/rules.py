@@ -1,0 +1,337 @@
+"""The project's own layout rules: finger width, poly contacted at both ends, open supply rails."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db as db
+
+from shunt_tiles import examples, tech
+
+RULES = ("finger-width", "poly-ends", "supply-ring")
+
+# label layers and the metal that each one names
+LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2"}
+
+# conductors from poly up to met2, for naming a gate's net after the label on it
+GATE_PATH = ("poly", "licon", "li", "mcon", "met1", "via", "met2")
+
+# ports that carry a supply; b is the tap rail of a lone mos
+SUPPLY_PORTS = ("vdd", "vss", "b")
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class RuleError(Exception):
+    """The check can not run on this input."""
+
+
+class Violation(NamedTuple):
+    rule: str
+    net: str
+    x: float
+    y: float
+    text: str
+
+    def line(self):
+        return f"{self.rule} net {self.net} at ({self.x:.3f}, {self.y:.3f}) um: {self.text}"
+
+
+class Report(NamedTuple):
+    cell: str
+    violations: list
+    allowed: list
+
+
+def read(path):
+    """The layout and its single top cell, or a RuleError that says what is wrong with the file."""
+    path = Path(path)
+    if not path.exists():
+        raise RuleError(f"{path} does not exist")
+    try:
+        with path.open("rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise RuleError(f"{path} can not be read: {error.strerror}") from None
+    if head != GDS_HEADER:
+        raise RuleError(f"{path} is not a GDS file: it does not start with a GDS header record")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RuleError(f"{path} can not be read as GDS: {error}") from None
+
+    tops = list(layout.top_cells())
+    if not tops:
+        raise RuleError(f"{path} holds no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise RuleError(f"{path} holds {len(tops)} top cells ({names}); the check needs exactly one")
+    return layout, tops[0]
+
+
+def region(layout, top, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def um(value, layout):
+    return value * layout.dbu
+
+
+# gate nets named from the labels
+class GateNets:
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        conductors = {}
+        for name in GATE_PATH:
+            index = layout.find_layer(*tech.LAYERS[name])
+            if index is None:
+                index = layout.layer(*tech.LAYERS[name])
+            conductors[name] = self.l2n.make_layer(index, name)
+            self.l2n.connect(conductors[name])
+        for lower, upper in zip(GATE_PATH, GATE_PATH[1:]):
+            self.l2n.connect(conductors[lower], conductors[upper])
+        for label, metal in LABELS.items():
+            index = layout.find_layer(*tech.LAYERS[label])
+            if index is not None:
+                self.l2n.connect(conductors[metal], self.l2n.make_text_layer(index, label))
+        self.l2n.extract_netlist()
+        self.poly = conductors["poly"]
+
+    def name(self, point):
+        """The net's label, or "(unnamed)": numbered names would follow the order the shapes were drawn in."""
+        net = self.l2n.probe_net(self.poly, point)
+        return net.name if net is not None and net.name else "(unnamed)"
+
+
+# finger width and poly ends
+def stripe_axis(gate, stripe, beyond):
+    """'y' when the gate's stripe leaves the diffusion at its top or bottom, 'x' at its left or right.
+
+    A stripe that stops at the diffusion on every side is taken along its longer side.
+    """
+    box = gate.bbox()
+    probes = {
+        "y": (db.Box(box.left, box.top, box.right, box.top + 1), db.Box(box.left, box.bottom - 1, box.right, box.bottom)),
+        "x": (db.Box(box.left - 1, box.bottom, box.left, box.top), db.Box(box.right, box.bottom, box.right + 1, box.top)),
+    }
+    for axis, sides in probes.items():
+        if any(not beyond.overlapping(db.Region(probe)).is_empty() for probe in sides):
+            return axis
+    outline = stripe.bbox()
+    return "y" if outline.height() >= outline.width() else "x"
+
+
+def span(box, axis):
+    return (box.bottom, box.top) if axis == "y" else (box.left, box.right)
+
+
+def column(stripe, gate, axis):
+    """The part of the stripe that runs through the gate along its axis, ends included."""
+    box, outline = gate.bbox(), stripe.bbox()
+    if axis == "y":
+        band = db.Box(box.left, outline.bottom, box.right, outline.top)
+    else:
+        band = db.Box(outline.left, box.bottom, outline.right, box.top)
+    pieces = (db.Region(stripe) & db.Region(band)).merged()
+    return next(piece for piece in pieces.each() if not db.Region(piece).overlapping(db.Region(gate)).is_empty())
+
+
+def check_gates(layout, top, finger_max, nets):
+    poly = region(layout, top, "poly").merged()
+    diff = region(layout, top, "diff")
+    beyond = poly - diff
+    contacts = region(layout, top, "licon").overlapping(poly).not_overlapping(diff)
+    limit = round(finger_max / layout.dbu)
+    found = []
+
+    # each finger on its own, then each stripe's ends
+    columns = {}
+    for gate in (poly & diff).merged().each():
+        stripe = next(piece for piece in poly.each() if not db.Region(piece).overlapping(db.Region(gate)).is_empty())
+        axis = stripe_axis(gate, stripe, beyond)
+        low, high = span(gate.bbox(), axis)
+        centre = gate.bbox().center()
+        if high - low > limit:
+            found.append(Violation("finger-width", nets.name(centre), um(centre.x, layout), um(centre.y, layout),
+                                   f"a finger {um(high - low, layout):.3f} um wide, over the set maximum of "
+                                   f"{finger_max:.3f} um"))
+        piece = column(stripe, gate, axis)
+        columns.setdefault((str(piece), axis), (piece, axis, []))[2].append(gate)
+
+    for piece, axis, gates in columns.values():
+        low = min(span(gate.bbox(), axis)[0] for gate in gates)
+        high = max(span(gate.bbox(), axis)[1] for gate in gates)
+        ends = contacts.overlapping(db.Region(piece))
+        before = any(span(contact.bbox(), axis)[1] <= low for contact in ends.each())
+        after = any(span(contact.bbox(), axis)[0] >= high for contact in ends.each())
+        if before and after:
+            continue
+        names = ("bottom", "top") if axis == "y" else ("left", "right")
+        if before or after:
+            text = f"a poly stripe over diffusion contacted at its {names[0] if before else names[1]} end only"
+        else:
+            text = "a poly stripe over diffusion contacted at neither end"
+        centre = gates[0].bbox().center()
+        found.append(Violation("poly-ends", nets.name(centre), um(centre.x, layout), um(centre.y, layout), text))
+    return found
+
+
+# closed supply rings
+def labels(layout, top):
+    """Every label as (text, metal, point in dbu)."""
+    found = []
+    for label, metal in LABELS.items():
+        index = layout.find_layer(*tech.LAYERS[label])
+        if index is None:
+            continue
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                point = shape.text.transformed(iterator.trans()).trans.disp
+                found.append((shape.text_string, metal, db.Point(point.x, point.y)))
+            iterator.next()
+    return found
+
+
+def supply_metal(layout, top, supply, found):
+    """The merged polygons under each of the supply's labels, with the metal they are on."""
+    placed = [(metal, point) for text, metal, point in found if text == supply]
+    if not placed:
+        raise RuleError(f"supply {supply} has no label on {', '.join(LABELS.values())}")
+    polygons = {}
+    merged = {}
+    for metal, point in placed:
+        if metal not in merged:
+            merged[metal] = region(layout, top, metal).merged()
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        under = merged[metal].interacting(probe)
+        if under.is_empty():
+            raise RuleError(f"the label of supply {supply} at ({um(point.x, layout):.3f}, {um(point.y, layout):.3f}) "
+                            f"um lies on no {metal}")
+        for polygon in under.each():
+            polygons[(metal, str(polygon))] = (metal, polygon)
+    return list(polygons.values())
+
+
+def check_rings(layout, top, supplies):
+    found = []
+    labelled = labels(layout, top)
+    for supply in supplies:
+        for metal, polygon in supply_metal(layout, top, supply, labelled):
+            for index in range(polygon.holes()):
+                hole = db.Polygon(list(polygon.each_point_hole(index))).bbox()
+                centre = hole.center()
+                found.append(Violation("supply-ring", supply, um(centre.x, layout), um(centre.y, layout),
+                                       f"the {metal} closes into a ring around a "
+                                       f"{um(hole.width(), layout):.3f} x {um(hole.height(), layout):.3f} um hole"))
+    return found
+
+
+def check(path, finger_max, supplies, ring_allowed=""):
+    """The violations of one GDS, and the closed rings its reason allows; RuleError when the check can not run."""
+    if isinstance(finger_max, bool) or not isinstance(finger_max, (int, float)) or not math.isfinite(finger_max) \
+            or finger_max <= 0:
+        raise RuleError(f"the set maximum finger width {finger_max!r} is not a positive length in um")
+    if not supplies:
+        raise RuleError("no supply net is named, so the ring rule has nothing to judge")
+    layout, top = read(path)
+    nets = GateNets(layout, top)
+    violations = check_gates(layout, top, finger_max, nets)
+    try:
+        rings = check_rings(layout, top, supplies)
+    except RuleError as error:
+        raise RuleError(f"{path}: {error}") from None
+    allowed = []
+    if ring_allowed:
+        allowed, rings = rings, []
+    order = {rule: index for index, rule in enumerate(RULES)}
+
+    # the same lines whichever shape was drawn first
+    def key(violation):
+        return order[violation.rule], round(violation.y, 3), round(violation.x, 3), violation.net, violation.text
+
+    return Report(top.name, sorted(violations + rings, key=key), sorted(allowed, key=key))
+
+
+def show(path, report, finger_max, supplies, ring_allowed, out):
+    print(f"rules: {path}: cell {report.cell}, finger maximum {finger_max:.3f} um, supplies {' '.join(supplies)}", file=out)
+    for violation in report.violations:
+        print(violation.line(), file=out)
+    for ring in report.allowed:
+        print(f"{ring.line()} (allowed: {ring_allowed})", file=out)
+    if ring_allowed:
+        print(f"rules: {report.cell}: closed supply rings allowed: {ring_allowed}", file=out)
+    if report.violations:
+        count = len(report.violations)
+        print(f"rules: {report.cell}: {count} violation{'' if count == 1 else 's'}", file=out)
+    else:
+        print(f"rules: {report.cell}: clean ({', '.join(RULES)})", file=out)
+
+
+def run_one(path, finger_max, supplies, ring_allowed, out):
+    """0 when clean, 1 with violations, 2 when the check can not run."""
+    try:
+        report = check(path, finger_max, supplies, ring_allowed)
+    except RuleError as error:
+        print(f"rules: error: {error}", file=sys.stderr)
+        return 2
+    show(path, report, finger_max, supplies, ring_allowed, out)
+    return 1 if report.violations else 0
+
+
+def example_supplies(example):
+    return [port for port in example.ports if port in SUPPLY_PORTS]
+
+
+def run_examples(folder, finger_max, out):
+    """Every tile example's GDS in folder, each with its own supplies and any closed ring it is allowed."""
+    try:
+        listed = examples.examples()
+    except examples.ExampleError as error:
+        print(f"rules: error: {error}", file=sys.stderr)
+        return 2
+    worst = 0
+    for example in listed:
+        path = Path(folder) / f"{example.name}.gds"
+        supplies = example_supplies(example)
+        if not supplies:
+            print(f"rules: error: example {example.name} has no supply port among {', '.join(SUPPLY_PORTS)}",
+                  file=sys.stderr)
+            worst = 2
+            continue
+        worst = max(worst, run_one(path, finger_max, supplies, example.closed_ring_allowed, out))
+    return worst
+
+
+def main(argv=None, out=sys.stdout):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="?", help="the GDS to check; its single top cell is judged")
+    parser.add_argument("--examples", metavar="FOLDER", help="check every tile example's GDS in FOLDER instead")
+    parser.add_argument("--finger-max", type=float, required=True, help="the set maximum finger width, in um")
+    parser.add_argument("--supply", action="append", default=[], help="a supply net, named by its label; repeat for more")
+    parser.add_argument("--ring-allowed", default="", metavar="REASON",
+                        help="closed supply rings are allowed in this cell, for this reason")
+    args = parser.parse_args(argv)
+
+    if args.examples:
+        if args.gds or args.supply or args.ring_allowed:
+            parser.error("--examples takes each example's supplies and allowed rings from shunt_tiles.examples; "
+                         "give no GDS, --supply or --ring-allowed with it")
+        return run_examples(args.examples, args.finger_max, out)
+    if not args.gds:
+        parser.error("give a GDS or --examples FOLDER")
+    if not args.supply:
+        parser.error("give at least one --supply; the ring rule needs the supply nets")
+    return run_one(args.gds, args.finger_max, args.supply, args.ring_allowed.strip(), out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+"""U-rails, open and closed, and supply labels for the supply-ring rule: python rules_rings.py CASE OUT.gds"""
+
+import sys
+
+import klayout.db as db
+
+from shunt_tiles import tech
+from shunt_tiles.tiles import urail
+
+# the narrowest U that holds two arms, so that one short strap closes it
+LENGTH = 2 * urail.ARM_WIDTH + tech.MET1_SPACE
+ARM = 3.0
+TOP = urail.HEIGHT + ARM
+STRAP = 0.3
+
+
+def rail(cell, net, x, gap=None, metal="met1"):
+    """A U-rail at x labelled net on its bar; with gap, a strap across its slot at the top leaves that gap."""
+    layout = cell.layout()
+    if metal == "met1":
+        urail.draw(cell, net, x, x + LENGTH, 0.0, [x, x + LENGTH - urail.ARM_WIDTH], TOP, "p")
+    else:
+        for box in (tech.box(x, 0.0, x + LENGTH, urail.HEIGHT), tech.box(x, 0.0, x + urail.ARM_WIDTH, TOP),
+                    tech.box(x + LENGTH - urail.ARM_WIDTH, 0.0, x + LENGTH, TOP)):
+            cell.shapes(tech.layer(layout, metal)).insert(box)
+    if gap is not None:
+        slot = x + urail.ARM_WIDTH
+        strap = tech.box(slot, TOP - STRAP, x + LENGTH - urail.ARM_WIDTH - gap, TOP)
+        cell.shapes(tech.layer(layout, metal)).insert(strap)
+    if net:
+        cell.shapes(tech.layer(layout, f"{metal}_label")).insert(db.DText(net, db.DTrans(x + LENGTH / 2, urail.HEIGHT / 2)))
+
+
+CASES = {
+    "rail_open": [dict(net="vss", x=0.0)],
+    "rail_strapped": [dict(net="vss", x=0.0, gap=0.0)],
+    "body_rail_strapped": [dict(net="b", x=0.0, gap=0.0)],
+    "rail_nearly_strapped": [dict(net="vss", x=0.0, gap=tech.GRID)],
+    "rails_both_strapped": [dict(net="vss", x=0.0, gap=0.0), dict(net="vdd", x=5.0, gap=0.0)],
+    "rail_strapped_on_met2": [dict(net="vss", x=0.0, gap=0.0, metal="met2")],
+    "signal_strapped": [dict(net="vss", x=0.0), dict(net="out", x=5.0, gap=0.0)],
+}
+
+
+def draw(case, path, reverse=False):
+    """Write the case's GDS; with reverse, its rails are drawn in the opposite order."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(case)
+    rails = CASES[case][::-1] if reverse else CASES[case]
+    for arguments in rails:
+        rail(cell, **arguments)
+    layout.write(str(path))
+    return path
+
+
+def draw_label_off_metal(path):
+    """An open vss rail whose label lies beside it, on no met1."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("label_off_metal")
+    rail(cell, "", 0.0)
+    cell.shapes(tech.layer(layout, "met1_label")).insert(db.DText("vss", db.DTrans(LENGTH + 2.0, 0.5)))
+    layout.write(str(path))
+    return path
+
+
+def draw_top_cells(path, count):
+    """A GDS with count unrelated top cells, each holding an open vss rail."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    for index in range(count):
+        rail(layout.create_cell(f"top{index}"), "vss", 0.0)
+    layout.write(str(path))
+    return path
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] not in CASES:
+        sys.exit(f"usage: rules_rings.py CASE OUT.gds, with CASE one of {', '.join(CASES)}")
+    draw(sys.argv[1], sys.argv[2])

@@ -41,12 +41,13 @@ are all listed on `signoff/pending`, which CI prints on every run.
 
 | Path | Contents |
 |---|---|
-| `src/shunt_tiles/tiles/` | `mos`, `inverter`, `urail` and `via`, drawn with klayout.db |
+| `src/shunt_tiles/tiles/` | `mos`, `inverter`, `mirror`, `pair`, `guard`, `urail` and `via`, drawn with klayout.db |
 | `src/shunt_tiles/blocks/driver.py` | the whole driver layout, from the sizes file |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
 | `src/shunt_tiles/sizing/` | calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists; `prbs.sp` is written by `python -m shunt_tiles.prbs` |
 | `src/shunt_tiles/eye.py` | the `prbs` bench's post script: eye height, energy per bit and the analytic comparison |
+| `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes, the sizing report (`sizing.rst`), the energy attempts (`energy.rst`) and the design review table |
 | `tests/faults/` | patches that plant a deliberate bug in a copy, for signoff's faults check |
@@ -56,11 +57,26 @@ generators read, so the two views can not drift apart. The netlists are written 
 transistor is an instance of the kit's subcircuit with its finger count as the SPICE multiplier
 `m`, because the kit's own `mult` parameter scales only the mismatch.
 
+## Views
+
+The driver is handed over with these views. Each is committed and written by its generator, so
+regenerate it after a change to the sizing or the layout.
+
+| View | Generator | Checked by |
+|---|---|---|
+| `views/driver.sym` (xschem) | `python -m shunt_tiles.views.symbol`, from the Hdl21 port list | `tests/test_symbol.py` netlists a schematic that places it and compares the ports |
+| `views/driver.lef` | `python -m shunt_tiles.views.lef`, from `build/gds/driver.gds` | signoff's lef check, and its rebuilt check against the LEF that `make` writes |
+| `views/driver.va` (Verilog-A, compiled by openvaf) | `python -m shunt_tiles.views.characterise`, from the extracted driver at tt, 27 C, 3.3 V | `tests/test_veriloga.py`, against the extracted driver into 300 and 150 fF |
+| `doc/driver.rst` (datasheet) | `python -m shunt_tiles.views.datasheet --run "..."`, from a signoff run | `tests/test_datasheet.py`, on its inputs and the page it writes |
+
+The Verilog-A model is a threshold at VDD/2, a delay and an output resistance to the rail, for
+fast behavioural simulation of the data path. It does not model the supply current.
+
 ## Tiles
 
-Each tile is drawn by its module in `src/shunt_tiles/tiles/`, and the two that hold a device have
-Hdl21 generators in `src/shunt_tiles/netlist/generators.py` that take the same parameters. Lengths
-are in um and on the 0.005 um grid.
+Each tile is drawn by its module in `src/shunt_tiles/tiles/`, and `mos`, `inverter`, `mirror`,
+`pair` and `guard` have Hdl21 generators in `src/shunt_tiles/netlist/generators.py` that take the
+same parameters. Lengths are in um and on the 0.005 um grid.
 
 | Tile | Parameters | Limits |
 |---|---|---|
@@ -68,6 +84,9 @@ are in um and on the 0.005 um grid.
 | `inverter` | `nf_n`, `wn`, `nf_p`, `wp`, `l`, `finger_max` | each device within the `mos` limits, with its own finger count |
 | `urail` | `length`, `arm_length` | `length` >= 1.54, room for two 0.7 um arms a met1 space apart; the bar is 1.2 um tall |
 | `via` | `bottom`, `top`, `area` | a stack from `li`, `met1` or `met2` up to a higher one of them; `area` must hold a cut at each level |
+| `mirror` | `device`, `w`, `l`, `m_ref`, `ratio`, `finger_max` | `device`, `w` and `l` within the `mos` limits, `l` 1.0 unless given; `m_ref` even and >= 2; `ratio` a whole number >= 1, and the output has `ratio * m_ref` fingers |
+| `pair` | `device`, `w`, `l`, `nf`, `finger_max` | `device`, `w` and `l` within the `mos` limits, `l` 1.0 unless given; `nf` fingers for each device, a multiple of 4 and >= 4 |
+| `guard` | `kind`, `box`, `open_side` | `kind` `p` (substrate) or `n` (nwell); `box` (left, bottom, right, top) on the grid with each side >= 0.31; `open_side` none for a closed ring, or `bottom`, `top`, `left` or `right` |
 
 A `mos` with `rails=True` stands alone. Its U-shaped rail is a met1 bar over a contacted tap strip,
 with an arm up each side, open on the drain side. An NMOS gets a substrate tap below it; a PMOS
@@ -76,6 +95,21 @@ strip rises to met2 in a `via` stack, the sources join a met2 bus on the rail's 
 drains one on the open side, and met1 straps over both gate contact rows meet at a spine on the
 left. The pins are d and s on met2, and g and b on met1. Without rails a `mos` has no taps and no
 pins, for the blocks that wire it themselves, and `tests/test_tiles.py` holds its GDS to fixed hashes.
+
+A `mirror` is one row of fingers: a dummy at each end, then pairs of fingers that share a drain,
+the reference's pairs spread evenly through the output's and placed mirror-symmetrically where the
+counts allow (1:4 with `m_ref` 2 reads D OO OO RR OO OO D). Each dummy's gate is tied on li to the
+source strip at its end of the row. The reference drains rise on met1 into the gate strap above the
+row, the output drains reach a met2 bus above it and the sources one below it, and an open `guard`
+surrounds the row, open above the drains. A `pair` is two such rows facing each other across the
+source bus, the upper one ABBA and the lower one BAAB (AB and BA at `nf` 4), so that each device
+holds in one row the places the other holds in the other, and both centroids lie on the cell's
+centre. At each end of a row one device's gate contacts take the nearer contact level and the
+other's the farther one, and the ends swap. The drains reach met1 buses beyond the gate straps,
+device 1's gate and drain spines lie on the left and device 2's on the right, and a closed `guard`
+centred on the rows surrounds them. A `guard` is a tap band on tap, li and met1 round the box,
+contacted along every side; an `n` ring's nwell covers the ring and all it encloses. The closed
+rings are on the body net b, so their examples carry `closed_ring_allowed` for the rule check.
 
 The tile examples are the fixed list `EXAMPLES` in `src/shunt_tiles/examples.py`. `make all` writes
 `build/gds/<cell>.gds` and `build/spice/<cell>.spice` for each, and each is a `[[cell]]` of
@@ -87,16 +121,36 @@ The tile examples are the fixed list `EXAMPLES` in `src/shunt_tiles/examples.py`
 | `mos_pfet_w0p42_nf1`, `mos_pfet_w0p42_nf16`, `mos_pfet_w5_nf1`, `mos_pfet_w5_nf16` | `mos` with rails | the same | d g s b |
 | `inverter_nfn1_nfp3` | `inverter` | `nf_n` 1, `wn` 0.42, `nf_p` 3, `wp` 5.0, `l` 0.5 | in out vdd vss |
 | `inverter_nfn4_nfp2` | `inverter` | `nf_n` 4, `wn` 5.0, `nf_p` 2, `wp` 0.42, `l` 0.5 | in out vdd vss |
+| `mirror_nfet_1to4` | `mirror` | NMOS, `w` 2.0, `l` 1.0, `m_ref` 2, `ratio` 4 | ref out s b |
+| `mirror_pfet_1to2` | `mirror` | PMOS, `w` 2.0, `l` 1.0, `m_ref` 2, `ratio` 2 | ref out s b |
+| `pair_nfet_nf8` | `pair` | NMOS, `w` 2.0, `l` 1.0, `nf` 8 (ABBA / BAAB) | g1 g2 d1 d2 s b |
+| `pair_pfet_nf4` | `pair` | PMOS, `w` 2.0, `l` 1.0, `nf` 4 (AB / BA) | g1 g2 d1 d2 s b |
+| `guarded_mos_nfet_nf4` | a `mos` without rails in a closed `guard` | NMOS, `w` 2.0, `l` 0.5, `nf` 4 | d g s b |
 
-`urail` and `via` are never cells alone, because signoff's lvs refuses a cell that holds no
-device. They are judged inside the examples instead.
+`urail`, `via` and `guard` are never cells alone, because signoff's lvs refuses a cell that holds
+no device. They are judged inside the examples instead.
 
 | Tile | signoff (drc, lvs) | pytest geometry checks (`tests/test_tiles.py`) |
 |---|---|---|
 | `mos` | its 8 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
 | `inverter` | its 2 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
-| `urail` | inside all 10 examples | one open U that never rings; too short for two arms refused |
+| `urail` | inside the 10 `mos` and `inverter` examples | one open U that never rings; too short for two arms refused |
 | `via` | the stacks on every strip of the 8 `mos` examples | cuts enclosed at each level; a wrong pair or too small an area refused |
+| `mirror` | its 2 examples | in `tests/test_analog_tiles.py`: limits, the finger order read from the layout's nets (a dummy at each end, the reference's pairs among the output's), counts 1:N, dummy gates on the sources, every diffusion within 15 um of a tap, the output current at 50 uA against a hand calculation |
+| `pair` | its 2 examples | in `tests/test_analog_tiles.py`: limits, each device's gate centroid on the cell's centre for three sizes, half of each device in each row, taps |
+| `guard` | closed round `guarded_mos_nfet_nf4` and both pairs, open round both mirrors | in `tests/test_analog_tiles.py`: one hole when closed, none when open on any side, every side contacted along its length, an nwell only in an n ring, limits |
+
+## Rule check
+
+`python -m shunt_tiles.rules` holds a GDS to the three rules of our own that the kit's deck does
+not judge: no finger wider than the set maximum, every poly stripe over diffusion contacted at
+both ends, and no supply net whose metal closes into a ring. It prints one line for each
+violation with its rule, net and place in um, and exits 1 when it finds one and 2 when it can not
+run. `make rules`, part of `make test`, runs it on the driver and on every tile example. An example
+that may close a ring, such as a mos inside a closed guard ring, says so with its reason in
+`src/shunt_tiles/examples.py` (`closed_ring_allowed`), and the check prints the reason. Three
+planted faults in `tests/faults/` (gate contacts at one end, a closed U-rail, fingers 5 nm over the
+maximum) are `[[fault]]` entries whose command is the rule check.
 
 ## CI
 

@@ -28,7 +28,7 @@ $(error the set maximum finger width could not be read from src/shunt_tiles/para
 endif
 EXAMPLE_SPICE := $(EXAMPLES:%=build/spice/%.spice)
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -55,6 +55,10 @@ $(EXAMPLE_GDS) &: $(VENV)/ready $(SOURCES)
 
 $(EXAMPLE_SPICE) &: $(HDL21_VENV)/ready $(SOURCES)
 	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --examples --out build/spice
+
+# the charge pump's schematic, written as plain SPICE; it has no layout yet
+build/spice/chargepump.spice: $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.chargepump $@
 
 # benches/prbs.sp is committed too, and signoff compares it with this one
 build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py

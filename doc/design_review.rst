@@ -89,7 +89,10 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        can not follow both 0.5 V and 2.8 V.
      - serious (stretch rows)
      - Replica feedback trims UP to equal DOWN, with complementary-input amplifiers.
-     - Not built yet (the charge pump and its ``cp_dc`` bench).
+     - The ``cp_dc`` bench on the charge pump's schematic in every ``signoff run`` (worst 0.017 %
+       over the corners and supplies, ``doc/chargepump.rst``), and ``doc/crossings.rst`` at ss,
+       -40 C and 100 C, 2.97 V. The cell is not laid out yet, so nothing covers it after
+       extraction.
    * - R10
      - With an empty HOME our own ngspice runs miss the kit's start-up settings, and J_n comes out
        2.9 % off.

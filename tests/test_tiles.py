@@ -672,9 +672,9 @@ def test_every_example_is_a_cell_in_signoff():
         assert entry["ports"].split() == list(example.ports)
 
 
-def test_signoff_lists_no_cell_but_the_driver_and_the_examples():
+def test_signoff_lists_no_cell_but_the_driver_the_charge_pump_and_the_examples():
     names = {example.name for example in examples.examples()}
-    assert set(configured_cells()) == names | {"driver"}
+    assert set(configured_cells()) == names | {"driver", "chargepump"}
     assert all(example.tile not in examples.DEVICE_FREE for example in examples.examples())
 
 

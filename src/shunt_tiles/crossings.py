@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from shunt_tiles import spice, wiring_corner
+from shunt_tiles.sizing.report import table
 
 CONFIG = "signoff/driver.toml"
 SIM_FOLDER = Path("build/signoff/driver.sim.{bench}/spec/{bench}")
@@ -149,6 +150,8 @@ def signoff_sim(bench, crossing, schematic=False):
         command += ["--at", f"temp={crossing.temp}"]
     if schematic:
         command.append("--schematic")
+    # no mismatch samples: a crossing is one run at the nominal device
+    command += ["--samples", "0"]
     if shutil.which("signoff") is None:
         raise CrossingError("signoff is not on PATH")
     done = subprocess.run(command, capture_output=True, text=True, timeout=1800)
@@ -229,31 +232,18 @@ def render(record, run):
         "",
         f"Every figure is from {run}.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Crossing",
-        "     - Rise (ps)",
-        "     - Fall (ps)",
-        "     - Input (fF)",
-        "     - Delay (ps)",
-        "     - Margin to the worst limit",
     ]
-    misses = []
+    rows, misses = [], []
     for item in record["crossings"]:
         margins = {name: record["limits"][name] - item[name] for name in record["limits"]}
         worst = min(margins, key=lambda name: margins[name] / record["limits"][name])
         label, unit = LABELS[worst]
-        lines += [
-            f"   * - {item['about']}",
-            f"     - {item['t_rise_ps']:.1f}",
-            f"     - {item['t_fall_ps']:.1f}",
-            f"     - {item['c_in_ff']:.2f}",
-            f"     - {item['t_delay_ps']:.0f}",
-            f"     - {margins[worst]:+.1f} {unit} ({label}, limit {record['limits'][worst]:g} {unit})",
-        ]
+        rows.append([item["about"], f"{item['t_rise_ps']:.1f}", f"{item['t_fall_ps']:.1f}", f"{item['c_in_ff']:.2f}",
+                     f"{item['t_delay_ps']:.0f}",
+                     f"{margins[worst]:+.1f} {unit} ({label}, limit {record['limits'][worst]:g} {unit})"])
         if margins[worst] < 0:
             misses.append(item)
+    lines += table(["Crossing", "Rise (ps)", "Fall (ps)", "Input (fF)", "Delay (ps)", "Margin to the worst limit"], rows)
     lines += ["", "The limits are 200 ps for both edges and our own 20 fF for the input.", ""]
     if misses:
         names = ", ".join(item["about"] for item in misses)
@@ -274,23 +264,11 @@ def render(record, run):
             "The charge pump's ``cp_dc`` bench ran at the slow corner's two temperatures at the low supply, on",
             f"its {pump['netlist']} netlist. Its mismatch row is a stretch row of {pump['limit_pct']:g} %.",
             "",
-            ".. list-table::",
-            "   :header-rows: 1",
-            "",
-            "   * - Crossing",
-            "     - Mismatch, worst over 0.5 to 2.8 V (%)",
-            "     - UP at VDD/2 (uA)",
-            "     - DOWN at VDD/2 (uA)",
-            "     - Margin (%)",
+            *table(["Crossing", "Mismatch, worst over 0.5 to 2.8 V (%)", "UP at VDD/2 (uA)", "DOWN at VDD/2 (uA)",
+                    "Margin (%)"],
+                   [[item["about"], f"{item['mismatch_pct']:.2f}", f"{item['i_up_ua']:.2f}", f"{item['i_dn_ua']:.2f}",
+                     f"{pump['limit_pct'] - item['mismatch_pct']:+.2f}"] for item in pump["crossings"]]),
         ]
-        for item in pump["crossings"]:
-            lines += [
-                f"   * - {item['about']}",
-                f"     - {item['mismatch_pct']:.2f}",
-                f"     - {item['i_up_ua']:.2f}",
-                f"     - {item['i_dn_ua']:.2f}",
-                f"     - {pump['limit_pct'] - item['mismatch_pct']:+.2f}",
-            ]
         lines.append("")
     return "\n".join(lines)
 

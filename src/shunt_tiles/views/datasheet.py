@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from shunt_tiles import eye, prbs
+from shunt_tiles.sizing.report import table
 
 TABLE = Path("build/signoff/driver/spec/table.md")
 PENDING = Path("signoff/pending")
@@ -66,14 +67,6 @@ def read_pending(path):
         if "*" not in key:
             rows.append((key, reason.strip()))
     return rows
-
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
 
 
 def eye_picture(run, out, vdd=EYE_VDD):

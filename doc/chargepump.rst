@@ -1,0 +1,404 @@
+Charge pump
+===========
+
+``chargepump`` sources or sinks 50 uA into a loop filter while its UP or DN input is high, from
+one supply of 2.97 to 3.63 V, with thick-oxide devices only. Its UP and DOWN currents must agree
+within 2 % over an output of 0.5 to 2.8 V (the stretch rows ``cp_mismatch``,
+``cp_mismatch_nominal`` and ``cp_mismatch_random``). The hard end is 2.8 V at 2.97 V: only
+170 mV is left for the UP source and its switch, so the UP device leaves saturation, and a plain
+PMOS mirror gives 30 to 35 uA there (finding R9 of the design review). We therefore trim the UP
+gate with a replica, so that UP equals DOWN at the output voltage whatever region the UP device
+is in.
+
+The netlist is written by ``python -m shunt_tiles.chargepump`` (``make all`` writes
+``build/spice/chargepump.spice``). The cell has no layout yet, so signoff holds it to its
+schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``vdd``
+     - supply
+     - 2.97 to 3.63 V
+   * - ``vss``
+     - supply
+     - ground, and the body of every NMOS
+   * - ``iref``
+     - input
+     - 50 uA reference current into the cell, from an ideal source or a bias cell; sits near
+       1.2 V
+   * - ``up``
+     - input
+     - logic, 0 to ``vdd``; high steers the UP current into ``out``
+   * - ``dn``
+     - input
+     - logic, 0 to ``vdd``; high steers the DOWN current out of ``out``
+   * - ``out``
+     - output
+     - to the loop filter, 0.5 to 2.8 V
+
+The complements of ``up`` and ``dn`` are made inside by two small inverters, so the cell needs
+no complementary inputs.
+
+How it works
+------------
+
+**Reference and mirrors.** ``iref`` flows into a diode of 12 NMOS fingers of 5/8 um, so each
+5 um finger at L = 8 um carries 50/12 uA, with about 0.4 V of overdrive. The same gate drives
+the DOWN source and its replica, the sink of the idle buffer and the bias of everything else. A
+PMOS diode of 5/4 um fingers, fed with 25 uA from that mirror, biases the amplifiers' PMOS tails
+and their folded branches.
+
+**UP and DOWN.** The DOWN source (12 fingers, 50 uA) and its replica are one matched pair; so are
+the UP source (32 PMOS fingers of 5/8 um) and its replica. Both UP devices share one gate,
+``vtrim``, which the replica amplifier drives. The UP devices are wide enough to carry 50 uA
+with 0.14 V across them at ss, 100 C, 2.97 V, when ``vtrim`` falls to 1.34 V.
+
+**Switches and the idle node.** Each current goes either to ``out`` or to an idle node. UP goes
+through a PMOS switch (4 fingers of 5/0.5 um) that is on while ``up`` is high, or through a
+second one to ``idle`` while it is low; DOWN does the same through NMOS switches. A unity-gain
+buffer holds ``idle`` at the voltage of ``out``, so the sources see the same drain voltage
+whichever way they are steered, and little charge is shared when a switch turns. The buffer's output
+stage is a PMOS source (8 fingers of 5/1 um) against a 100 uA sink from the NMOS mirror, so it
+can take the 50 uA of UP or give the 50 uA of DOWN at any output voltage.
+
+**Replica trim.** The replica branch is the UP replica, an always-on PMOS switch, node ``x``,
+an always-on NMOS switch and the DOWN replica, all sized as the main branch. The amplifier
+compares ``x`` with ``out`` and drives ``vtrim``: if ``x`` rises, UP is stronger than DOWN, and
+``vtrim`` rises to weaken it. In balance the replica UP and DOWN carry the same current with
+their drains at the output voltage, so the main UP and DOWN do too. At 2.97 V and 2.8 V out the
+amplifier pulls ``vtrim`` 0.15 V (tt) to 0.27 V (ss, 100 C) below its mid-range value, and UP
+stays at 50.05 uA. With ``vtrim`` held at its mid-range value instead, UP falls to 34.3 uA (tt)
+and 30.7 uA (ss, 100 C) at 2.8 V, as R9 predicted. These four figures are from our own DC runs of
+the schematic at 2.97 V, one with the amplifier's output opened and ``vtrim`` driven from a
+source.
+
+**Amplifiers.** The amplifier and the buffer use one folded-cascode transconductor. An NMOS pair
+and a PMOS pair (8 fingers of 5/2 um each side) work in parallel and fold into the same PMOS and
+NMOS cascodes, so together they follow an input from 0.5 to 2.8 V: at 0.5 V only the PMOS pair
+conducts, at 2.8 V only the NMOS pair, and both overlap in the middle even at 2.97 V. The PMOS
+pair sits in its own well, tied to its sources, because body effect would otherwise close that
+overlap at 2.97 V. The tails carry 1.25 uA and the folded branches 2.5 uA. The small currents set
+a bandwidth of about 1 MHz with a modest capacitor, and the long top sources (4 fingers of
+2.5/16 um) and bottom mirror (4 fingers of 1.25/20 um) keep their share of the input offset
+small against that of the pairs.
+
+The PMOS cascodes are 2 fingers of 5/4 um. An earlier version had one finger of 5/2 um, which
+at ss, 100 C lost 13 nA from the amplifier's output to its well and put 1.5 mV of systematic
+offset on the amplifier (a trial of the amplifier alone, inputs at 2.8 V, output held at 1.34 V);
+that version gave 0.76 % at ss, 100 C, 2.97 V in our own run of the cp_dc deck.
+
+**Compensation.** Each loop has two stages: the transconductor, and a PMOS common source (the UP
+replica for the amplifier, the hold source for the buffer). We compensate each with a Miller
+capacitor across the second stage, made of two PMOS gate capacitors of 5/5 um fingers in opposite
+senses, so that one of them is always in inversion or accumulation whichever node is higher: 48
+fingers for the amplifier and 20 for the buffer. The UP gates, 2560 um2 of thick oxide or about
+7.6 pF, set the amplifier's second pole at a few MHz, which is why its loop crosses unity near
+1 MHz.
+
+We broke each loop at its amplifier's plus input (a 1 MH choke in the loop, 1 F coupling the AC
+source) in an AC run of the schematic at tt, ss (100 C) and ff (-40 C), 2.97 and 3.63 V, with
+``out`` at 0.5, 1.65 and 2.8 V and UP or DOWN on. The amplifier's phase margin is 62.8 degrees or
+more (least at ss, 2.97 V, 1.65 V, crossing at 0.97 MHz) and the buffer's 60.3 degrees or more
+(least at tt, 2.97 V, 1.65 V, crossing at 2.3 MHz). The DC loop gain is 61 dB or more, least at
+2.8 V out and 2.97 V, where the UP device is in triode. This run is not yet a bench (see below).
+
+**Mismatch.** The kit draws one threshold mismatch per device instance (8.2 mV um for the NMOS,
+12 mV um for the PMOS, over the root of w l mult). The SPICE multiplier ``m`` repeats that draw
+on every finger, so each instance also carries ``mult`` equal to its finger count, which gives
+the mismatch of the whole drawn area. Netgen drops ``mult``, so it does not disturb LVS. At
+3.3 V the random mismatch is almost flat across the sweep: it is UP against its replica and
+DOWN against its replica, devices of 1280 and 480 um2 of gate each.
+
+Devices
+-------
+
+Sizes are fingers x w/l in um. The groups are the tiles that the layout will use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sizes
+     - Tile
+   * - ``mirror_n``
+     - reference diode, and sinks for the PMOS bias (25 uA), the cascode bias (16.7 uA) and the
+       idle buffer (100 uA)
+     - NMOS 12, 6, 4 and 24 x 5/8
+     - ``mirror``, three outputs of one reference
+   * - ``tails_n``
+     - NMOS tails of the amplifier and the buffer, 1.25 uA each
+     - NMOS 1 x 1.5/8
+     - outputs of ``mirror_n`` at a narrower finger
+   * - ``mirror_p``
+     - PMOS bias diode (25 uA), the source for the NMOS cascode bias (15 uA), PMOS tails
+     - PMOS 5 and 3 x 5/4, tails 1 x 1.25/4
+     - ``mirror``
+   * - ``cascode_bias``
+     - diodes for the NMOS and PMOS cascode gates
+     - NMOS 1 x 5/10, PMOS 1 x 5/5
+     - ``mos``
+   * - ``dn_pair``
+     - DOWN source and its replica
+     - NMOS 12 x 5/8 each
+     - ``pair``, gates tied
+   * - ``up_pair``
+     - UP source and its replica
+     - PMOS 32 x 5/8 each
+     - ``pair``, gates tied
+   * - ``switch_up``
+     - UP to ``out``, UP to ``idle``, replica switch
+     - PMOS 4 x 5/0.5 each
+     - ``mos``
+   * - ``switch_dn``
+     - DOWN to ``out``, DOWN to ``idle``, replica switch
+     - NMOS 1 x 5/0.5 each
+     - ``mos``
+   * - ``inverters``
+     - complements of ``up`` and ``dn``
+     - NMOS 1 x 1/0.5, PMOS 1 x 1.5/0.5
+     - ``inverter``
+   * - ``amp_pair_n``, ``amp_pair_p``
+     - the amplifier's input pairs (PMOS pair in its own well)
+     - 8 x 5/2 each side
+     - ``pair``
+   * - ``amp_top``
+     - the amplifier's folded current sources, 2.5 uA each
+     - PMOS 4 x 2.5/16 each
+     - ``pair``, gates tied
+   * - ``amp_cascode_p``, ``amp_cascode_n``
+     - the amplifier's cascodes
+     - PMOS 2 x 5/4, NMOS 1 x 1.25/1
+     - ``mos``
+   * - ``amp_bottom``
+     - the amplifier's low-voltage cascode mirror
+     - NMOS 4 x 1.25/20 each
+     - ``pair``, gates tied
+   * - ``amp_cap``
+     - Miller capacitor between ``vtrim`` and ``x``
+     - PMOS 48 x 5/5, twice
+     - ``mos``
+   * - ``buf_*``
+     - the buffer's transconductor, as the amplifier's
+     - as the amplifier's
+     - as the amplifier's
+   * - ``hold``
+     - the buffer's output source onto ``idle``
+     - PMOS 8 x 5/1
+     - ``mos``
+   * - ``buf_cap``
+     - Miller capacitor between the hold gate and ``idle``
+     - PMOS 20 x 5/5, twice
+     - ``mos``
+
+The 55 devices hold about 11,000 um2 of gate, a quarter of it in the UP pair and a third in the
+Miller capacitors.
+
+The cp_dc bench
+---------------
+
+``benches/cp_dc.sp`` feeds ``iref`` from an ideal 50 uA source, holds ``out`` with a voltage
+source swept from 0.5 to 2.8 V in 20 mV steps, and runs the sweep twice: with ``up`` high and
+``dn`` low, then, after ``alterparam`` and ``reset``, which keep the run's mismatch sample, with
+``dn`` high and ``up`` low. It writes the output source's current and the idle node's voltage for
+each sweep. The post script ``python -m shunt_tiles.cp_dc`` reads both files in
+``$SIGNOFF_DIR`` and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``mismatch_pct``
+     - the largest abs(I_up - I_dn) over (I_up + I_dn) / 2 across the sweep, in %
+   * - ``mismatch_at_v``
+     - the output voltage where it is largest
+   * - ``i_up_ua``, ``i_dn_ua``
+     - UP and DOWN current at VDD/2, interpolated between sweep points
+   * - ``idle_error_mv``
+     - the largest abs(v(idle) - v(out)) over both sweeps
+
+The script refuses a sweep that lacks a point of the 116, has one too many, holds a number that
+does not parse or is not finite, lacks a column, or carries a current the wrong way.
+
+Two settings in the deck are unusual. It sets ``reltol=1e-6``, because the mismatch is the
+difference of two runs, and at the default of 1e-3 one point moved by 0.09 % from one run to the
+next. And the step is 20 mV, because in the HSPICE compatibility mode that our runs and signoff's
+use, ngspice searches the whole operating point again at every sweep point. One run takes about
+35 s, and signoff's spec check runs it 31 times (15 corner points and 16 samples), about 18
+core-minutes.
+
+Figures
+-------
+
+From ``signoff sim signoff/driver.toml cp_dc --schematic --at vdd=2.97,3.3,3.63``, on the working
+tree of this change over commit b801f68. Currents are in uA at VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - mismatch (%)
+     - at (V)
+     - I_up
+     - I_dn
+     - idle error (mV)
+   * - tt
+     - 2.97
+     - 0.0114
+     - 2.80
+     - 50.054
+     - 50.054
+     - 0.16
+   * - tt
+     - 3.3
+     - 0.0021
+     - 0.50
+     - 50.086
+     - 50.086
+     - 0.25
+   * - tt
+     - 3.63
+     - 0.0028
+     - 0.50
+     - 50.112
+     - 50.112
+     - 0.32
+   * - ss_hot
+     - 2.97
+     - 0.0131
+     - 2.76
+     - 50.053
+     - 50.053
+     - 0.19
+   * - ss_hot
+     - 3.3
+     - 0.0043
+     - 0.50
+     - 50.087
+     - 50.087
+     - 0.28
+   * - ss_hot
+     - 3.63
+     - 0.0057
+     - 0.50
+     - 50.114
+     - 50.114
+     - 0.36
+   * - ff_cold
+     - 2.97
+     - 0.0092
+     - 2.80
+     - 50.058
+     - 50.058
+     - 0.12
+   * - ff_cold
+     - 3.3
+     - 0.0010
+     - 0.50
+     - 50.090
+     - 50.090
+     - 0.20
+   * - ff_cold
+     - 3.63
+     - 0.0014
+     - 0.50
+     - 50.116
+     - 50.116
+     - 0.26
+   * - sf
+     - 2.97
+     - 0.0080
+     - 2.78
+     - 50.070
+     - 50.070
+     - 0.11
+   * - sf
+     - 3.3
+     - 0.0015
+     - 0.50
+     - 50.101
+     - 50.100
+     - 0.18
+   * - sf
+     - 3.63
+     - 0.0021
+     - 0.50
+     - 50.126
+     - 50.126
+     - 0.24
+   * - fs
+     - 2.97
+     - 0.0167
+     - 2.80
+     - 50.038
+     - 50.038
+     - 0.22
+   * - fs
+     - 3.3
+     - 0.0028
+     - 0.50
+     - 50.072
+     - 50.072
+     - 0.33
+   * - fs
+     - 3.63
+     - 0.0038
+     - 0.50
+     - 50.099
+     - 50.099
+     - 0.42
+
+``cp_mismatch`` is met at every corner and supply, worst 0.0167 % at fs, 2.97 V, and
+``cp_mismatch_nominal`` at 3.3 V, worst 0.0043 % at ss_hot. The 2.97 V end met the row at the
+first signoff run of this cell, so there are no attempts to record.
+
+The same run drew 16 mismatch samples at tt for each supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD (V)
+     - least mismatch (%)
+     - worst mismatch (%)
+     - worst sample
+   * - 2.97
+     - 0.234
+     - 1.841
+     - 13
+   * - 3.3
+     - 0.045
+     - 0.690
+     - 3
+   * - 3.63
+     - 0.037
+     - 0.689
+     - 3
+
+``cp_mismatch_random`` runs at 3.3 V, where the worst sample gives 0.69 %. At 2.97 V the
+amplifier's random offset meets the triode conductance of the UP device at 2.8 V, and the worst
+of the 16 samples reaches 1.84 %, inside the row but with little margin.
+
+Open items
+----------
+
+- No layout. ``mirror_n`` has three outputs and ``tails_n`` and ``mirror_p`` mix finger widths,
+  which the single-output ``mirror`` tile does not draw yet; the other groups fit the ``mirror``,
+  ``pair``, ``mos`` and ``inverter`` tiles as they are.
+- The loop study above is our own AC run, not a bench; a ``cp_loop`` bench with a phase-margin
+  row would hold it.
+- No bench switches the pump. A trial of ours with 200 ns UP and DOWN pulses into 1 nF at tt,
+  3.3 V moved ``idle`` by up to 0.1 V at each switching edge and left 0.44 % more UP charge than
+  DOWN, so charge sharing and the buffer's speed still need a transient bench of their own.
+- At 2.97 V the random samples come within 0.16 % of the limit (see above); about four times the
+  area in the amplifier's input pairs, top sources and bottom mirror would halve that.
+- After extraction, whether the mismatch stays that of the drawn area depends on how the
+  extracted devices carry ``mult``.

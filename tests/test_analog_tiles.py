@@ -9,6 +9,7 @@ import pytest
 from shunt_tiles import examples, params, spice, tech
 from shunt_tiles import layout as layout_main
 from shunt_tiles.tiles import guard, mirror, pair
+from test_tiles import untapped
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -77,25 +78,6 @@ def centroid(found):
 
 def holes(metal):
     return [polygon.holes() for polygon in metal.merged().each()]
-
-
-def within(found, reach, dbu):
-    """Everything within reach um of the region, drawn a little short of the circle so as never to overstate."""
-    radius = reach / dbu
-    corners = [db.Point(round(radius * math.cos(2 * math.pi * k / 64)), round(radius * math.sin(2 * math.pi * k / 64)))
-               for k in range(64)]
-    return found.merged().minkowski_sum(db.Polygon(corners)).merged()
-
-
-def untapped(cell, reach=LATCHUP_REACH_UM):
-    """Diffusion farther than reach from a contacted tap of its own type: substrate for NMOS, nwell for PMOS."""
-    nwell = region(cell, "nwell")
-    diff = region(cell, "diff")
-    contacts = region(cell, "licon") & region(cell, "tap")
-    substrate_taps = contacts.not_interacting(nwell) & region(cell, "psdm")
-    well_taps = (contacts & nwell) & region(cell, "nsdm")
-    dbu = cell.layout().dbu
-    return ((diff - nwell) - within(substrate_taps, reach, dbu)) + ((diff & nwell) - within(well_taps, reach, dbu))
 
 
 # parameter limits, just past each

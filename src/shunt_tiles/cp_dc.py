@@ -1,12 +1,13 @@
 """UP/DOWN current mismatch from one run of signoff's cp_dc bench."""
 
 import math
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+
+from shunt_tiles.post import run_folder_and_vdd
 
 UP = "cp_dc_up.txt"
 DOWN = "cp_dc_dn.txt"
@@ -123,25 +124,9 @@ def figures(up, down, vdd):
     }
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SweepError(f"{name} is not set; signoff sets it for the post command")
-    return value
-
-
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        if not folder.is_dir():
-            raise SweepError(f"SIGNOFF_DIR={folder} is not a folder")
-        text = environment("SIGNOFF_VDD")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise SweepError(f"SIGNOFF_VDD={text!r} is not a number") from None
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise SweepError(f"SIGNOFF_VDD={text} must be a positive supply in V")
+        folder, vdd = run_folder_and_vdd(SweepError)
         results = figures(read_sweep(folder / UP), read_sweep(folder / DOWN), vdd)
     except SweepError as error:
         print(f"shunt_tiles.cp_dc: {error}", file=sys.stderr)

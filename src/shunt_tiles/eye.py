@@ -2,13 +2,13 @@
 
 import json
 import math
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
+from shunt_tiles.post import run_folder_and_vdd
 from shunt_tiles.prbs import PRBS_BITS, prbs7
 
 WAVE = "prbs_wave.txt"
@@ -299,25 +299,9 @@ def figures(wave, windows, vdd, sizes=SIZES):
     }
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise EyeError(f"{name} is not set; signoff sets it for the post command")
-    return value
-
-
 def main(sizes=SIZES):
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        if not folder.is_dir():
-            raise EyeError(f"SIGNOFF_DIR={folder} is not a folder")
-        text = environment("SIGNOFF_VDD")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise EyeError(f"SIGNOFF_VDD={text!r} is not a number") from None
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise EyeError(f"SIGNOFF_VDD={text} must be a positive supply in V")
+        folder, vdd = run_folder_and_vdd(EyeError)
         results = figures(read_wave(folder / WAVE), read_windows(folder / WINDOWS), vdd, sizes)
     except EyeError as error:
         print(f"shunt_tiles.eye: {error}", file=sys.stderr)

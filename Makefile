@@ -20,13 +20,13 @@ ifeq ($(EXAMPLES),)
 $(error the tile examples could not be listed from src/shunt_tiles/examples.py)
 endif
 EXAMPLE_GDS := $(EXAMPLES:%=build/gds/%.gds)
+EXAMPLE_SPICE := $(EXAMPLES:%=build/spice/%.spice)
 
 # the set maximum finger width that the driver and the examples are sized to
 FINGER_MAX_UM := $(shell PYTHONPATH=src $(PYTHON) -c 'from shunt_tiles.params import FINGER_MAX_UM; print(FINGER_MAX_UM)')
 ifeq ($(FINGER_MAX_UM),)
 $(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
 endif
-EXAMPLE_SPICE := $(EXAMPLES:%=build/spice/%.spice)
 
 all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice
 

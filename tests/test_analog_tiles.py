@@ -9,7 +9,7 @@ import pytest
 from shunt_tiles import examples, params, spice, tech
 from shunt_tiles import layout as layout_main
 from shunt_tiles.tiles import guard, mirror, pair
-from test_tiles import untapped
+from test_tiles import label_box, untapped
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -30,19 +30,6 @@ def region(cell, name):
 
 def gates(cell):
     return (region(cell, "poly") & region(cell, "diff")).merged()
-
-
-def label_box(cell, text, metal):
-    found = []
-    iterator = cell.begin_shapes_rec(tech.layer(cell.layout(), f"{metal}_label"))
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text() and shape.text_string == text:
-            found.append(shape.text.transformed(iterator.trans()).trans.disp)
-        iterator.next()
-    assert len(found) == 1, f"{len(found)} labels {text!r} on {metal}"
-    point = found[0]
-    return db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
 
 
 def flood(cell, path, seed_layer, seed):

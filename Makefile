@@ -28,7 +28,7 @@ ifeq ($(FINGER_MAX_UM),)
 $(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
 endif
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -56,9 +56,12 @@ $(EXAMPLE_GDS) &: $(VENV)/ready $(SOURCES)
 $(EXAMPLE_SPICE) &: $(HDL21_VENV)/ready $(SOURCES)
 	$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --examples --out build/spice
 
-# the charge pump's schematic, written as plain SPICE; it has no layout yet
+# the charge pump's schematic, written as plain SPICE, and its layout from the tiles
 build/spice/chargepump.spice: $(VENV)/ready $(SOURCES)
 	$(PY) -m shunt_tiles.chargepump $@
+
+build/gds/chargepump.gds: $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.layout --chargepump --out build/gds
 
 # benches/prbs.sp is committed too, and signoff compares it with this one
 build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py

@@ -11,8 +11,9 @@ gate with a replica, so that UP equals DOWN at the output voltage whatever regio
 is in.
 
 The netlist is written by ``python -m shunt_tiles.chargepump`` (``make all`` writes
-``build/spice/chargepump.spice``). The cell has no layout yet, so signoff holds it to its
-schematic.
+``build/spice/chargepump.spice``), and the layout by ``python -m shunt_tiles.layout --chargepump``
+(``build/gds/chargepump.gds``) from the same groups of devices. Signoff checks the layout in DRC
+and LVS and runs the ``cp_dc`` bench on its RC extraction.
 
 Ports
 -----
@@ -119,7 +120,7 @@ DOWN against its replica, devices of 1280 and 480 um2 of gate each.
 Devices
 -------
 
-Sizes are fingers x w/l in um. The groups are the tiles that the layout will use.
+Sizes are fingers x w/l in um. Each group is drawn with one kind of tile.
 
 .. list-table::
    :header-rows: 1
@@ -129,22 +130,22 @@ Sizes are fingers x w/l in um. The groups are the tiles that the layout will use
      - Sizes
      - Tile
    * - ``mirror_n``
-     - reference diode, and sinks for the PMOS bias (25 uA), the cascode bias (16.7 uA) and the
-       idle buffer (100 uA)
-     - NMOS 12, 6, 4 and 24 x 5/8
-     - ``mirror``, three outputs of one reference
-   * - ``tails_n``
-     - NMOS tails of the amplifier and the buffer, 1.25 uA each
-     - NMOS 1 x 1.5/8
-     - outputs of ``mirror_n`` at a narrower finger
-   * - ``mirror_p``
+     - reference diode, and the idle buffer's 100 uA sink as its output
+     - NMOS 12 and 24 x 5/8
+     - ``mirror``, 1:2
+   * - ``bias_n``
+     - sinks for the PMOS bias (25 uA) and the cascode bias (16.7 uA), the NMOS tails of the
+       amplifier and the buffer (1.25 uA each)
+     - NMOS 6 and 4 x 5/8, tails 1 x 1.5/8
+     - ``mos``, one each
+   * - ``bias_p``
      - PMOS bias diode (25 uA), the source for the NMOS cascode bias (15 uA), PMOS tails
      - PMOS 5 and 3 x 5/4, tails 1 x 1.25/4
-     - ``mirror``
+     - ``mos``, one each
    * - ``cascode_bias``
      - diodes for the NMOS and PMOS cascode gates
      - NMOS 1 x 5/10, PMOS 1 x 5/5
-     - ``mos``
+     - ``mos``, one each
    * - ``dn_pair``
      - DOWN source and its replica
      - NMOS 12 x 5/8 each
@@ -156,15 +157,15 @@ Sizes are fingers x w/l in um. The groups are the tiles that the layout will use
    * - ``switch_up``
      - UP to ``out``, UP to ``idle``, replica switch
      - PMOS 4 x 5/0.5 each
-     - ``mos``
+     - ``mos``, one each
    * - ``switch_dn``
      - DOWN to ``out``, DOWN to ``idle``, replica switch
      - NMOS 1 x 5/0.5 each
-     - ``mos``
+     - ``mos``, one each
    * - ``inverters``
      - complements of ``up`` and ``dn``
      - NMOS 1 x 1/0.5, PMOS 1 x 1.5/0.5
-     - ``inverter``
+     - ``inverter``, two
    * - ``amp_pair_n``, ``amp_pair_p``
      - the amplifier's input pairs (PMOS pair in its own well)
      - 8 x 5/2 each side
@@ -176,7 +177,7 @@ Sizes are fingers x w/l in um. The groups are the tiles that the layout will use
    * - ``amp_cascode_p``, ``amp_cascode_n``
      - the amplifier's cascodes
      - PMOS 2 x 5/4, NMOS 1 x 1.25/1
-     - ``mos``
+     - ``mos``, one each
    * - ``amp_bottom``
      - the amplifier's low-voltage cascode mirror
      - NMOS 4 x 1.25/20 each
@@ -184,7 +185,7 @@ Sizes are fingers x w/l in um. The groups are the tiles that the layout will use
    * - ``amp_cap``
      - Miller capacitor between ``vtrim`` and ``x``
      - PMOS 48 x 5/5, twice
-     - ``mos``
+     - ``mos``, two of 24 fingers for each
    * - ``buf_*``
      - the buffer's transconductor, as the amplifier's
      - as the amplifier's
@@ -201,14 +202,46 @@ Sizes are fingers x w/l in um. The groups are the tiles that the layout will use
 The 55 devices hold about 11,000 um2 of gate, a quarter of it in the UP pair and a third in the
 Miller capacitors.
 
+Layout
+------
+
+The layout is one flat cell of 384.6 x 329.8 um. Its 44 tiles (the groups above, a ``mos`` tile for
+each simple device and two for each Miller capacitor) stand in nine rows, in the order of the
+groups, so the reference mirror is at the bottom, the DOWN and UP pairs with their switches above
+it, and the amplifier and the buffer with their capacitors above those. The tiles bring every
+pin out on met1 or met2 and use nothing above met2, so the wiring runs over them on met3 and met4:
+
+- Each pin is lifted on a via stack to met4 at one point, and a met4 column runs from there up or
+  down into the channel beside its row. Source buses and supply pins are lifted every 20 um along
+  their length.
+- Each net has one met3 track in each channel it reaches. A net in more than one channel, and
+  every port, also has a met4 trunk beyond the right edge of the rows, which joins its tracks.
+- The ports are labelled on their trunks, on met4.
+- One thick-oxide marker covers the whole cell, and each tile keeps 2 um from the next, so wells
+  of different nets stay apart.
+
+The access points are chosen by ``shunt_tiles.blocks.chargepump``: a cut must sit on the pin, its
+landings must keep their space from the tile's other metal, and no two columns may come within
+0.8 um of each other in a row or a channel. Pins with the fewest choices are placed first.
+
+Tracks that carry the pump's current are wide: 3 um for ``vdd`` and ``vss``, 4 um for ``iref``
+and 2 um for ``out``, ``idle``, ``x``, ``nu``, ``nur``, ``nd`` and ``ndr``. The first layout had
+every track 0.4 um wide, and its RC extraction gave 1.39 % of mismatch at tt, 2.97 V, 2.8 V
+(0.11 % at 3.3 V) against 0.02 % for the schematic. An operating point of that extraction showed
+why. The DOWN and replica gates sat 0.2 mV apart, because the reference current runs along the
+``iref`` track between them, and at 2.8 V, where UP is in triode, the drains of UP and its replica
+were 2.5 mV apart through unequal track resistance. With the wide tracks the same runs gave 0.24 %
+and 0.069 %. These figures are from ``signoff sim`` of ``cp_dc`` at tt with ``--samples 0`` on a
+configuration that held the charge pump alone.
+
 The cp_dc bench
 ---------------
 
-``benches/cp_dc.sp`` feeds ``iref`` from an ideal 50 uA source, holds ``out`` with a voltage
-source swept from 0.5 to 2.8 V in 20 mV steps, and runs the sweep twice: with ``up`` high and
-``dn`` low, then, after ``alterparam`` and ``reset``, which keep the run's mismatch sample, with
-``dn`` high and ``up`` low. It writes the output source's current and the idle node's voltage for
-each sweep. The post script ``python -m shunt_tiles.cp_dc`` reads both files in
+``benches/cp_dc.sp`` feeds ``iref`` from an ideal 50 uA source and holds ``out`` with a voltage
+source that ramps from 0.5 to 2.8 V in 460 ms, a transient run sampled every 4 ms, which is every
+20 mV. It runs the ramp twice: with ``up`` high and ``dn`` low, then, after ``alterparam`` and
+``reset``, which keep the run's mismatch sample, with ``dn`` high and ``up`` low. It writes the
+output voltage, the output source's current and the idle node's voltage at each sample. The post script ``python -m shunt_tiles.cp_dc`` reads both files in
 ``$SIGNOFF_DIR`` and prints:
 
 .. list-table::
@@ -230,10 +263,14 @@ does not parse or is not finite, lacks a column, or carries a current the wrong 
 
 Two settings in the deck are unusual. It sets ``reltol=1e-6``, because the mismatch is the
 difference of two runs, and at the default of 1e-3 one point moved by 0.09 % from one run to the
-next. And the step is 20 mV, because in the HSPICE compatibility mode that our runs and signoff's
-use, ngspice searches the whole operating point again at every sweep point. One run takes about
-35 s, and signoff's spec check runs it 31 times (15 corner points and 16 samples), about 18
-core-minutes.
+next. And it ramps instead of running a DC sweep, because in the HSPICE compatibility mode that
+our runs and signoff's use, ngspice searches the whole operating point again at every sweep
+point. On the RC extraction (about 460 transistors and 16,000 resistors) that took about 9 s a
+point, 35 minutes a run, while the ramp takes about 25 s. The ramp must be slow, because the
+amplifier moves the 7.6 pF of UP gates with tails of 1.25 uA. At 0.2 V/ms the UP current at
+2.97 V and 2.8 V came out 0.3 % off an operating point there; at the deck's 5 mV/ms it is within
+0.01 %, and ``tests/test_chargepump.py`` holds it to 0.02 % at both ends of the ramp on the
+schematic. Signoff's spec check runs the deck 31 times (15 corner points and 16 samples).
 
 Figures
 -------
@@ -390,15 +427,15 @@ of the 16 samples reaches 1.84 %, inside the row but with little margin.
 Open items
 ----------
 
-- No layout. ``mirror_n`` has three outputs and ``tails_n`` and ``mirror_p`` mix finger widths,
-  which the single-output ``mirror`` tile does not draw yet; the other groups fit the ``mirror``,
-  ``pair``, ``mos`` and ``inverter`` tiles as they are.
-- The loop study above is our own AC run, not a bench; a ``cp_loop`` bench with a phase-margin
-  row would hold it.
-- No bench switches the pump. A trial of ours with 200 ns UP and DOWN pulses into 1 nF at tt,
-  3.3 V moved ``idle`` by up to 0.1 V at each switching edge and left 0.44 % more UP charge than
-  DOWN, so charge sharing and the buffer's speed still need a transient bench of their own.
-- At 2.97 V the random samples come within 0.16 % of the limit (see above); about four times the
+- The loop study above is our own AC run of the schematic, not a bench. A loop can not be broken
+  from outside an extracted netlist, so a bench after extraction would have to judge a step
+  response instead.
+- No bench switches the pump yet. A trial of ours on the schematic, with 200 ns UP and DOWN
+  pulses into 1 nF at tt, 3.3 V, moved ``idle`` by up to 0.1 V at each switching edge and left
+  0.44 % more UP charge than DOWN, so charge sharing and the buffer's speed need a transient
+  bench of their own.
+- At 2.97 V the random samples come within 0.45 % of the limit (see above). About four times the
   area in the amplifier's input pairs, top sources and bottom mirror would halve that.
-- After extraction, whether the mismatch stays that of the drawn area depends on how the
-  extracted devices carry ``mult``.
+- The project's rule check (``python -m shunt_tiles.rules``) does not run on the charge pump. It
+  names nets by their labels on li, met1 and met2, and the pump's ports are labelled on met4. The
+  pump's tiles are the ones that the rule check judges in the tile examples.

@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any design work, and a second set of cases was raised later by reading
 the plan and the specification. This table keeps every finding that held, in our words, with what we
 changed and the test or run that covers it. A finding whose test or run does not exist yet says so,
-and the row ``open:review:table`` stays on ``signoff/pending`` until every finding is covered.
+and while one does, the row ``open:review:table`` stands on ``signoff/pending``. Since the charge
+pump was laid out, every finding has its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +90,10 @@ and the row ``open:review:table`` stays on ``signoff/pending`` until every findi
        can not follow both 0.5 V and 2.8 V.
      - serious (stretch rows)
      - Replica feedback trims UP to equal DOWN, with complementary-input amplifiers.
-     - The ``cp_dc`` bench on the charge pump's schematic in every ``signoff run`` (worst 0.017 %
-       over the corners and supplies, ``doc/chargepump.rst``), and ``doc/crossings.rst`` at ss,
-       -40 C and 100 C, 2.97 V. The cell is not laid out yet, so nothing covers it after
-       extraction.
+     - The ``cp_dc`` bench on the RC extraction of the charge pump's layout in every ``signoff
+       run`` (worst 0.28 % over the corners and supplies, ``doc/chargepump.rst``), and
+       ``doc/crossings.rst`` at ss, -40 C and 100 C, 2.97 V, which was run on the schematic before
+       the layout was drawn.
    * - R10
      - With an empty HOME our own ngspice runs miss the kit's start-up settings, and J_n comes out
        2.9 % off.

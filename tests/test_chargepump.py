@@ -70,7 +70,7 @@ def test_foreign_elements_are_found(element):
 def test_every_device_in_one_group():
     names = [device.name for group in chargepump.groups() for device in group.devices]
     assert len(names) == len(set(names))
-    assert {group.kind for group in chargepump.groups()} <= {"mirror", "bias", "pair", "cascode", "switch", "inverter", "capacitor", "output"}
+    assert {group.tile for group in chargepump.groups()} <= set(chargepump.TILES)
 
 
 def test_main_writes_the_netlist(tmp_path):
@@ -101,3 +101,24 @@ def test_bench_at_tt_gives_a_finite_mismatch(tmp_path):
     assert results["mismatch_pct"] < 2
     assert results["i_up_ua"] == pytest.approx(50, rel=0.05)
     assert results["i_dn_ua"] == pytest.approx(50, rel=0.05)
+
+
+def test_ramp_agrees_with_operating_points_at_both_ends(tmp_path):
+    # The deck sweeps the output with a slow ramp, so its currents must be those of a true DC
+    # sweep. At 2.97 V and 2.8 V the amplifier moves the UP gate fastest; a ramp 40 times
+    # faster put UP 0.3 % off there in our runs.
+    body, control = bench_parts(DECK.read_text())
+    ramp_control = control[: control.index("alterparam up_on=0")]
+    schematic = "\n".join([".param vdd=2.97", chargepump.netlist(), body])
+    ramp = spice.compose("cp_dc ramp at tt, 2.97 V", "tt", schematic, temp=27, control=ramp_control)
+    spice.run(ramp, tmp_path / "ramp")
+    sweep = cp_dc.read_sweep(tmp_path / "ramp" / cp_dc.UP)
+
+    held = schematic.replace("pwl(0 0.5 460m 2.8)", "2.8")
+    assert held != schematic
+    points = ["op", "let at_top = i(vout)", "print at_top", "alter vout 0.5", "op", "let at_bottom = i(vout)",
+              "print at_bottom"]
+    deck = spice.compose("cp_dc points at tt, 2.97 V", "tt", held, temp=27, control=["set numdgt=10", *points])
+    found = spice.run(deck, tmp_path / "points", measures=("at_top", "at_bottom"))
+    assert sweep.current[-1] == pytest.approx(found["at_top"], rel=2e-4)
+    assert sweep.current[0] == pytest.approx(found["at_bottom"], rel=2e-4)

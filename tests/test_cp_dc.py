@@ -17,7 +17,14 @@ GRID = cp_dc.sweep_grid()
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-# synthetic sweeps
+# synthetic sweeps, as the deck's ramp of 5 mV/ms writes them
+RAMP_V_PER_S = 5.0
+SUFFIX = {"m": 1e-3, "u": 1e-6}
+
+
+def seconds(text):
+    return float(text[:-1]) * SUFFIX[text[-1]]
+
 
 def ratio_for(mismatch_pct):
     """UP over DOWN for a given mismatch over the mean, UP larger."""
@@ -25,9 +32,10 @@ def ratio_for(mismatch_pct):
     return (2 + share) / (2 - share)
 
 
-def write_sweep(path, current, idle=None, out=GRID, header=("v-sweep", "i(vout)", "v(xdut.idle)")):
+def write_sweep(path, current, idle=None, out=GRID, header=("time", "v(out)", "i(vout)", "v(xdut.idle)")):
     idle = out if idle is None else idle
-    rows = [" ".join(f"{value:.10e}" for value in row) for row in zip(out, current, idle)]
+    time = (np.asarray(out) - cp_dc.SWEEP_FROM) / RAMP_V_PER_S
+    rows = [" ".join(f"{value:.10e}" for value in row) for row in zip(time, out, current, idle)]
     Path(path).write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
     return Path(path)
 
@@ -140,7 +148,7 @@ def test_short_row_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     folder = write_run(tmp_path, 50.0, 50.0)
-    write_sweep(folder / cp_dc.UP, np.full(GRID.size, 50e-6), header=("v-sweep", "i(vdd)", "v(xdut.idle)"))
+    write_sweep(folder / cp_dc.UP, np.full(GRID.size, 50e-6), header=("time", "v(out)", "i(vdd)", "v(xdut.idle)"))
     with pytest.raises(cp_dc.SweepError, match=r"no column i\(vout\)"):
         figures(folder)
 
@@ -163,11 +171,20 @@ def test_current_the_wrong_way_fails(tmp_path, reversed_sweep):
 
 # the deck and the script agree on the sweep
 
-def test_deck_sweeps_the_script_grid():
-    sweeps = re.findall(r"^dc vout (\S+) (\S+) (\S+)$", DECK.read_text(), re.MULTILINE)
-    assert len(sweeps) == 2
-    for sweep in sweeps:
-        assert [float(value) for value in sweep] == [cp_dc.SWEEP_FROM, cp_dc.SWEEP_TO, cp_dc.SWEEP_STEP]
+def test_deck_ramps_over_the_script_grid():
+    text = DECK.read_text()
+    ramp = re.findall(r"^vout out 0 pwl\(0 (\S+) (\S+) (\S+)\)$", text, re.MULTILINE)
+    assert len(ramp) == 1
+    start, end, stop = ramp[0]
+    assert (float(start), float(stop)) == (cp_dc.SWEEP_FROM, cp_dc.SWEEP_TO)
+    assert (float(stop) - float(start)) / seconds(end) == pytest.approx(RAMP_V_PER_S)
+
+    # one sample every sweep step, after linearize
+    runs = re.findall(r"^tran (\S+) (\S+)$", text, re.MULTILINE)
+    assert len(runs) == 2 and text.count("linearize") == 2
+    for step, run_stop in runs:
+        assert seconds(run_stop) == pytest.approx(seconds(end))
+        assert seconds(step) * RAMP_V_PER_S == pytest.approx(cp_dc.SWEEP_STEP)
     assert cp_dc.POINTS == 116
 
 

@@ -42,12 +42,15 @@ class Device:
         )
 
 
+TILES = ("mirror", "pair", "mos", "inverter")
+
+
 @dataclass(frozen=True)
 class Group:
-    """Devices that one tile will hold, such as a 1:N mirror, a matched pair, switches or a capacitor."""
+    """Devices drawn with one kind of tile: a mirror (diode, then its output), pairs, mos tiles or inverters."""
 
     name: str
-    kind: str
+    tile: str
     devices: tuple
 
 
@@ -87,11 +90,11 @@ def ota(tag, plus, minus, output, bias):
             pmos(f"{tag}_top_1", net("a1"), bias["vbp"], "vdd", 4, w=2.5, l=16.0),
             pmos(f"{tag}_top_2", net("a2"), bias["vbp"], "vdd", 4, w=2.5, l=16.0),
         )),
-        Group(f"{tag}_cascode_p", "cascode", (
+        Group(f"{tag}_cascode_p", "mos", (
             pmos(f"{tag}_cp_1", net("o1"), bias["vcp"], net("a1"), 2, w=5.0, l=4.0),
             pmos(f"{tag}_cp_2", output, bias["vcp"], net("a2"), 2, w=5.0, l=4.0),
         )),
-        Group(f"{tag}_cascode_n", "cascode", (
+        Group(f"{tag}_cascode_n", "mos", (
             nmos(f"{tag}_cn_1", net("o1"), bias["vcn"], net("b1"), 1, w=1.25, l=1.0),
             nmos(f"{tag}_cn_2", output, bias["vcn"], net("b2"), 1, w=1.25, l=1.0),
         )),
@@ -104,7 +107,7 @@ def ota(tag, plus, minus, output, bias):
 
 def miller(tag, a, b, nf, w=5.0, l=5.0):
     """Two PMOS gate capacitors in opposite senses between a and b, so one is always inverted or accumulated."""
-    return Group(f"{tag}_cap", "capacitor", (
+    return Group(f"{tag}_cap", "mos", (
         pmos(f"{tag}_cap_a", a, b, a, nf, w=w, l=l, bulk=a),
         pmos(f"{tag}_cap_b", b, a, b, nf, w=w, l=l, bulk=b),
     ))
@@ -114,26 +117,26 @@ def groups():
     bias = {"vbp": "vbp_bias", "vcn": "vcn", "vcp": "vcp"}
     switch = dict(w=5.0, l=SWITCH_L)
     listed = [
-        # NMOS mirror from the reference, 50/12 uA for each finger
+        # NMOS mirror from the reference, 50/12 uA for each finger; the idle buffer's sink is its output
         Group("mirror_n", "mirror", (
             nmos("ref", "iref", "iref", "vss", 12),
-            nmos("bias_p", "vbp_bias", "iref", "vss", 6),
-            nmos("bias_cp", "vcp", "iref", "vss", 4),
             nmos("hold_sink", "idle", "iref", "vss", 24),
         )),
-        Group("tails_n", "mirror", (
+        Group("bias_n", "mos", (
+            nmos("bias_p", "vbp_bias", "iref", "vss", 6),
+            nmos("bias_cp", "vcp", "iref", "vss", 4),
             nmos("amp_tail_n", "amp_tn", "iref", "vss", 1, w=1.5),
             nmos("buf_tail_n", "buf_tn", "iref", "vss", 1, w=1.5),
         )),
 
         # PMOS mirror for the amplifiers' bias, 5 uA for each finger
-        Group("mirror_p", "mirror", (
+        Group("bias_p", "mos", (
             pmos("bias_p_diode", "vbp_bias", "vbp_bias", "vdd", 5),
             pmos("bias_cn", "vcn", "vbp_bias", "vdd", 3),
             pmos("amp_tail_p", "amp_tp", "vbp_bias", "vdd", 1, w=1.25),
             pmos("buf_tail_p", "buf_tp", "vbp_bias", "vdd", 1, w=1.25),
         )),
-        Group("cascode_bias", "bias", (
+        Group("cascode_bias", "mos", (
             nmos("vcn_diode", "vcn", "vcn", "vss", 1, w=5.0, l=10.0),
             pmos("vcp_diode", "vcp", "vcp", "vdd", 1, w=5.0, l=5.0),
         )),
@@ -149,12 +152,12 @@ def groups():
         )),
 
         # switches; the replica's are always on
-        Group("switch_up", "switch", (
+        Group("switch_up", "mos", (
             pmos("sw_up_out", "out", "upb", "nu", 4, **switch),
             pmos("sw_up_idle", "idle", "up", "nu", 4, **switch),
             pmos("sw_up_rep", "x", "vss", "nur", 4, **switch),
         )),
-        Group("switch_dn", "switch", (
+        Group("switch_dn", "mos", (
             nmos("sw_dn_out", "out", "dn", "nd", 1, **switch),
             nmos("sw_dn_idle", "idle", "dnb", "nd", 1, **switch),
             nmos("sw_dn_rep", "x", "vdd", "ndr", 1, **switch),
@@ -173,12 +176,15 @@ def groups():
 
     # idle buffer: idle against out, onto the hold source
     listed += ota("buf", "idle", "out", "hold_gate", bias)
-    listed.append(Group("hold", "output", (pmos("hold_source", "idle", "hold_gate", "vdd", 8, w=5.0, l=1.0),)))
+    listed.append(Group("hold", "mos", (pmos("hold_source", "idle", "hold_gate", "vdd", 8, w=5.0, l=1.0),)))
     listed.append(miller("buf", "hold_gate", "idle", 20))
     return listed
 
 
 def devices():
+    for group in groups():
+        if group.tile not in TILES:
+            raise ValueError(f"group {group.name}: tile {group.tile!r} is not one of {', '.join(TILES)}")
     listed = [device for group in groups() for device in group.devices]
     names = [device.name for device in listed]
     for name in names:
@@ -193,7 +199,7 @@ def netlist():
     devices()
     lines = [f"* {CELL}: replica-trimmed charge pump, thick-oxide devices only", "", f".subckt {CELL} {' '.join(PORTS)}"]
     for group in groups():
-        lines.append(f"* {group.name} ({group.kind})")
+        lines.append(f"* {group.name} ({group.tile})")
         lines += [device.line() for device in group.devices]
     lines += [".ends", ""]
     return "\n".join(lines)

@@ -19,7 +19,7 @@ SWEEP_STEP = 0.02
 POINTS = round((SWEEP_TO - SWEEP_FROM) / SWEEP_STEP) + 1
 SWEEP_SLACK = 1e-6
 
-COLUMNS = {"v-sweep": "out", "i(vout)": "current", "v(xdut.idle)": "idle"}
+COLUMNS = {"v(out)": "out", "i(vout)": "current", "v(xdut.idle)": "idle"}
 
 
 class SweepError(ValueError):

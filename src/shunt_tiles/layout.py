@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shunt_tiles import examples, params, sizes, tech
-from shunt_tiles.blocks import driver
+from shunt_tiles.blocks import chargepump, driver
 from shunt_tiles.tiles import guard, inverter, mirror, mos, pair
 
 
@@ -47,10 +47,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizing", help="sizes file of the driver, such as build/driver/sizing.json")
     parser.add_argument("--examples", action="store_true", help="the tile examples of shunt_tiles.examples")
+    parser.add_argument("--chargepump", action="store_true", help="the charge pump of shunt_tiles.chargepump")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if not args.sizing and not args.examples:
-        parser.error("give --sizing, --examples or both")
+    if not (args.sizing or args.examples or args.chargepump):
+        parser.error("give --sizing, --examples, --chargepump or more than one")
     out = Path(args.out)
 
     # everything is drawn before anything is written, so a bad input leaves no file behind
@@ -66,7 +67,10 @@ def main(argv=None):
                     drawn.append((layout, draw_example(layout, example), example.name))
                 except params.ParameterError as error:
                     raise examples.ExampleError(f"example {example.name}: {error}") from None
-    except (sizes.SizingError, examples.ExampleError, params.ParameterError) as error:
+        if args.chargepump:
+            layout = new_layout()
+            drawn.append((layout, chargepump.build(layout), chargepump.CELL))
+    except (sizes.SizingError, examples.ExampleError, params.ParameterError, chargepump.LayoutError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
 

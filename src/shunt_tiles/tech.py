@@ -19,6 +19,14 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -49,6 +57,19 @@ VIA_SPACE = 0.17
 VIA_END = 0.085
 VIA_SIDE = 0.055
 MET2_SPACE = 0.14
+VIA2 = 0.2
+VIA2_SPACE = 0.2
+VIA2_MET2_SIDE = 0.04
+VIA2_MET2_END = 0.085
+VIA2_MET3 = 0.065
+VIA3 = 0.2
+VIA3_SPACE = 0.2
+VIA3_MET3_SIDE = 0.06
+VIA3_MET3_END = 0.09
+VIA3_MET4 = 0.065
+MET3_SPACE = 0.3
+MET3_AREA = 0.24
+MET4_SPACE = 0.3
 
 # thick-oxide diffusion, taps and wells
 POLY_ENDCAP = 0.13

@@ -10,6 +10,8 @@ CUTS = {
     "licon": (tech.LICON, tech.LICON_SPACE),
     "mcon": (tech.MCON, tech.MCON_SPACE),
     "via": (tech.VIA, tech.VIA_SPACE),
+    "via2": (tech.VIA2, tech.VIA2_SPACE),
+    "via3": (tech.VIA3, tech.VIA3_SPACE),
 }
 
 # cut between a layer and the one above, with the side and end enclosures of that pair

@@ -275,8 +275,8 @@ schematic. Signoff's spec check runs the deck 31 times (15 corner points and 16 
 Figures
 -------
 
-From ``signoff sim signoff/driver.toml cp_dc --schematic --at vdd=2.97,3.3,3.63``, on the working
-tree of this change over commit b801f68. Currents are in uA at VDD/2.
+From ``signoff run signoff/driver.toml`` at commit 6efe5c3, on the RC extraction of the layout.
+Currents are in uA at VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -290,115 +290,122 @@ tree of this change over commit b801f68. Currents are in uA at VDD/2.
      - idle error (mV)
    * - tt
      - 2.97
-     - 0.0114
+     - 0.240
      - 2.80
-     - 50.054
-     - 50.054
-     - 0.16
+     - 50.70
+     - 50.67
+     - 0.66
    * - tt
      - 3.3
-     - 0.0021
+     - 0.069
      - 0.50
-     - 50.086
-     - 50.086
-     - 0.25
+     - 50.73
+     - 50.70
+     - 0.76
    * - tt
      - 3.63
-     - 0.0028
+     - 0.070
      - 0.50
-     - 50.112
-     - 50.112
-     - 0.32
+     - 50.76
+     - 50.73
+     - 0.84
    * - ss_hot
      - 2.97
-     - 0.0131
-     - 2.76
-     - 50.053
-     - 50.053
-     - 0.19
-   * - ss_hot
-     - 3.3
-     - 0.0043
-     - 0.50
-     - 50.087
-     - 50.087
-     - 0.28
-   * - ss_hot
-     - 3.63
-     - 0.0057
-     - 0.50
-     - 50.114
-     - 50.114
-     - 0.36
-   * - ff_cold
-     - 2.97
-     - 0.0092
+     - 0.282
      - 2.80
-     - 50.058
-     - 50.058
-     - 0.12
-   * - ff_cold
+     - 50.58
+     - 50.56
+     - 0.66
+   * - ss_hot
      - 3.3
-     - 0.0010
+     - 0.060
      - 0.50
-     - 50.090
-     - 50.090
-     - 0.20
+     - 50.62
+     - 50.59
+     - 0.78
+   * - ss_hot
+     - 3.63
+     - 0.062
+     - 0.50
+     - 50.65
+     - 50.62
+     - 0.87
    * - ff_cold
-     - 3.63
-     - 0.0014
-     - 0.50
-     - 50.116
-     - 50.116
-     - 0.26
-   * - sf
      - 2.97
-     - 0.0080
-     - 2.78
-     - 50.070
-     - 50.070
-     - 0.11
-   * - sf
-     - 3.3
-     - 0.0015
-     - 0.50
-     - 50.101
-     - 50.100
-     - 0.18
-   * - sf
-     - 3.63
-     - 0.0021
-     - 0.50
-     - 50.126
-     - 50.126
-     - 0.24
-   * - fs
-     - 2.97
-     - 0.0167
+     - 0.191
      - 2.80
-     - 50.038
-     - 50.038
-     - 0.22
+     - 50.86
+     - 50.82
+     - 0.65
+   * - ff_cold
+     - 3.3
+     - 0.083
+     - 0.50
+     - 50.89
+     - 50.85
+     - 0.73
+   * - ff_cold
+     - 3.63
+     - 0.083
+     - 0.50
+     - 50.92
+     - 50.88
+     - 0.79
+   * - sf
+     - 2.97
+     - 0.247
+     - 2.80
+     - 50.72
+     - 50.68
+     - 0.63
+   * - sf
+     - 3.3
+     - 0.068
+     - 0.50
+     - 50.75
+     - 50.72
+     - 0.71
+   * - sf
+     - 3.63
+     - 0.069
+     - 0.50
+     - 50.77
+     - 50.74
+     - 0.77
+   * - fs
+     - 2.97
+     - 0.232
+     - 2.80
+     - 50.68
+     - 50.65
+     - 0.70
    * - fs
      - 3.3
-     - 0.0028
+     - 0.070
      - 0.50
-     - 50.072
-     - 50.072
-     - 0.33
+     - 50.71
+     - 50.68
+     - 0.83
    * - fs
      - 3.63
-     - 0.0038
+     - 0.071
      - 0.50
-     - 50.099
-     - 50.099
-     - 0.42
+     - 50.74
+     - 50.71
+     - 0.93
 
-``cp_mismatch`` is met at every corner and supply, worst 0.0167 % at fs, 2.97 V, and
-``cp_mismatch_nominal`` at 3.3 V, worst 0.0043 % at ss_hot. The 2.97 V end met the row at the
-first signoff run of this cell, so there are no attempts to record.
+``cp_mismatch`` is met at every corner and supply, worst 0.282 % at ss_hot, 2.97 V, at the 2.8 V
+end, and ``cp_mismatch_nominal`` at 3.3 V, worst 0.083 % at ff_cold. The schematic gave 0.017 %
+and 0.004 %, so the wiring adds about 0.25 % at the hard end and 0.06 % elsewhere (see Layout).
+Both currents are about 1.3 % above 50 uA. In the ``mirror`` tile the diode's drains rise into its
+gate strap, so the reference current runs along that 320 um strap, and in an operating point of
+the extraction at tt, 3.3 V the diode's gates sat 1.2 to 2.9 mV below the DOWN pair's. The loop
+filter sees that as a slightly larger pump gain, and UP and DOWN stay equal.
 
-The same run drew 16 mismatch samples at tt for each supply:
+The same run drew 16 mismatch samples at tt, 3.3 V for ``cp_mismatch_random``. The worst sample
+(2) gives 0.689 %, the least 0.023 %. A ``signoff sim`` of ``cp_dc`` with
+``--corner tt --at vdd=2.97,3.63 --samples 16`` on the working tree before that commit, with the
+same layout, drew the same 16 samples at the other supplies:
 
 .. list-table::
    :header-rows: 1
@@ -408,21 +415,22 @@ The same run drew 16 mismatch samples at tt for each supply:
      - worst mismatch (%)
      - worst sample
    * - 2.97
-     - 0.234
-     - 1.841
-     - 13
+     - 0.118
+     - 1.553
+     - 6
    * - 3.3
-     - 0.045
-     - 0.690
-     - 3
-   * - 3.63
-     - 0.037
+     - 0.023
      - 0.689
-     - 3
+     - 2
+   * - 3.63
+     - 0.021
+     - 0.689
+     - 2
 
-``cp_mismatch_random`` runs at 3.3 V, where the worst sample gives 0.69 %. At 2.97 V the
-amplifier's random offset meets the triode conductance of the UP device at 2.8 V, and the worst
-of the 16 samples reaches 1.84 %, inside the row but with little margin.
+At 2.97 V the amplifier's random offset meets the triode conductance of the UP device at 2.8 V,
+and the worst sample reaches 1.55 % (1.84 % on the schematic with the same seeds), inside the
+row but with little margin. ``cp_mismatch_random`` itself runs at 3.3 V only. The 2.97 V end met
+the row at the first signoff run of the cell, so there are no attempts to record.
 
 Open items
 ----------
@@ -436,6 +444,9 @@ Open items
   bench of their own.
 - At 2.97 V the random samples come within 0.45 % of the limit (see above). About four times the
   area in the amplifier's input pairs, top sources and bottom mirror would halve that.
+- The ``mirror`` tile joins its diode's drains to the gate strap along the whole row, so in a long
+  row the reference current shifts the diode's gates by a few mV (see Figures). A diode tie at
+  the middle of the strap, or a wider strap, would take most of that out.
 - The project's rule check (``python -m shunt_tiles.rules``) does not run on the charge pump. It
   names nets by their labels on li, met1 and met2, and the pump's ports are labelled on met4. The
   pump's tiles are the ones that the rule check judges in the tile examples.

@@ -92,8 +92,8 @@ pump was laid out, every finding has its test or run.
      - Replica feedback trims UP to equal DOWN, with complementary-input amplifiers.
      - The ``cp_dc`` bench on the RC extraction of the charge pump's layout in every ``signoff
        run`` (worst 0.28 % over the corners and supplies, ``doc/chargepump.rst``), and
-       ``doc/crossings.rst`` at ss, -40 C and 100 C, 2.97 V, which was run on the schematic before
-       the layout was drawn.
+       ``doc/crossings.rst`` at ss, -40 C and 100 C, 2.97 V on the same extraction (0.20 and
+       0.28 %).
    * - R10
      - With an empty HOME our own ngspice runs miss the kit's start-up settings, and J_n comes out
        2.9 % off.

@@ -90,6 +90,18 @@ def test_inverter_halves_that_are_not_one_inverter():
         block.tiles_of(layout_main.new_layout(), groups)
 
 
+def test_inverter_in_the_wrong_order():
+    groups = replaced("inverters", inv_up_n={"device": chargepump.PFET}, inv_up_p={"device": chargepump.NFET})
+    with pytest.raises(block.LayoutError, match="not an NMOS and a PMOS, in that order"):
+        block.tiles_of(layout_main.new_layout(), groups)
+
+
+def test_inverter_with_a_body_off_its_rail():
+    groups = replaced("inverters", inv_dn_p={"bulk": "out"})
+    with pytest.raises(block.LayoutError, match="ties each body to its source rail"):
+        block.tiles_of(layout_main.new_layout(), groups)
+
+
 def test_unknown_tile():
     groups = [dataclasses.replace(group("hold"), tile="resistor")]
     with pytest.raises(block.LayoutError, match="no tile draws 'resistor'"):

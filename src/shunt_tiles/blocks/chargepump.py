@@ -79,10 +79,6 @@ def to_dbu(value):
     return int(round(value / tech.DBU))
 
 
-def dbu_box(x0, y0, x1, y1):
-    return db.Box(to_dbu(min(x0, x1)), to_dbu(min(y0, y1)), to_dbu(max(x0, x1)), to_dbu(max(y0, y1)))
-
-
 # Tiles
 def mos_tiles(layout, group):
     tiles = []
@@ -137,6 +133,10 @@ def inverter_tiles(layout, group):
     for nmos, pmos in zip(devices[0::2], devices[1::2]):
         if (nmos.gate, nmos.drain) != (pmos.gate, pmos.drain) or nmos.l != pmos.l:
             raise LayoutError(f"group {group.name}: {nmos.name} and {pmos.name} are not one inverter")
+        if (nmos.device, pmos.device) != (chargepump.NFET, chargepump.PFET):
+            raise LayoutError(f"group {group.name}: {nmos.name} and {pmos.name} are not an NMOS and a PMOS, in that order")
+        if nmos.bulk != nmos.source or pmos.bulk != pmos.source:
+            raise LayoutError(f"group {group.name}: the inverter tile ties each body to its source rail")
         cell = inverter.build(layout, nmos.nf, nmos.w, pmos.nf, pmos.w, nmos.l)
         nets = {"in": nmos.gate, "out": nmos.drain, "vdd": pmos.source, "vss": nmos.source}
         tiles.append(Tile(nmos.name.removesuffix("_n"), cell, nets))

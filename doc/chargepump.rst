@@ -108,7 +108,8 @@ source) in an AC run of the schematic at tt, ss (100 C) and ff (-40 C), 2.97 and
 ``out`` at 0.5, 1.65 and 2.8 V and UP or DOWN on. The amplifier's phase margin is 62.8 degrees or
 more (least at ss, 2.97 V, 1.65 V, crossing at 0.97 MHz) and the buffer's 60.3 degrees or more
 (least at tt, 2.97 V, 1.65 V, crossing at 2.3 MHz). The DC loop gain is 61 dB or more, least at
-2.8 V out and 2.97 V, where the UP device is in triode. This run is not yet a bench (see below).
+2.8 V out and 2.97 V, where the UP device is in triode. The ``cp_loop`` bench below judges the same
+loops after extraction from their step responses.
 
 **Mismatch.** The kit draws one threshold mismatch per device instance (8.2 mV um for the NMOS,
 12 mV um for the PMOS, over the root of w l mult). The SPICE multiplier ``m`` repeats that draw
@@ -432,12 +433,197 @@ and the worst sample reaches 1.55 % (1.84 % on the schematic with the same seeds
 row but with little margin. ``cp_mismatch_random`` itself runs at 3.3 V only. The 2.97 V end met
 the row at the first signoff run of the cell, so there are no attempts to record.
 
+The cp_loop bench
+-----------------
+
+A loop can not be broken from outside an extracted netlist, so ``benches/cp_loop.sp`` judges each
+loop by how its follower tracks a step of the output. ``up`` is high and ``dn`` low, so UP flows
+into ``out`` and the replica loop is working. An ideal source holds ``out`` and steps it by 50 mV
+in 1 ns, and back 60 us later. The deck runs this at three levels, after ``alterparam`` and
+``reset``, and keeps the step inside the output range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Level (V)
+     - ``out`` steps between (V)
+   * - ``cp_loop_low.txt``
+     - 0.5
+     - 0.5 and 0.55
+   * - ``cp_loop_mid.txt``
+     - VDD/2
+     - VDD/2 - 0.025 and VDD/2 + 0.025
+   * - ``cp_loop_high.txt``
+     - 2.8
+     - 2.75 and 2.8
+
+Each file holds ``v(out)``, ``v(xdut.x)``, ``v(xdut.idle)`` and ``v(xdut.vtrim)`` every 10 ns. The
+post script ``python -m shunt_tiles.cp_loop`` takes ``x`` as the amplifier's follower and ``idle``
+as the buffer's, and prints for each (``amp_`` and ``buf_``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``overshoot_pct``
+     - the largest excursion past the final value, over the output's step, in %, across the
+       levels and both directions
+   * - ``settle_us``
+     - the longest time from the output's edge until the follower stays within 1 % of the step
+   * - ``overshoot_at_v``, ``settle_at_v``
+     - the level of the run where each is largest
+   * - ``overshoot_step_mv``, ``settle_step_mv``
+     - and the output's step there, +50 or -50
+
+The final value is the follower's last sample before the next edge, so the script refuses a
+follower that is still outside the 1 % band in the last quarter of any hold, before or after a
+step. It also refuses a missing file or column, a number that does not parse or is not finite,
+time that does not rise, and a follower whose step ends more than 10 % away from the output's.
+
+The holds are long because of one case. At 2.97 V and 2.8 V, where the UP device is in triode,
+the replica loop settles like a single pole of about 3.3 us in the schematic at ss, 100 C, and
+takes 31 us to reach 1 % after extraction. The time step may grow to 1 us in the holds, which
+keeps a run on the RC extraction to about a minute. That needs ``reltol=1e-6`` and ``trtol=1``.
+At the default tolerances the overshoot came out 20 to 140 % high against a run with fixed 1 ns
+steps. With them it agrees with a fixed-step run within 1 % on the schematic (1 ns steps) and
+within 0.3 % on the extraction (2 ns steps).
+
+``tests/test_cp_loop.py`` checks the bench against the loop-break AC of the schematic at tt,
+3.3 V and 1.65 V. The step response computed from the loop gain, T / (1 + T), agrees with the
+transient:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Crossing (MHz)
+     - Phase margin (degrees)
+     - Overshoot from the AC (%)
+     - Overshoot of the bench (%)
+     - Settling from the AC (us)
+     - Settling of the bench (us)
+   * - amplifier
+     - 1.00
+     - 64.8
+     - 2.70
+     - 3.07 and 2.69
+     - 0.59
+     - 0.59 and 0.60
+   * - buffer
+     - 2.15
+     - 63.5
+     - 6.25
+     - 6.47 and 5.93
+     - 0.34
+     - 0.33 and 0.34
+
+The bench's two figures are for the rising and the falling step. A plain two-pole loop of the
+same margins would overshoot by 4.9 and 5.9 %.
+
+The figures below are from ``signoff sim signoff/driver.toml cp_loop --samples 0`` on the working
+tree of this change over commit 6efe5c3. Levels are in V, times in us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Netlist
+     - Amplifier overshoot (%)
+     - at
+     - Buffer overshoot (%)
+     - at
+     - Amplifier settling
+     - at
+     - Buffer settling
+     - at
+   * - tt
+     - 2.97
+     - RC
+     - 11.69
+     - 1.485
+     - 12.64
+     - 1.485
+     - 16.26
+     - 2.8
+     - 4.77
+     - 2.8
+   * - tt
+     - 3.3
+     - RC
+     - 8.80
+     - 1.65
+     - 11.04
+     - 1.65
+     - 1.90
+     - 0.5
+     - 0.64
+     - 0.5
+   * - ss_hot
+     - 2.97
+     - RC
+     - 11.62
+     - 1.485
+     - 12.87
+     - 1.485
+     - 31.46
+     - 2.8
+     - 8.54
+     - 2.8
+   * - ff_cold
+     - 2.97
+     - RC
+     - 10.79
+     - 1.485
+     - 11.87
+     - 1.485
+     - 7.58
+     - 2.8
+     - 2.43
+     - 2.8
+   * - tt
+     - 2.97
+     - schematic
+     - 4.77
+     - 1.485
+     - 7.79
+     - 1.485
+     - 13.39
+     - 2.8
+     - 3.86
+     - 2.8
+   * - tt
+     - 3.3
+     - schematic
+     - 3.07
+     - 1.65
+     - 6.47
+     - 1.65
+     - 1.90
+     - 0.5
+     - 0.72
+     - 0.5
+
+After extraction both loops overshoot two to three times as much as in the schematic. Part of
+this is wiring capacitance. The extraction puts 1.04 pF on ``x``, 0.76 pF on ``idle``, 0.41 pF on ``hold_gate``
+and 1.32 pF on ``vtrim``. With these added to the schematic as capacitors to ground, the
+amplifier's overshoot at tt, 3.3 V rose from 3.07 to 7.98 % (8.80 % extracted), and the buffer's
+from 6.47 to 7.44 % (11.04 % extracted), so the buffer's loss has another cause too.
+
 Open items
 ----------
 
-- The loop study above is our own AC run of the schematic, not a bench. A loop can not be broken
-  from outside an extracted netlist, so a bench after extraction would have to judge a step
-  response instead.
+- ``cp_loop`` has no row in the specification, and ``signoff run`` runs only the benches that a
+  row names, so CI runs its deck only on the schematic, in ``tests/test_cp_loop.py``. Its figures
+  above are from ``signoff sim``.
+- After extraction the buffer overshoots 12.9 % at ss_hot, 2.97 V, about what a two-pole loop
+  with a margin near 53 degrees gives, and only part of its rise over the schematic is explained
+  by the wiring capacitance.
+- At ss_hot, 2.97 V and 2.8 V the replica loop takes 31 us to settle, against the 45 us after
+  which the post script refuses a hold as unsettled. That margin was not checked over mismatch
+  samples.
 - No bench switches the pump yet. A trial of ours on the schematic, with 200 ns UP and DOWN
   pulses into 1 nF at tt, 3.3 V, moved ``idle`` by up to 0.1 V at each switching edge and left
   0.44 % more UP charge than DOWN, so charge sharing and the buffer's speed need a transient

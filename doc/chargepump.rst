@@ -273,8 +273,8 @@ amplifier moves the 7.6 pF of UP gates with tails of 1.25 uA. At 0.2 V/ms the UP
 0.01 %, and ``tests/test_chargepump.py`` holds it to 0.02 % at both ends of the ramp on the
 schematic. Signoff's spec check runs the deck 31 times (15 corner points and 16 samples).
 
-Figures
--------
+DC figures
+----------
 
 From ``signoff run signoff/driver.toml`` at commit 6efe5c3, on the RC extraction of the layout.
 Currents are in uA at VDD/2.
@@ -432,6 +432,111 @@ At 2.97 V the amplifier's random offset meets the triode conductance of the UP d
 and the worst sample reaches 1.55 % (1.84 % on the schematic with the same seeds), inside the
 row but with little margin. ``cp_mismatch_random`` itself runs at 3.3 V only. The 2.97 V end met
 the row at the first signoff run of the cell, so there are no attempts to record.
+
+The cp_step bench
+-----------------
+
+``benches/cp_step.sp`` switches the pump as a loop filter would see it. In every 1 us period
+``up`` is high for 200 ns from 100 ns and ``dn`` for 200 ns from 600 ns (widths at half swing,
+1 ns edges). An ideal source holds ``out``, so its current carries every bit of charge that the
+pump moves, switching charge included. The deck runs at three output levels (0.5 V, VDD/2 and
+2.8 V) after ``alterparam`` and ``reset``, and writes ``v(out)``, ``i(vout)`` and ``v(xdut.idle)``.
+The post script ``python -m shunt_tiles.cp_step`` integrates ``i(vout)`` over the two halves of
+the last period, so the small current that flows between pulses is counted once, and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``q_up_pc``, ``q_dn_pc``
+     - charge of the last UP pulse into ``out`` and of the last DOWN pulse out of it at VDD/2, in pC
+   * - ``charge_mismatch_pct``
+     - the largest abs(Q_up - Q_dn) over their mean across the three levels, in %
+   * - ``charge_mismatch_at_v``
+     - the level where it is largest
+   * - ``idle_step_mv``
+     - the largest abs(v(idle) - v(out)) over the last period of any level
+
+The script refuses a missing file or column, a number that does not parse or is not finite, time
+that runs backwards, an output away from its run's level, a window outside the written time or
+holding no time point, and a charge of the wrong sign. ``tests/test_cp_step.py`` runs the deck on
+the schematic at tt, 3.3 V and holds both charges within 3 % of 50 uA times 200 ns, 10 pC.
+
+Two periods are enough at 0.5 V and VDD/2, where the second period agreed with the third within
+0.005 % in a run of the extraction at tt, 3.3 V. The 2.8 V run takes 16 periods. At 2.97 V, once
+the pump switches, ``vtrim`` drifts by 1.3 mV with a time constant of about 6 us, and at ss_hot
+the schematic's mismatch there rose from 0.22 % after three periods to 0.31 % after 16 and 0.33 %
+after 40. The deck sets ``reltol=1e-4``: against a run at 1e-6 on the extraction at tt, 3.3 V,
+the default moved the mismatch by up to 0.08 % and took the wrong level as the worst, and 1e-4
+moved it by 0.02 %. A run of the extraction takes 3.5 to 4 minutes, most of it at 2.8 V.
+
+From ``signoff sim signoff/driver.toml cp_step --samples 0`` on a copy of the tree at commit
+6efe5c3 with the bench added, charges in pC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Netlist
+     - Q_up
+     - Q_dn
+     - mismatch (%)
+     - at (V)
+     - idle step (mV)
+   * - tt
+     - 3.3
+     - RC
+     - 10.200
+     - 10.126
+     - 0.812
+     - 0.5
+     - 130.0
+   * - ss_hot
+     - 2.97
+     - RC
+     - 10.180
+     - 10.098
+     - 0.897
+     - 0.5
+     - 132.4
+   * - ff_cold
+     - 2.97
+     - RC
+     - 10.233
+     - 10.143
+     - 0.972
+     - 0.5
+     - 103.9
+   * - tt
+     - 3.3
+     - schematic
+     - 10.038
+     - 10.005
+     - 0.335
+     - 1.65
+     - 118.6
+   * - ss_hot
+     - 2.97
+     - schematic
+     - 10.034
+     - 9.996
+     - 0.378
+     - 1.485
+     - 121.3
+   * - ff_cold
+     - 2.97
+     - schematic
+     - 10.031
+     - 9.997
+     - 0.347
+     - 1.485
+     - 94.3
+
+Switching adds to the DC mismatch of the same netlist, and the extraction more than doubles it,
+with its worst at 0.5 V. The idle node jumps by 95 to 132 mV at the edges, so the switches see a
+different drain voltage for the first part of each pulse.
 
 The cp_loop bench
 -----------------
@@ -615,23 +720,22 @@ from 6.47 to 7.44 % (11.04 % extracted), so the buffer's loss has another cause 
 Open items
 ----------
 
-- ``cp_loop`` has no row in the specification, and ``signoff run`` runs only the benches that a
-  row names, so CI runs its deck only on the schematic, in ``tests/test_cp_loop.py``. Its figures
-  above are from ``signoff sim``.
+- ``cp_step`` and ``cp_loop`` have no row in the specification, and ``signoff run`` runs only the
+  benches that a row names, so CI runs their decks only on the schematic, in
+  ``tests/test_cp_step.py`` and ``tests/test_cp_loop.py``. Their figures above are from
+  ``signoff sim``.
+- Switched, the extraction gives up to 0.97 % of charge mismatch (ff_cold, 2.97 V, 0.5 V) against
+  0.35 % for the schematic. We have not yet traced which edges carry the extra charge.
 - After extraction the buffer overshoots 12.9 % at ss_hot, 2.97 V, about what a two-pole loop
   with a margin near 53 degrees gives, and only part of its rise over the schematic is explained
   by the wiring capacitance.
 - At ss_hot, 2.97 V and 2.8 V the replica loop takes 31 us to settle, against the 45 us after
   which the post script refuses a hold as unsettled. That margin was not checked over mismatch
   samples.
-- No bench switches the pump yet. A trial of ours on the schematic, with 200 ns UP and DOWN
-  pulses into 1 nF at tt, 3.3 V, moved ``idle`` by up to 0.1 V at each switching edge and left
-  0.44 % more UP charge than DOWN, so charge sharing and the buffer's speed need a transient
-  bench of their own.
-- At 2.97 V the random samples come within 0.45 % of the limit (see above). About four times the
+- At 2.97 V the random samples come within 0.45 % of the limit (see DC figures). About four times the
   area in the amplifier's input pairs, top sources and bottom mirror would halve that.
 - The ``mirror`` tile joins its diode's drains to the gate strap along the whole row, so in a long
-  row the reference current shifts the diode's gates by a few mV (see Figures). A diode tie at
+  row the reference current shifts the diode's gates by a few mV (see DC figures). A diode tie at
   the middle of the strap, or a wider strap, would take most of that out.
 - The project's rule check (``python -m shunt_tiles.rules``) does not run on the charge pump. It
   names nets by their labels on li, met1 and met2, and the pump's ports are labelled on met4. The

@@ -1,13 +1,12 @@
 """UP/DOWN current mismatch from one run of signoff's cp_dc bench."""
 
-import math
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from shunt_tiles.post import run_folder_and_vdd
+from shunt_tiles.post import read_columns, report
 
 UP = "cp_dc_up.txt"
 DOWN = "cp_dc_dn.txt"
@@ -37,55 +36,20 @@ def sweep_grid():
     return SWEEP_FROM + np.arange(POINTS) * SWEEP_STEP
 
 
-def parse_number(text, where):
-    try:
-        number = float(text)
-    except ValueError:
-        raise SweepError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(number):
-        raise SweepError(f"{where}: {text} is not a finite number")
-    return number
-
-
 def read_sweep(path):
     """One wrdata file of the deck, with the output voltage checked against the sweep grid."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise SweepError(f"{path} does not exist; the cp_dc deck writes it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"{path} can not be read: {error}") from None
-    numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not numbered:
-        raise SweepError(f"{path} is empty")
-
-    # header
-    header = [name.lower() for name in numbered[0][1]]
-    for name in COLUMNS:
-        if name not in header:
-            raise SweepError(f"{path} has no column {name}, only {' '.join(header)}; the deck must set wr_vecnames")
-    for name in header:
-        if header.count(name) > 1:
-            raise SweepError(f"{path} names {name} twice; the deck must set wr_singlescale")
-
-    # rows
-    rows = numbered[1:]
-    for number, row in rows:
-        if len(row) != len(header):
-            raise SweepError(f"{path} line {number} has {len(row)} values, the header names {len(header)}")
-    data = np.array([[parse_number(text, f"{path} line {number}") for text in row] for number, row in rows])
-    data = data.reshape(len(rows), len(header))
-    columns = {field: data[:, header.index(name)] for name, field in COLUMNS.items()}
+    found, _ = read_columns(path, SweepError, list(COLUMNS), "cp_dc")
+    columns = {field: found[name] for name, field in COLUMNS.items()}
 
     # sweep points
     grid = sweep_grid()
     out = columns["out"]
     for index, want in enumerate(grid):
         if index >= out.size or abs(out[index] - want) > SWEEP_SLACK:
-            found = f"{out[index]:g} V" if index < out.size else "nothing"
+            seen = f"{out[index]:g} V" if index < out.size else "nothing"
             raise SweepError(
-                f"{path}: sweep point {index + 1} of {POINTS} should be {want:.3f} V, found {found}; "
+                f"{path}: sweep point {index + 1} of {POINTS} should be {want:.3f} V, found {seen}; "
                 f"the deck sweeps vout from {SWEEP_FROM} to {SWEEP_TO} V in {SWEEP_STEP} V steps"
             )
     if out.size > POINTS:
@@ -125,15 +89,7 @@ def figures(up, down, vdd):
 
 
 def main():
-    try:
-        folder, vdd = run_folder_and_vdd(SweepError)
-        results = figures(read_sweep(folder / UP), read_sweep(folder / DOWN), vdd)
-    except SweepError as error:
-        print(f"shunt_tiles.cp_dc: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("shunt_tiles.cp_dc", SweepError, lambda folder, vdd: figures(read_sweep(folder / UP), read_sweep(folder / DOWN), vdd))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Overshoot and settling of the charge pump's two loops from one run of signoff's cp_loop bench."""
 
-import math
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from shunt_tiles.post import run_folder_and_vdd
+from shunt_tiles.post import read_columns, report
 
 # the deck's three runs, and the output level that each steps from or around
 FILES = {"low": "cp_loop_low.txt", "mid": "cp_loop_mid.txt", "high": "cp_loop_high.txt"}
@@ -52,54 +51,17 @@ def levels(vdd):
     return {"low": LOW_LEVEL, "mid": vdd / 2, "high": HIGH_LEVEL}
 
 
-def parse_number(text, where):
-    try:
-        number = float(text)
-    except ValueError:
-        raise StepError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(number):
-        raise StepError(f"{where}: {text} is not a finite number")
-    return number
-
-
 def read_record(path):
     """One wrdata file of the deck: time, v(out) and each loop's follower."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise StepError(f"{path} does not exist; the cp_loop deck writes it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise StepError(f"{path} can not be read: {error}") from None
-    numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not numbered:
-        raise StepError(f"{path} is empty")
-
-    # header
-    header_line, header = numbered[0][0], [name.lower() for name in numbered[0][1]]
-    for name in (TIME, OUT, *LOOPS.values()):
-        if name not in header:
-            raise StepError(f"{path} line {header_line} has no column {name}, only {' '.join(header)}; the deck must set wr_vecnames")
-    for name in header:
-        if header.count(name) > 1:
-            raise StepError(f"{path} line {header_line} names {name} twice; the deck must set wr_singlescale")
-
-    # rows
-    rows = numbered[1:]
-    if len(rows) < 3:
-        raise StepError(f"{path} holds {len(rows)} rows, too few for a step response")
-    for number, row in rows:
-        if len(row) != len(header):
-            raise StepError(f"{path} line {number} has {len(row)} values, the header names {len(header)}")
-    data = np.array([[parse_number(text, f"{path} line {number}") for text in row] for number, row in rows])
-    time = data[:, header.index(TIME)]
+    names = [TIME, OUT, *LOOPS.values()]
+    found, lines = read_columns(path, StepError, names, "cp_loop", least=3, purpose="for a step response")
+    time = found[TIME]
     for index in np.flatnonzero(np.diff(time) <= 0):
-        number = rows[index + 1][0]
-        raise StepError(f"{path} line {number}: time {time[index + 1]:g} s does not follow {time[index]:g} s")
+        raise StepError(f"{path} line {lines[index + 1]}: time {time[index + 1]:g} s does not follow {time[index]:g} s")
 
-    followers = {loop: data[:, header.index(name)] for loop, name in LOOPS.items()}
-    lines = np.array([number for number, _ in rows])
-    return Record(path, lines, time, data[:, header.index(OUT)], followers)
+    followers = {loop: found[name] for loop, name in LOOPS.items()}
+    return Record(path, lines, time, found[OUT], followers)
 
 
 def crossing_time(time, values, index, target):
@@ -215,15 +177,7 @@ def read_run(folder):
 
 
 def main():
-    try:
-        folder, vdd = run_folder_and_vdd(StepError)
-        results = figures(read_run(folder), vdd)
-    except StepError as error:
-        print(f"shunt_tiles.cp_loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("shunt_tiles.cp_loop", StepError, lambda folder, vdd: figures(read_run(folder), vdd))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from shunt_tiles.post import run_folder_and_vdd
+from shunt_tiles.post import report
 from shunt_tiles.prbs import PRBS_BITS, prbs7
 
 WAVE = "prbs_wave.txt"
@@ -300,15 +300,8 @@ def figures(wave, windows, vdd, sizes=SIZES):
 
 
 def main(sizes=SIZES):
-    try:
-        folder, vdd = run_folder_and_vdd(EyeError)
-        results = figures(read_wave(folder / WAVE), read_windows(folder / WINDOWS), vdd, sizes)
-    except EyeError as error:
-        print(f"shunt_tiles.eye: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("shunt_tiles.eye", EyeError,
+                  lambda folder, vdd: figures(read_wave(folder / WAVE), read_windows(folder / WINDOWS), vdd, sizes))
 
 
 if __name__ == "__main__":

@@ -48,7 +48,7 @@ are all listed on `signoff/pending`, which CI prints on every run.
 | `src/shunt_tiles/sizing/` | calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists; `prbs.sp` is written by `python -m shunt_tiles.prbs` |
 | `src/shunt_tiles/eye.py` | the `prbs` bench's post script: eye height, energy per bit and the analytic comparison |
-| `src/shunt_tiles/chargepump.py` | the charge pump's schematic netlist and its device groups; `benches/cp_dc.sp` and `benches/cp_loop.sp` are its benches, with the post scripts `src/shunt_tiles/cp_dc.py` and `src/shunt_tiles/cp_loop.py` (`doc/chargepump.rst`) |
+| `src/shunt_tiles/chargepump.py` | the charge pump's schematic netlist and its device groups; `benches/cp_dc.sp`, `cp_step.sp` and `cp_loop.sp` are its benches, with the post scripts `src/shunt_tiles/cp_dc.py`, `cp_step.py` and `cp_loop.py` (`doc/chargepump.rst`) |
 | `src/shunt_tiles/crossings.py` | `make crossings`, the corner crossing study outside CI, and `doc/crossings.rst` from it |
 | `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |

@@ -96,6 +96,8 @@ unit: all
 rules: all
 	$(PY) -m shunt_tiles.rules build/gds/driver.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss
 	$(PY) -m shunt_tiles.rules --examples build/gds --finger-max $(FINGER_MAX_UM)
+	$(PY) -m shunt_tiles.rules build/gds/chargepump.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss \
+		--ring-allowed "the guard rings of its pair tiles close round them on vdd and vss"
 
 signoff: all
 	signoff run signoff/driver.toml

@@ -737,6 +737,6 @@ Open items
 - The ``mirror`` tile joins its diode's drains to the gate strap along the whole row, so in a long
   row the reference current shifts the diode's gates by a few mV (see DC figures). A diode tie at
   the middle of the strap, or a wider strap, would take most of that out.
-- The project's rule check (``python -m shunt_tiles.rules``) does not run on the charge pump. It
-  names nets by their labels on li, met1 and met2, and the pump's ports are labelled on met4. The
-  pump's tiles are the ones that the rule check judges in the tile examples.
+- ``make rules`` allows closed supply rings in the charge pump, because the guard rings of its
+  eight pair tiles on ``vdd`` and ``vss`` are closed by design. It lists each ring it finds, but
+  an accidental ring on a supply would be allowed there too.

@@ -144,6 +144,24 @@ def test_ring_on_met2_is_found_from_a_met2_label(tmp_path):
     assert "the met2 closes into a ring" in lines[1]
 
 
+@pytest.mark.parametrize("ring_metal", ["met3", "met4"])
+def test_ring_on_an_upper_metal_is_found_from_a_met1_label(tmp_path, ring_metal):
+    code, lines = check(RINGS.draw_stacked(tmp_path / "upper.gds", ring_metal, "met1"))
+    assert code == 1
+    assert [line.split(" at ")[0] for line in violations(lines)] == ["supply-ring net vss"]
+    assert f"the {ring_metal} closes into a ring around a 2.300 x 2.300 um hole" in lines[1]
+
+
+def test_closed_met1_rail_is_found_from_a_met4_label(tmp_path):
+    code, lines = check(RINGS.draw_stacked(tmp_path / "met4.gds", None, "met4", closed_rail=True))
+    assert code == 1
+    assert "the met1 closes into a ring" in lines[1]
+
+
+def test_stack_with_no_ring_passes_from_a_met4_label(tmp_path):
+    assert check(RINGS.draw_stacked(tmp_path / "open.gds", None, "met4"))[0] == 0
+
+
 def test_ring_on_a_signal_is_not_judged(tmp_path):
     assert check(RINGS.draw("signal_strapped", tmp_path / "signal.gds"))[0] == 0
 

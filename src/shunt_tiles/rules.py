@@ -1,4 +1,4 @@
-"""The project's own layout rules: finger width, poly contacted at both ends, open supply rails."""
+"""The project's own layout rules: finger width, poly contacted at both ends, open supply rails on every metal."""
 
 import argparse
 import math
@@ -13,10 +13,13 @@ from shunt_tiles import examples, tech
 RULES = ("finger-width", "poly-ends", "supply-ring")
 
 # label layers and the metal that each one names
-LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2"}
+LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3", "met4_label": "met4"}
 
-# conductors from poly up to met2, for naming a gate's net after the label on it
-GATE_PATH = ("poly", "licon", "li", "mcon", "met1", "via", "met2")
+# conductors from poly up to met4, for naming a net after the label on it
+PATH = ("poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+
+# metals on which a supply may not close into a ring
+RING_METALS = ("met1", "met2", "met3", "met4")
 
 # ports that carry a supply; b is the tap rail of a lone mos
 SUPPLY_PORTS = ("vdd", "vss", "b")
@@ -84,30 +87,44 @@ def um(value, layout):
     return value * layout.dbu
 
 
-# gate nets named from the labels
-class GateNets:
+# nets named from the labels
+class Nets:
     def __init__(self, layout, top):
+        self.top = top.name
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         conductors = {}
-        for name in GATE_PATH:
+        for name in PATH:
             index = layout.find_layer(*tech.LAYERS[name])
             if index is None:
                 index = layout.layer(*tech.LAYERS[name])
             conductors[name] = self.l2n.make_layer(index, name)
             self.l2n.connect(conductors[name])
-        for lower, upper in zip(GATE_PATH, GATE_PATH[1:]):
+        for lower, upper in zip(PATH, PATH[1:]):
             self.l2n.connect(conductors[lower], conductors[upper])
         for label, metal in LABELS.items():
             index = layout.find_layer(*tech.LAYERS[label])
             if index is not None:
                 self.l2n.connect(conductors[metal], self.l2n.make_text_layer(index, label))
         self.l2n.extract_netlist()
+        self.conductors = conductors
         self.poly = conductors["poly"]
 
     def name(self, point):
         """The net's label, or "(unnamed)": numbered names would follow the order the shapes were drawn in."""
         net = self.l2n.probe_net(self.poly, point)
         return net.name if net is not None and net.name else "(unnamed)"
+
+    def metal(self, supply):
+        """Every merged polygon of the nets that a label names supply, on each metal of RING_METALS."""
+        circuit = self.l2n.netlist().circuit_by_name(self.top)
+        found = []
+        for net in circuit.each_net():
+            if supply not in net.name.split(","):
+                continue
+            for metal in RING_METALS:
+                shapes = self.l2n.shapes_of_net(net, self.conductors[metal], True).merged()
+                found += [(metal, polygon) for polygon in shapes.each()]
+        return found
 
 
 # finger width and poly ends
@@ -221,11 +238,13 @@ def supply_metal(layout, top, supply, found):
     return list(polygons.values())
 
 
-def check_rings(layout, top, supplies):
+def check_rings(layout, top, supplies, nets):
+    """Closed rings of each supply on every metal, once each of its labels is found on metal."""
     found = []
     labelled = labels(layout, top)
     for supply in supplies:
-        for metal, polygon in supply_metal(layout, top, supply, labelled):
+        supply_metal(layout, top, supply, labelled)
+        for metal, polygon in nets.metal(supply):
             for index in range(polygon.holes()):
                 hole = db.Polygon(list(polygon.each_point_hole(index))).bbox()
                 centre = hole.center()
@@ -243,10 +262,10 @@ def check(path, finger_max, supplies, ring_allowed=""):
     if not supplies:
         raise RuleError("no supply net is named, so the ring rule has nothing to judge")
     layout, top = read(path)
-    nets = GateNets(layout, top)
+    nets = Nets(layout, top)
     violations = check_gates(layout, top, finger_max, nets)
     try:
-        rings = check_rings(layout, top, supplies)
+        rings = check_rings(layout, top, supplies, nets)
     except RuleError as error:
         raise RuleError(f"{path}: {error}") from None
     allowed = []

@@ -54,6 +54,30 @@ def draw(case, path, reverse=False):
     return path
 
 
+STACK = ("met1", "via", "met2", "via2", "met3", "via3", "met4")
+LANDING = 0.6
+
+
+def draw_stacked(path, ring_metal, label_metal, closed_rail=False):
+    """A vss U-rail on met1 with a via stack on its bar up to met4, a closed square ring on ring_metal
+    joined to the stack (none when ring_metal is None) and the only vss label on label_metal."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell(f"stacked_{ring_metal}_{label_metal}")
+    rail(cell, "", 0.0, gap=0.0 if closed_rail else None)
+    x, y = LENGTH / 2, urail.HEIGHT / 2
+    for name in STACK:
+        size = {"via": tech.VIA, "via2": tech.VIA2, "via3": tech.VIA3}.get(name, LANDING)
+        cell.shapes(tech.layer(layout, name)).insert(tech.box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    if ring_metal:
+        outer = tech.box(x - LANDING / 2, y - LANDING / 2, x + 3.0, y + 3.0)
+        ring = db.Region(outer.to_itype(tech.DBU)) - db.Region(outer.enlarged(-0.5, -0.5).to_itype(tech.DBU))
+        cell.shapes(tech.layer(layout, ring_metal)).insert(ring)
+    cell.shapes(tech.layer(layout, f"{label_metal}_label")).insert(db.DText("vss", db.DTrans(x, y)))
+    layout.write(str(path))
+    return path
+
+
 def draw_label_off_metal(path):
     """An open vss rail whose label lies beside it, on no met1."""
     layout = db.Layout()

@@ -147,11 +147,15 @@ no device. They are judged inside the examples instead.
 
 `python -m shunt_tiles.rules` holds a GDS to the three rules of our own that the kit's deck does
 not judge: no finger wider than the set maximum, every poly stripe over diffusion contacted at
-both ends, and no supply net whose metal closes into a ring. It prints one line for each
-violation with its rule, net and place in um, and exits 1 when it finds one and 2 when it can not
-run. `make rules`, part of `make test`, runs it on the driver and on every tile example. An example
-that may close a ring, such as a mos inside a closed guard ring, says so with its reason in
-`src/shunt_tiles/examples.py` (`closed_ring_allowed`), and the check prints the reason. Three
+both ends, and no supply net whose metal closes into a ring. A supply is found by its label on
+any metal from li to met4 and followed through the vias, and its rings are looked for on met1 to
+met4. It prints one line for each violation with its rule, net and place in um, and exits 1 when
+it finds one and 2 when it can not run. `make rules`, part of `make test`, runs it on the driver,
+the charge pump and every tile example. An example that may close a ring, such as a mos inside a
+closed guard ring, says so with its reason in `src/shunt_tiles/examples.py`
+(`closed_ring_allowed`), and the check prints the reason. The charge pump's pair tiles close their
+guard rings on `vdd` and `vss`, so the Makefile allows its rings with that reason, and the check
+lists each one. Three
 planted faults in `tests/faults/` (gate contacts at one end, a closed U-rail, fingers 5 nm over the
 maximum) are `[[fault]]` entries whose command is the rule check.
 

@@ -164,8 +164,8 @@ maximum) are `[[fault]]` entries whose command is the rule check.
 `.ci/run` checks the tools, runs `make test` and prints `signoff/pending`. It fails when the unit
 tests fail or when signoff ends in anything but PASS or OPEN.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 22 min 33 s on two cores of this
-machine (`taskset -c 0,1`, at commit 74c3e75), ending in SIGNOFF OPEN. Of that, the sizing search
-in `make` took 4 min 14 s, the unit tests 3 min 53 s, signoff's spec check, which runs `edges` and
-`prbs` at 15 points each and `cp_dc` at 31 (15 points and 16 mismatch samples), 12 min 17 s, and
-its faults check 58 s.
+A whole `.ci/run` on a clean clone with an empty HOME took 23 min 18 s on two cores of this
+machine (`taskset -c 0,1`, at commit 5c3d9d9), ending in SIGNOFF OPEN. Of that, the sizing search
+in `make` took 4 min 51 s, the unit tests 4 min 29 s, signoff's spec check, which runs `edges` and
+`prbs` at 15 points each and `cp_dc` at 31 (15 points and 16 mismatch samples) on the charge
+pump's RC extraction, 11 min 27 s, and its faults check 1 min 13 s.

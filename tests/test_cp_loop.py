@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from shunt_tiles import chargepump, cp_loop, spice
+from test_chargepump import bench_parts
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cp_loop.sp"
@@ -372,15 +373,6 @@ def test_main_fails_without_signoff_environment(tmp_path):
 
 
 # the bench on the schematic against a loop-break AC
-
-def bench_parts(text):
-    """The deck's circuit and its control lines, without title, control block or .end."""
-    lines = text.splitlines()[1:]
-    start = lines.index(".control")
-    stop = lines.index(".endc")
-    body = [line for line in lines[:start] + lines[stop + 1 :] if line.strip().lower() != ".end"]
-    return "\n".join(body), lines[start + 1 : stop]
-
 
 def broken_netlist(loop):
     """The schematic with the loop's plus input on a net of its own, brought out as a port with the net it left."""

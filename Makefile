@@ -10,7 +10,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(shell find src -name '*.py')
-SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/prbs.py src/shunt_tiles/eye.py
+SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py
 
 .PHONY: all test unit rules signoff sizing-report crossings clean
 
@@ -28,7 +28,7 @@ ifeq ($(FINGER_MAX_UM),)
 $(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
 endif
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -42,7 +42,7 @@ $(HDL21_VENV)/ready:
 	touch $@
 
 build/driver/sizing.json: $(VENV)/ready $(SIZING_SOURCES) .spiceinit
-	$(PY) -m shunt_tiles.sizing --out $@
+	$(PY) -m shunt_tiles.driver.sizing --out $@
 
 build/gds/driver.gds: build/driver/sizing.json $(SOURCES)
 	$(PY) -m shunt_tiles.layout --sizing $< --out build/gds
@@ -58,23 +58,23 @@ $(EXAMPLE_SPICE) &: $(HDL21_VENV)/ready $(SOURCES)
 
 # the charge pump's schematic, written as plain SPICE, and its layout from the tiles
 build/spice/chargepump.spice: $(VENV)/ready $(SOURCES)
-	$(PY) -m shunt_tiles.chargepump $@
+	$(PY) -m shunt_tiles.chargepump.schematic $@
 
 build/gds/chargepump.gds: $(VENV)/ready $(SOURCES)
 	$(PY) -m shunt_tiles.layout --chargepump --out build/gds
 
-# benches/prbs.sp is committed too, and signoff compares it with this one
-build/benches/prbs.sp: $(VENV)/ready src/shunt_tiles/prbs.py
-	$(PY) -m shunt_tiles.prbs $@
+# benches/driver/prbs.sp is committed too, and signoff compares it with this one
+build/benches/driver/prbs.sp: $(VENV)/ready src/shunt_tiles/driver/prbs.py
+	$(PY) -m shunt_tiles.driver.prbs $@
 
 # views/driver.lef and views/driver.sym are committed too; signoff compares the LEF and a test the symbol
 build/views/driver.lef: build/gds/driver.gds $(VENV)/ready $(SOURCES)
-	$(PY) -m shunt_tiles.views.lef $< $@
+	$(PY) -m shunt_tiles.driver.views.lef $< $@
 
 build/views/driver.sym: $(HDL21_VENV)/ready $(SOURCES)
-	$(HDL21_VENV)/bin/python -m shunt_tiles.views.symbol $@
+	$(HDL21_VENV)/bin/python -m shunt_tiles.driver.views.symbol $@
 
-# views/driver.va is written by python -m shunt_tiles.views.characterise from the extracted driver;
+# views/driver.va is written by python -m shunt_tiles.driver.views.characterise from the extracted driver;
 # openvaf builds for the host's own CPU unless told otherwise
 build/views/driver.osdi: views/driver.va
 	mkdir -p $(@D)
@@ -82,7 +82,7 @@ build/views/driver.osdi: views/driver.va
 
 # doc/sizing.rst is committed; run this after a sizing change and commit the page
 sizing-report: build/driver/sizing.json
-	$(PY) -m shunt_tiles.sizing.report $< doc/sizing.rst
+	$(PY) -m shunt_tiles.driver.sizing.report $< doc/sizing.rst
 
 # outside CI: the corner crossings of the driver's edges bench, and doc/crossings.rst from them
 crossings: all

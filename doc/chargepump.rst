@@ -10,7 +10,7 @@ PMOS mirror gives 30 to 35 uA there (finding R9 of the design review). We theref
 gate with a replica, so that UP equals DOWN at the output voltage whatever region the UP device
 is in.
 
-The netlist is written by ``python -m shunt_tiles.chargepump`` (``make all`` writes
+The netlist is written by ``python -m shunt_tiles.chargepump.schematic`` (``make all`` writes
 ``build/spice/chargepump.spice``), and the layout by ``python -m shunt_tiles.layout --chargepump``
 (``build/gds/chargepump.gds``) from the same groups of devices. Signoff checks the layout in DRC
 and LVS and runs the ``cp_dc`` bench on its RC extraction.
@@ -238,11 +238,11 @@ configuration that held the charge pump alone.
 The cp_dc bench
 ---------------
 
-``benches/cp_dc.sp`` feeds ``iref`` from an ideal 50 uA source and holds ``out`` with a voltage
+``benches/chargepump/cp_dc.sp`` feeds ``iref`` from an ideal 50 uA source and holds ``out`` with a voltage
 source that ramps from 0.5 to 2.8 V in 460 ms, a transient run sampled every 4 ms, which is every
 20 mV. It runs the ramp twice: with ``up`` high and ``dn`` low, then, after ``alterparam`` and
 ``reset``, which keep the run's mismatch sample, with ``dn`` high and ``up`` low. It writes the
-output voltage, the output source's current and the idle node's voltage at each sample. The post script ``python -m shunt_tiles.cp_dc`` reads both files in
+output voltage, the output source's current and the idle node's voltage at each sample. The post script ``python -m shunt_tiles.chargepump.cp_dc`` reads both files in
 ``$SIGNOFF_DIR`` and prints:
 
 .. list-table::
@@ -436,12 +436,12 @@ the row at the first signoff run of the cell, so there are no attempts to record
 The cp_step bench
 -----------------
 
-``benches/cp_step.sp`` switches the pump as a loop filter would see it. In every 1 us period
+``benches/chargepump/cp_step.sp`` switches the pump as a loop filter would see it. In every 1 us period
 ``up`` is high for 200 ns from 100 ns and ``dn`` for 200 ns from 600 ns (widths at half swing,
 1 ns edges). An ideal source holds ``out``, so its current carries every bit of charge that the
 pump moves, switching charge included. The deck runs at three output levels (0.5 V, VDD/2 and
 2.8 V) after ``alterparam`` and ``reset``, and writes ``v(out)``, ``i(vout)`` and ``v(xdut.idle)``.
-The post script ``python -m shunt_tiles.cp_step`` integrates ``i(vout)`` over the two halves of
+The post script ``python -m shunt_tiles.chargepump.cp_step`` integrates ``i(vout)`` over the two halves of
 the last period, so the small current that flows between pulses is counted once, and prints:
 
 .. list-table::
@@ -541,7 +541,7 @@ different drain voltage for the first part of each pulse.
 The cp_loop bench
 -----------------
 
-A loop can not be broken from outside an extracted netlist, so ``benches/cp_loop.sp`` judges each
+A loop can not be broken from outside an extracted netlist, so ``benches/chargepump/cp_loop.sp`` judges each
 loop by how its follower tracks a step of the output. ``up`` is high and ``dn`` low, so UP flows
 into ``out`` and the replica loop is working. An ideal source holds ``out`` and steps it by 50 mV
 in 1 ns, and back 60 us later. The deck runs this at three levels, after ``alterparam`` and
@@ -564,7 +564,7 @@ in 1 ns, and back 60 us later. The deck runs this at three levels, after ``alter
      - 2.75 and 2.8
 
 Each file holds ``v(out)``, ``v(xdut.x)``, ``v(xdut.idle)`` and ``v(xdut.vtrim)`` every 10 ns. The
-post script ``python -m shunt_tiles.cp_loop`` takes ``x`` as the amplifier's follower and ``idle``
+post script ``python -m shunt_tiles.chargepump.cp_loop`` takes ``x`` as the amplifier's follower and ``idle``
 as the buffer's, and prints for each (``amp_`` and ``buf_``):
 
 .. list-table::

@@ -18,7 +18,7 @@ at ff, -40 C, where the gates hold the most charge per um and the crowbar curren
 Where the energy goes
 ---------------------
 
-We split the energy of a model chain with ``python -m shunt_tiles.sizing.breakdown``. It runs the
+We split the energy of a model chain with ``python -m shunt_tiles.driver.sizing.breakdown``. It runs the
 ``prbs`` bench of the sizing search (the same stimulus, source inverter and windows as signoff's
 ``prbs`` deck) with each stage on its own supply and an ammeter on every gate resistor, drain
 resistor and capacitor of the layout-aware model. A stage's rise lasts from its input falling
@@ -103,7 +103,7 @@ count of its PMOS.
      - 3.895
 
 In the model its energy splits as below at 3.63 V. The model's wiring constants are today's, not
-those of commit e85b213. The tt column is ``python -m shunt_tiles.sizing.breakdown --corner tt
+those of commit e85b213. The tt column is ``python -m shunt_tiles.driver.sizing.breakdown --corner tt
 --temp 27 --vdd 3.63 --folder build/breakdown/tt`` with ``--stage 1 1.15 1 3.245 --stage 2 1.15 2
 3.245 --stage 4 1.15 4 3.245 --stage 8 1.15 8 3.245 --stage 14 1.31 14 3.71 --stage 24 1.38 24
 3.895``, and the ff column is the same with ``--corner ff --temp -40``.
@@ -162,8 +162,8 @@ twice as much at ff, and the charge they add at the start of each rise leaves th
 which is still on.
 
 After extraction, the same chain was measured with today's ``prbs`` bench. We cloned the repository
-at commit e85b213, copied in today's ``benches/prbs.sp``, ``src/shunt_tiles/eye.py`` and
-``src/shunt_tiles/prbs.py`` with the ``prbs`` bench entry and ``[spice] options = "klu"`` of
+at commit e85b213, copied in today's ``benches/driver/prbs.sp``, ``src/shunt_tiles/driver/eye.py`` and
+``src/shunt_tiles/driver/prbs.py`` with the ``prbs`` bench entry and ``[spice] options = "klu"`` of
 today's ``signoff/driver.toml``, ran ``make all``, and then ran ``signoff sim signoff/driver.toml
 prbs --corner tt --at vdd=3.63`` and ``--corner ff_cold --at vdd=3.63``. The sizes file of that
 commit holds no analytic energy, which today's post script reads, so we added it from that file's
@@ -252,9 +252,9 @@ inverter with its input at 18 fF, so the chain has six stages again.
      - 17 x 4.925
 
 The model's wiring constants are fitted to extractions of the new tile
-(``python -m shunt_tiles.sizing.extraction`` on the chains listed in
+(``python -m shunt_tiles.driver.sizing.extraction`` on the chains listed in
 ``tests/cases/sizing_extracted_edges.json``). The breakdown below is ``python -m
-shunt_tiles.sizing.breakdown`` with ``--stage 1 1.475 2 1.415 --stage 1 3.645 1 5.0 --stage 2 3.07 2
+shunt_tiles.driver.sizing.breakdown`` with ``--stage 1 1.475 2 1.415 --stage 1 3.645 1 5.0 --stage 2 3.07 2
 5.0 --stage 4 3.305 4 5.0 --stage 6 3.97 8 4.765 --stage 8 4.24 17 4.925``, at tt and at ff, -40 C,
 both at 3.63 V.
 

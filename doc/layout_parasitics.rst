@@ -53,7 +53,7 @@ carries a few ohms of contact resistance in series. The wiring adds about 0.74 f
 the net that drives a stage, 0.52 fF per finger to the stage's output and 0.36 fF per finger
 between them. Most of it lies along the fingers, between the gate poly and the source and drain
 li and met1, so it grows with the finger count and not with the wire length. The constants are
-fitted by ``python -m shunt_tiles.sizing.extraction build/extracted/driver.spice``, and the model
+fitted by ``python -m shunt_tiles.driver.sizing.extraction build/extracted/driver.spice``, and the model
 follows the extraction within 1 % on the edges and 0.1 % on the energy.
 
 Layout changes tried

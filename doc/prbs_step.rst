@@ -9,7 +9,7 @@ the layout of commit a485b62.
 The 5 ps run is ``signoff sim signoff/driver.toml prbs --corner ss_hot --at vdd=2.97``. The 2 ps
 run is the same ``run.sp`` and ``cells.spice`` from that run's folder with the ``tran`` line
 changed to ``tran 2p 71500p 0 2p``, run by ngspice with the committed ``.spiceinit`` and read by
-the same post script (``python -m shunt_tiles.eye``).
+the same post script (``python -m shunt_tiles.driver.eye``).
 
 .. list-table::
    :header-rows: 1

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from shunt_tiles import spice
-from shunt_tiles.sizing import benches, breakdown, parasitics
-from shunt_tiles.sizing.chain import Stage, chain_lines
+from shunt_tiles.driver.sizing import benches, breakdown, parasitics
+from shunt_tiles.driver.sizing.chain import Stage, chain_lines
 
 CHAIN = [Stage(1, 1.0, 1, 2.5), Stage(1, 3.0, 2, 3.5), Stage(2, 4.0, 4, 4.5), Stage(6, 4.0, 10, 4.8)]
 CORNER, TEMP, VDD = "ff", -40, 3.63

@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from shunt_tiles import chargepump, cp_dc, spice
+from shunt_tiles import spice
+from shunt_tiles.chargepump import cp_dc, schematic as chargepump
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "cp_dc.sp"
+DECK = ROOT / "benches" / "chargepump" / "cp_dc.sp"
 THICK_OXIDE = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
 
 

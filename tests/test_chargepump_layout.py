@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from shunt_tiles import chargepump, layout as layout_main, params, tech
-from shunt_tiles.blocks import chargepump as block
+from shunt_tiles import layout as layout_main, params, tech
+from shunt_tiles.chargepump import layout as block, schematic as chargepump
 
 
 @pytest.fixture(scope="module")

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shunt_tiles import cp_dc
+from shunt_tiles.chargepump import cp_dc
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "cp_dc.sp"
+DECK = ROOT / "benches" / "chargepump" / "cp_dc.sp"
 VDD = 3.3
 GRID = cp_dc.sweep_grid()
 LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -192,7 +192,7 @@ def test_deck_ramps_over_the_script_grid():
 
 def run_main(folder, **environment):
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT / "src"), **environment}
-    return subprocess.run([sys.executable, "-m", "shunt_tiles.cp_dc"], cwd=folder, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "shunt_tiles.chargepump.cp_dc"], cwd=folder, env=env, capture_output=True, text=True)
 
 
 def test_main_prints_figures(tmp_path):

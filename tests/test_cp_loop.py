@@ -10,11 +10,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shunt_tiles import chargepump, cp_loop, spice
+from shunt_tiles import spice
+from shunt_tiles.chargepump import cp_loop, schematic as chargepump
 from test_chargepump import bench_parts
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "cp_loop.sp"
+DECK = ROOT / "benches" / "chargepump" / "cp_loop.sp"
 VDD = 3.3
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -341,7 +342,7 @@ def test_deck_writes_the_files_and_columns_the_script_reads():
 
 def run_main(folder, **environment):
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT / "src"), **environment}
-    return subprocess.run([sys.executable, "-m", "shunt_tiles.cp_loop"], cwd=folder, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "shunt_tiles.chargepump.cp_loop"], cwd=folder, env=env, capture_output=True, text=True)
 
 
 def test_main_prints_figures(tmp_path):

@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shunt_tiles import chargepump, cp_step, spice
+from shunt_tiles import spice
+from shunt_tiles.chargepump import cp_step, schematic as chargepump
 from test_chargepump import bench_parts
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "cp_step.sp"
+DECK = ROOT / "benches" / "chargepump" / "cp_step.sp"
 VDD = 3.3
 LINE = re.compile(r"^(\w+) = (\S+)$")
 HEADER = ("time", "v(out)", "i(vout)", "v(xdut.idle)")
@@ -349,7 +350,7 @@ def test_bench_at_tt_moves_50_ua_for_200_ns(tmp_path):
 
 def run_main(folder, **environment):
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT / "src"), **environment}
-    return subprocess.run([sys.executable, "-m", "shunt_tiles.cp_step"], cwd=folder, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "shunt_tiles.chargepump.cp_step"], cwd=folder, env=env, capture_output=True, text=True)
 
 
 def test_main_prints_figures(tmp_path):

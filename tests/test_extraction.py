@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from shunt_tiles import sizes, spice
-from shunt_tiles.sizing import benches, extraction, parasitics
-from shunt_tiles.sizing.chain import Stage
+from shunt_tiles.driver.sizing import benches, extraction, parasitics
+from shunt_tiles.driver.sizing.chain import Stage
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "sizing_extraction_four_stages.spice"

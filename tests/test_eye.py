@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shunt_tiles import eye
-from shunt_tiles.prbs import prbs7
+from shunt_tiles.driver import eye
+from shunt_tiles.driver.prbs import prbs7
 
 VDD = 3.3
 BIT = 500.0
@@ -441,9 +441,9 @@ def test_post_command_from_the_project_root(tmp_path):
     sizes = run_folder(run)
     (tmp_path / eye.SIZES).parent.mkdir(parents=True)
     sizes.rename(tmp_path / eye.SIZES)
-    source = Path(eye.__file__).resolve().parents[1]
+    source = Path(eye.__file__).resolve().parents[2]
     environment = {**os.environ, "PYTHONPATH": str(source), "SIGNOFF_DIR": str(run), "SIGNOFF_VDD": "3.3"}
-    command = [sys.executable, "-m", "shunt_tiles.eye"]
+    command = [sys.executable, "-m", "shunt_tiles.driver.eye"]
     done = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert all(LINE.match(line) for line in done.stdout.splitlines())

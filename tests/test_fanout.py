@@ -6,8 +6,8 @@ import os
 import pytest
 
 from shunt_tiles import spice
-from shunt_tiles.sizing import fanout
-from shunt_tiles.sizing.fanout import CalibrationError
+from shunt_tiles.driver.sizing import fanout
+from shunt_tiles.driver.sizing.fanout import CalibrationError
 
 GAMMAS = (1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 

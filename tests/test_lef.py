@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from shunt_tiles import tech
-from shunt_tiles.views import ViewError, lef
+from shunt_tiles.driver.views import ViewError, lef
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "views" / "driver.lef"
@@ -237,5 +237,5 @@ def test_committed_lef_is_the_one_from_the_built_gds(tmp_path):
     assert lef.main([str(BUILT_GDS), str(out)]) == 0
     assert COMMITTED.read_text() == out.read_text()
     text = out.read_text()
-    assert text.startswith("# written from the GDS of driver by python -m shunt_tiles.views.lef")
+    assert text.startswith("# written from the GDS of driver by python -m shunt_tiles.driver.views.lef")
     assert re.search(r"^MACRO driver$", text, re.M)

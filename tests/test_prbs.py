@@ -2,8 +2,8 @@
 
 import re
 
-from shunt_tiles import prbs
-from shunt_tiles.prbs import BIT_PS, prbs7
+from shunt_tiles.driver import prbs
+from shunt_tiles.driver.prbs import BIT_PS, prbs7
 
 
 def test_bits_are_warmup_period_and_1010():

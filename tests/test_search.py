@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from shunt_tiles.params import check_mos
-from shunt_tiles.sizing import search
-from shunt_tiles.sizing.chain import Shape, inner_ff, stages
+from shunt_tiles.driver.sizing import search
+from shunt_tiles.driver.sizing.chain import Shape, inner_ff, stages
 
 SIZES = Path(__file__).resolve().parents[1] / "build" / "driver" / "sizing.json"
 

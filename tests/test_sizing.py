@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from shunt_tiles import tech
-from shunt_tiles.sizing import benches, formula, geometry, parasitics
-from shunt_tiles.sizing.chain import (Shape, Stage, chain_lines, device_line, inner_ff, input_capacitance_ff,
+from shunt_tiles.driver.sizing import benches, formula, geometry, parasitics
+from shunt_tiles.driver.sizing.chain import (Shape, Stage, chain_lines, device_line, inner_ff, input_capacitance_ff,
                                       pmos_fingers, stages)
 from shunt_tiles.tiles import inverter, mos
 

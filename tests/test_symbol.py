@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from shunt_tiles.views import ViewError, symbol
+from shunt_tiles.driver.views import ViewError, symbol
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -43,11 +43,11 @@ def test_committed_symbol_is_the_generated_one(tmp_path):
         pytest.fail(f"{HDL21_PYTHON} is missing; make build/venv-hdl21/ready creates it")
     out = tmp_path / "driver.sym"
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    run = subprocess.run([str(HDL21_PYTHON), "-m", "shunt_tiles.views.symbol", str(out)], cwd=ROOT, env=environment,
+    run = subprocess.run([str(HDL21_PYTHON), "-m", "shunt_tiles.driver.views.symbol", str(out)], cwd=ROOT, env=environment,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     assert COMMITTED.read_text() == out.read_text()
-    assert "written by python -m shunt_tiles.views.symbol" in out.read_text()
+    assert "written by python -m shunt_tiles.driver.views.symbol" in out.read_text()
 
 
 # Port list

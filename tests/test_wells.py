@@ -3,7 +3,7 @@
 import pytest
 
 from shunt_tiles import spice
-from shunt_tiles.sizing.chain import device_line
+from shunt_tiles.driver.sizing.chain import device_line
 
 VDD = 3.63
 NMOS_UM = 1.5

@@ -1,4 +1,4 @@
-# written from the GDS of driver by python -m shunt_tiles.views.lef
+# written from the GDS of driver by python -m shunt_tiles.driver.views.lef
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by python -m shunt_tiles.views.symbol; change the generator, not this file
+* written by python -m shunt_tiles.driver.views.symbol; change the generator, not this file
 }
 G {}
 K {type=subcircuit

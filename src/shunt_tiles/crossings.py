@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from shunt_tiles import spice, wiring_corner
-from shunt_tiles.sizing.report import table
+from shunt_tiles.driver.sizing.report import table
 
 CONFIG = "signoff/driver.toml"
 SIM_FOLDER = Path("build/signoff/driver.sim.{bench}/spec/{bench}")

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from shunt_tiles import examples, params, sizes, tech
-from shunt_tiles.blocks import chargepump, driver
+from shunt_tiles.chargepump import layout as chargepump
+from shunt_tiles.driver import layout as driver
 from shunt_tiles.tiles import guard, inverter, mirror, mos, pair
 
 
@@ -47,7 +48,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sizing", help="sizes file of the driver, such as build/driver/sizing.json")
     parser.add_argument("--examples", action="store_true", help="the tile examples of shunt_tiles.examples")
-    parser.add_argument("--chargepump", action="store_true", help="the charge pump of shunt_tiles.chargepump")
+    parser.add_argument("--chargepump", action="store_true", help="the charge pump of shunt_tiles.chargepump.schematic")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     if not (args.sizing or args.examples or args.chargepump):

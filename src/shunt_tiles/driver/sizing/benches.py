@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from shunt_tiles import eye, prbs, spice
-from shunt_tiles.prbs import BIT_PS, PRBS_BITS, WARMUP_BITS, prbs7, pwl_points
-from shunt_tiles.sizing.chain import chain_lines
+from shunt_tiles import spice
+from shunt_tiles.driver import eye, prbs
+from shunt_tiles.driver.prbs import BIT_PS, PRBS_BITS, WARMUP_BITS, prbs7, pwl_points
+from shunt_tiles.driver.sizing.chain import chain_lines
 
 
 EDGE_CORNER = "ss"
@@ -24,7 +25,7 @@ LOW_PULSE_BIT = 18
 MAX_STEP_PS = 10
 PRBS_WAVE = "prbs_wave.txt"
 
-SIGNOFF_EDGES = spice.REPO_ROOT / "benches" / "edges.sp"
+SIGNOFF_EDGES = spice.REPO_ROOT / "benches" / "driver" / "edges.sp"
 SIGNOFF_FIGURES = ("t_rise_ps", "t_fall_ps", "c_in_ff")
 DUT_PORTS = ["in", "out", "vdd", "vss", "driver"]
 

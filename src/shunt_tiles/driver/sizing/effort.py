@@ -2,8 +2,8 @@
 
 import math
 
-from shunt_tiles.sizing import parasitics
-from shunt_tiles.sizing.chain import LOAD_FF, WIRE_FF, Shape, counts
+from shunt_tiles.driver.sizing import parasitics
+from shunt_tiles.driver.sizing.chain import LOAD_FF, WIRE_FF, Shape, counts
 
 BISECTIONS = 200
 

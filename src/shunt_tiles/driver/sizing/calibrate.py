@@ -1,7 +1,7 @@
 """Quick figures per um of device width at the slow corner, from one ngspice run."""
 
 from shunt_tiles import spice
-from shunt_tiles.sizing.chain import device_line
+from shunt_tiles.driver.sizing.chain import device_line
 
 CORNER = "ss"
 TEMP_C = 100

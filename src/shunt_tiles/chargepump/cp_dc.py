@@ -89,7 +89,7 @@ def figures(up, down, vdd):
 
 
 def main():
-    return report("shunt_tiles.cp_dc", SweepError, lambda folder, vdd: figures(read_sweep(folder / UP), read_sweep(folder / DOWN), vdd))
+    return report("shunt_tiles.chargepump.cp_dc", SweepError, lambda folder, vdd: figures(read_sweep(folder / UP), read_sweep(folder / DOWN), vdd))
 
 
 if __name__ == "__main__":

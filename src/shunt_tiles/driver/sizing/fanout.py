@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from shunt_tiles import spice, tech
-from shunt_tiles.sizing.chain import device_line
+from shunt_tiles.driver.sizing.chain import device_line
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from shunt_tiles.params import KIT_PREFIX, check_mos
-from shunt_tiles.sizing import geometry
+from shunt_tiles.driver.sizing import geometry
 
 CELL = "chargepump"
 PORTS = ("vdd", "vss", "iref", "up", "dn", "out")
@@ -206,7 +206,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.chargepump", description="Write the charge pump's schematic netlist.")
+    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.chargepump.schematic", description="Write the charge pump's schematic netlist.")
     parser.add_argument("out", type=Path, help="such as build/spice/chargepump.spice")
     args = parser.parse_args(argv)
     text = netlist()

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from shunt_tiles.views import PINS, ViewError, pin
+from shunt_tiles.driver.views import PINS, ViewError, pin
 
-GENERATOR = "python -m shunt_tiles.views.lef"
+GENERATOR = "python -m shunt_tiles.driver.views.lef"
 
 # sky130 metals by LEF name, bottom up, and the datatypes of their drawing, pin and label layers
 METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from shunt_tiles.params import FINGER_MAX_UM, KIT_PREFIX, W_MIN_UM, check_mos
-from shunt_tiles.sizing import geometry, parasitics
+from shunt_tiles.driver.sizing import geometry, parasitics
 
 L_UM = 0.5
 STAGES = 4

@@ -5,11 +5,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from shunt_tiles import chargepump, params, tech
+from shunt_tiles import params, tech
+from shunt_tiles.chargepump import schematic
 from shunt_tiles.tiles import inverter, mirror, mos, pair, via
 
-CELL = chargepump.CELL
-PORTS = chargepump.PORTS
+CELL = schematic.CELL
+PORTS = schematic.PORTS
 
 # a mos longer than this is drawn as equal tiles in parallel, which LVS merges again
 MOS_FINGERS_MAX = 24
@@ -133,7 +134,7 @@ def inverter_tiles(layout, group):
     for nmos, pmos in zip(devices[0::2], devices[1::2]):
         if (nmos.gate, nmos.drain) != (pmos.gate, pmos.drain) or nmos.l != pmos.l:
             raise LayoutError(f"group {group.name}: {nmos.name} and {pmos.name} are not one inverter")
-        if (nmos.device, pmos.device) != (chargepump.NFET, chargepump.PFET):
+        if (nmos.device, pmos.device) != (schematic.NFET, schematic.PFET):
             raise LayoutError(f"group {group.name}: {nmos.name} and {pmos.name} are not an NMOS and a PMOS, in that order")
         if nmos.bulk != nmos.source or pmos.bulk != pmos.source:
             raise LayoutError(f"group {group.name}: the inverter tile ties each body to its source rail")
@@ -406,7 +407,7 @@ def draw_access(cell, access, row_y, track_y, track_width):
 
 def build(layout, groups=None):
     """The charge pump as one flat cell named chargepump, its ports labelled on met4."""
-    groups = chargepump.groups() if groups is None else groups
+    groups = schematic.groups() if groups is None else groups
     for group in groups:
         for device in group.devices:
             params.check_mos(device.device, device.w, device.l, device.nf)

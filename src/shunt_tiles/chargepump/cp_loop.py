@@ -177,7 +177,7 @@ def read_run(folder):
 
 
 def main():
-    return report("shunt_tiles.cp_loop", StepError, lambda folder, vdd: figures(read_run(folder), vdd))
+    return report("shunt_tiles.chargepump.cp_loop", StepError, lambda folder, vdd: figures(read_run(folder), vdd))
 
 
 if __name__ == "__main__":

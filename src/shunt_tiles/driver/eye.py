@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from shunt_tiles.post import report
-from shunt_tiles.prbs import PRBS_BITS, prbs7
+from shunt_tiles.driver.prbs import PRBS_BITS, prbs7
 
 WAVE = "prbs_wave.txt"
 WINDOWS = "prbs_windows.txt"
@@ -300,7 +300,7 @@ def figures(wave, windows, vdd, sizes=SIZES):
 
 
 def main(sizes=SIZES):
-    return report("shunt_tiles.eye", EyeError,
+    return report("shunt_tiles.driver.eye", EyeError,
                   lambda folder, vdd: figures(read_wave(folder / WAVE), read_windows(folder / WINDOWS), vdd, sizes))
 
 

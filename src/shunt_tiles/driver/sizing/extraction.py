@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from shunt_tiles.params import KIT_PREFIX
-from shunt_tiles.sizing import parasitics
-from shunt_tiles.sizing.parasitics import Wiring
+from shunt_tiles.driver.sizing import parasitics
+from shunt_tiles.driver.sizing.parasitics import Wiring
 
 PORTS = ("in", "out", "vdd", "vss")
 RAIL = {"nfet_g5v0d10v5": "vss", "pfet_g5v0d10v5": "vdd"}
@@ -477,7 +477,7 @@ def report(paths, wiring, chains):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.sizing.extraction",
+    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.driver.sizing.extraction",
                                      description="fit the wiring constants to extractions of the driver, and "
                                                  "print them as LAYOUT = Wiring(...) for parasitics.py")
     parser.add_argument("netlists", type=Path, nargs="*", default=[Path("build/extracted/driver.spice")],

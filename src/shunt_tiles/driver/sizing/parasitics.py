@@ -3,14 +3,14 @@
 Contact resistance follows the cut counts that the tiles draw and Magic's per-cut values. The
 wiring constants are fitted to sign-off extractions (Magic, parasitics "rc") of laid-out drivers,
 kept in tests/cases and listed under "fit" in sizing_extracted_edges.json. When the layout changes,
-extract those chains again, fit with `python -m shunt_tiles.sizing.extraction` on all of them, and
+extract those chains again, fit with `python -m shunt_tiles.driver.sizing.extraction` on all of them, and
 replace the files and the signoff figures in sizing_extracted_edges.json.
 """
 
 from dataclasses import asdict, dataclass
 
 from shunt_tiles import tech
-from shunt_tiles.sizing import geometry
+from shunt_tiles.driver.sizing import geometry
 from shunt_tiles.tiles import via
 
 # per cut, from the extract section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, in ohm

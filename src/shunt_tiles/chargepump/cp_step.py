@@ -159,7 +159,7 @@ def figures(waves, vdd):
 
 
 def main():
-    return report("shunt_tiles.cp_step", StepError, lambda folder, vdd: figures(read_run(folder), vdd))
+    return report("shunt_tiles.chargepump.cp_step", StepError, lambda folder, vdd: figures(read_run(folder), vdd))
 
 
 if __name__ == "__main__":

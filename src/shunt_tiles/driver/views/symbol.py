@@ -8,9 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from shunt_tiles.views import CELL, PINS, ViewError, pin
+from shunt_tiles.driver.views import CELL, PINS, ViewError, pin
 
-GENERATOR = "python -m shunt_tiles.views.symbol"
+GENERATOR = "python -m shunt_tiles.driver.views.symbol"
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 XSCHEM_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
 

@@ -17,10 +17,11 @@ from pathlib import Path
 
 import numpy as np
 
-from shunt_tiles import eye, prbs, spice
-from shunt_tiles.prbs import BIT_PS, PRBS_BITS
-from shunt_tiles.sizing import benches, calibrate, parasitics
-from shunt_tiles.sizing.chain import LOAD_FF, Stage, chain_lines, counts
+from shunt_tiles import spice
+from shunt_tiles.driver import eye, prbs
+from shunt_tiles.driver.prbs import BIT_PS, PRBS_BITS
+from shunt_tiles.driver.sizing import benches, calibrate, parasitics
+from shunt_tiles.driver.sizing.chain import LOAD_FF, Stage, chain_lines, counts
 
 TAG = "c0"
 WAVE = "breakdown_wave.txt"
@@ -262,7 +263,7 @@ def chain_from(stages):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.sizing.breakdown")
+    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.driver.sizing.breakdown")
     parser.add_argument("--stage", nargs=4, action="append", required=True, metavar=("NF_N", "WN_UM", "NF_P", "WP_UM"),
                         help="one stage, input first, given once for each stage")
     parser.add_argument("--corner", required=True)
@@ -279,7 +280,7 @@ def main(argv=None):
             result, calibration = split.result(), figures.result()
         result["capacitance"] = capacitance_energy(chain, calibration, args.vdd)
     except spice.SpiceError as error:
-        print(f"shunt_tiles.sizing.breakdown: {error}", file=sys.stderr)
+        print(f"shunt_tiles.driver.sizing.breakdown: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4f}")

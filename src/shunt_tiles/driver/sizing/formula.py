@@ -1,6 +1,6 @@
 """The bit-rate-first width of the last stage, and the chain it implies."""
 
-from shunt_tiles.sizing.chain import LOAD_FF, STAGES, WIRE_FF
+from shunt_tiles.driver.sizing.chain import LOAD_FF, STAGES, WIRE_FF
 
 T_TRANSITION_PS = 200.0
 

@@ -15,9 +15,9 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shunt_tiles.prbs import BIT_PS
-from shunt_tiles.sizing import benches
-from shunt_tiles.sizing.chain import Shape, from_dict, inner_ff, shape_from_dict, stages
+from shunt_tiles.driver.prbs import BIT_PS
+from shunt_tiles.driver.sizing import benches
+from shunt_tiles.driver.sizing.chain import Shape, from_dict, inner_ff, shape_from_dict, stages
 
 # Limits held in the model. It carries the layout's parasitics and follows the extracted edges
 # within about 1 %, so the edges are held 3 % under the 200 ps of the specification.

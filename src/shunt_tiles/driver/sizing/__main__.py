@@ -1,4 +1,4 @@
-"""Command-line entry, run as python -m shunt_tiles.sizing --out build/driver/sizing.json."""
+"""Command-line entry, run as python -m shunt_tiles.driver.sizing --out build/driver/sizing.json."""
 
 import argparse
 import json
@@ -9,17 +9,17 @@ import time
 from pathlib import Path
 
 from shunt_tiles.params import FINGER_MAX_UM
-from shunt_tiles.sizing import benches, calibrate, effort, fanout, formula, parasitics, search
-from shunt_tiles.prbs import PRBS_BITS, WARMUP_BITS
-from shunt_tiles.sizing.chain import L_UM, LOAD_FF, Shape, from_dict
+from shunt_tiles.driver.sizing import benches, calibrate, effort, fanout, formula, parasitics, search
+from shunt_tiles.driver.prbs import PRBS_BITS, WARMUP_BITS
+from shunt_tiles.driver.sizing.chain import L_UM, LOAD_FF, Shape, from_dict
 from shunt_tiles.spice import REPO_ROOT, SpiceError
 
 RESULT_KEYS = (*search.EDGE_KEYS, *search.PRBS_KEYS)
 
 
 # the files whose change can change a sizing, as the Makefile lists them
-SOURCES = ("src/shunt_tiles/sizing", "src/shunt_tiles/spice.py", "src/shunt_tiles/params.py",
-           "src/shunt_tiles/prbs.py", "src/shunt_tiles/eye.py", ".spiceinit")
+SOURCES = ("src/shunt_tiles/driver/sizing", "src/shunt_tiles/spice.py", "src/shunt_tiles/params.py",
+           "src/shunt_tiles/driver/prbs.py", "src/shunt_tiles/driver/eye.py", ".spiceinit")
 
 
 def git(*words):
@@ -97,7 +97,7 @@ def size(out, work):
     chosen = figures(best, typical)
 
     report = {
-        "generator": "shunt_tiles.sizing",
+        "generator": "shunt_tiles.driver.sizing",
         "l_um": L_UM,
         "finger_max_um": FINGER_MAX_UM,
         "stages": best["stages"],
@@ -176,7 +176,7 @@ def summary(report):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.sizing", description="size the inverter-chain driver")
+    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.driver.sizing", description="size the inverter-chain driver")
     parser.add_argument("--out", type=Path, required=True, help="sizing.json to write")
     parser.add_argument("--work", type=Path, help="folder for the ngspice runs (default: sizing_runs beside --out)")
     args = parser.parse_args(argv)

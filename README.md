@@ -41,16 +41,13 @@ are all listed on `signoff/pending`, which CI prints on every run.
 
 | Path | Contents |
 |---|---|
+| `src/shunt_tiles/driver/` | the driver: its layout (`layout.py`), the sizing (`sizing/`: calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report), the `prbs` deck generator (`prbs.py`), the eye and energy post script (`eye.py`) and the generators of its views (`views/`) |
+| `src/shunt_tiles/chargepump/` | the charge pump: its schematic netlist and device groups (`schematic.py`), its layout from the tiles, wired on met3 and met4 (`layout.py`), and the post scripts of its benches (`cp_dc.py`, `cp_step.py`, `cp_loop.py`; `doc/chargepump.rst`) |
 | `src/shunt_tiles/tiles/` | `mos`, `inverter`, `mirror`, `pair`, `guard`, `urail` and `via`, drawn with klayout.db |
-| `src/shunt_tiles/blocks/driver.py` | the whole driver layout, from the sizes file |
-| `src/shunt_tiles/blocks/chargepump.py` | the whole charge-pump layout, from the tiles of its schematic's device groups, wired on met3 and met4 |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
-| `src/shunt_tiles/sizing/` | calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists; `prbs.sp` is written by `python -m shunt_tiles.prbs` |
-| `src/shunt_tiles/eye.py` | the `prbs` bench's post script: eye height, energy per bit and the analytic comparison |
-| `src/shunt_tiles/chargepump.py` | the charge pump's schematic netlist and its device groups; `benches/cp_dc.sp`, `cp_step.sp` and `cp_loop.sp` are its benches, with the post scripts `src/shunt_tiles/cp_dc.py`, `cp_step.py` and `cp_loop.py` (`doc/chargepump.rst`) |
-| `src/shunt_tiles/crossings.py` | `make crossings`, the corner crossing study outside CI, and `doc/crossings.rst` from it |
-| `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/views/` |
+| `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`) and the wiring scaler (`wiring_corner.py`) |
+| `benches/driver/`, `benches/chargepump/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs` |
+| `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/driver/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes, the sizing report (`sizing.rst`), the energy attempts (`energy.rst`) and the design review table |
 | `tests/faults/` | patches that plant a deliberate bug in a copy, for signoff's faults check |
@@ -67,10 +64,10 @@ regenerate it after a change to the sizing or the layout.
 
 | View | Generator | Checked by |
 |---|---|---|
-| `views/driver.sym` (xschem) | `python -m shunt_tiles.views.symbol`, from the Hdl21 port list | `tests/test_symbol.py` netlists a schematic that places it and compares the ports |
-| `views/driver.lef` | `python -m shunt_tiles.views.lef`, from `build/gds/driver.gds` | signoff's lef check, and its rebuilt check against the LEF that `make` writes |
-| `views/driver.va` (Verilog-A, compiled by openvaf) | `python -m shunt_tiles.views.characterise`, from the extracted driver at tt, 27 C, 3.3 V | `tests/test_veriloga.py`, against the extracted driver into 300 and 150 fF |
-| `doc/driver.rst` (datasheet) | `python -m shunt_tiles.views.datasheet --run "..."`, from a signoff run | `tests/test_datasheet.py`, on its inputs and the page it writes |
+| `views/driver.sym` (xschem) | `python -m shunt_tiles.driver.views.symbol`, from the Hdl21 port list | `tests/test_symbol.py` netlists a schematic that places it and compares the ports |
+| `views/driver.lef` | `python -m shunt_tiles.driver.views.lef`, from `build/gds/driver.gds` | signoff's lef check, and its rebuilt check against the LEF that `make` writes |
+| `views/driver.va` (Verilog-A, compiled by openvaf) | `python -m shunt_tiles.driver.views.characterise`, from the extracted driver at tt, 27 C, 3.3 V | `tests/test_veriloga.py`, against the extracted driver into 300 and 150 fF |
+| `doc/driver.rst` (datasheet) | `python -m shunt_tiles.driver.views.datasheet --run "..."`, from a signoff run | `tests/test_datasheet.py`, on its inputs and the page it writes |
 
 The Verilog-A model is a threshold at VDD/2, a delay and an output resistance to the rail, for
 fast behavioural simulation of the data path. It does not model the supply current.

@@ -1,5 +1,6 @@
 # shunt-tiles: sizes the driver, draws every layout and writes every netlist into build/
 
+SHELL := bash
 PYTHON ?= python3
 VENV := build/venv
 HDL21_VENV := build/venv-hdl21
@@ -9,10 +10,17 @@ export PYTHONPATH := $(CURDIR)/src
 export SPICE_USERINIT_DIR := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
+# hdl21 7.0.0 wants a Python of at least 3.10 and below 3.13, so its venv takes the newest such one on PATH
+HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10 python3; do \
+	$$candidate -c 'import sys; sys.exit(not (3, 10) <= sys.version_info[:2] < (3, 13))' 2>/dev/null && { echo $$candidate; break; }; done)
+
+# the parallel workers of the unit tests
+TEST_JOBS ?= $(shell nproc)
+
 SOURCES := $(shell find src -name '*.py')
 SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py
 
-.PHONY: all test unit rules signoff sizing-report crossings clean
+.PHONY: all test unit rules signoff sizing-search sizing-report crossings clean
 
 # the tile examples' cells, from the fixed list in src/shunt_tiles/examples.py
 EXAMPLES := $(shell PYTHONPATH=src $(PYTHON) -m shunt_tiles.examples)
@@ -32,17 +40,25 @@ all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPIC
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q klayout==0.30.12 numpy==2.4.6 pytest==9.2.0 matplotlib==3.10.8
+	$(VENV)/bin/pip install -q klayout==0.30.12 numpy==2.4.6 pytest==9.2.0 pytest-xdist==3.8.0 matplotlib==3.10.8
 	touch $@
 
 # Hdl21 pins its own pydantic, so it gets a venv of its own
 $(HDL21_VENV)/ready:
-	$(PYTHON) -m venv $(HDL21_VENV)
+	@[ -n "$(HDL21_PYTHON)" ] || { echo "make: hdl21 7.0.0 needs a Python from 3.10 to 3.12, and none of python3.12, python3.11, python3.10 or python3 on PATH is one; put one on PATH or name it with HDL21_PYTHON=..."; exit 1; }
+	$(HDL21_PYTHON) -m venv $(HDL21_VENV)
 	$(HDL21_VENV)/bin/pip install -q hdl21==7.0.0 sky130-hdl21==7.0.0
 	touch $@
 
-build/driver/sizing.json: $(VENV)/ready $(SIZING_SOURCES) .spiceinit
-	$(PY) -m shunt_tiles.driver.sizing --out $@
+# the sizes file is committed; CI runs its chain once more at the search's corners instead of searching again
+SIZES := src/shunt_tiles/driver/sizing.json
+
+build/driver/sizing.json: $(VENV)/ready $(SIZES) $(SIZING_SOURCES) .spiceinit
+	$(PY) -m shunt_tiles.driver.sizing --confirm $(SIZES) --out $@
+
+# outside CI: the whole search from the calibration on; commit the sizes file with the change that moved it
+sizing-search: $(VENV)/ready
+	$(PY) -m shunt_tiles.driver.sizing --search --out $(SIZES) --work build/driver/sizing_runs
 
 build/gds/driver.gds: build/driver/sizing.json $(SOURCES)
 	$(PY) -m shunt_tiles.layout --sizing $< --out build/gds
@@ -90,7 +106,7 @@ crossings: all
 	$(PY) -m shunt_tiles.crossings --report doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
 unit: all
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile
 
 # the project's rule check; each example takes its supplies and any allowed closed ring from src/shunt_tiles/examples.py
 rules: all
@@ -99,8 +115,21 @@ rules: all
 	$(PY) -m shunt_tiles.rules build/gds/chargepump.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss \
 		--ring-allowed "the guard rings of its pair tiles close round them on vdd and vss"
 
+# every configuration runs, even after one has failed; each must exit 0 and end in SIGNOFF PASS or OPEN
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/driver.toml
+	@[ -n "$(CONFIGS)" ] || { echo "make: signoff/ holds no configuration"; exit 1; }
+	@failed=""; \
+	for config in $(CONFIGS); do \
+		out=build/signoff-$$(basename $$config .toml).out; \
+		signoff run $$config 2>&1 | tee $$out; \
+		status=$${PIPESTATUS[0]}; \
+		verdict=$$(tail -n 1 $$out); \
+		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+		[ "$$status" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	[ -z "$$failed" ] || { echo "make: signoff failed on$$failed"; exit 1; }
 
 test: unit rules signoff
 

@@ -1,7 +1,8 @@
-"""Command-line entry, run as python -m shunt_tiles.driver.sizing --out build/driver/sizing.json."""
+"""Command-line entry: python -m shunt_tiles.driver.sizing --confirm SIZES --out build/driver/sizing.json, or --search."""
 
 import argparse
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -11,10 +12,13 @@ from pathlib import Path
 from shunt_tiles.params import FINGER_MAX_UM
 from shunt_tiles.driver.sizing import benches, calibrate, effort, fanout, formula, parasitics, search
 from shunt_tiles.driver.prbs import PRBS_BITS, WARMUP_BITS
-from shunt_tiles.driver.sizing.chain import L_UM, LOAD_FF, Shape, from_dict
+from shunt_tiles.driver.sizing.chain import L_UM, LOAD_FF, Shape, from_dict, shape_from_dict
 from shunt_tiles.spice import REPO_ROOT, SpiceError
 
 RESULT_KEYS = (*search.EDGE_KEYS, *search.PRBS_KEYS)
+
+# a confirming round may differ from the committed figures by this share of each, for ngspice's rounding
+CONFIRM_TOLERANCE = 0.002
 
 
 # the files whose change can change a sizing, as the Makefile lists them
@@ -148,6 +152,60 @@ def size(out, work):
     return report
 
 
+def committed_report(path):
+    """The committed sizes file, or a SizingError that says what is wrong with it."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise search.SizingError(f"{path} can not be read: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise search.SizingError(f"{path} is not JSON: {error}") from None
+    try:
+        found = report["search"]
+        figures = {key: float(found[key]) for key in (*search.EDGE_KEYS, *search.PRBS_KEYS)}
+        shape = shape_from_dict(found["shape"])
+        calibration = report["calibration"]["devices"]
+        committed_stages = report["stages"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise search.SizingError(f"{path} is no sizes file of the search: {error!r} is missing or garbled") from None
+    return report, shape, calibration, committed_stages, figures
+
+
+def confirm(path, out, work, runner=None):
+    """Run the committed chain once more at the search's corners and write it out if it still holds as committed.
+
+    A sizing source that changed since the file was written may move the chain or its figures, and
+    then the whole search must run again (make sizing-search) and its file be committed.
+    """
+    report, shape, calibration, committed_stages, committed = committed_report(path)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    runner = search.Search(calibration, work, runner=runner)
+    checked = runner.evaluate(1, [("confirm", shape)])[0]
+    if checked["stages"] != committed_stages:
+        raise search.SizingError(f"{path}: its shape gives other stages than it lists, so the sizing's sources have "
+                                 f"changed since it was written; run make sizing-search and commit the file")
+    for key, value in committed.items():
+        now = checked[key]
+        if now is None or not math.isfinite(now) or abs(now - value) > CONFIRM_TOLERANCE * abs(value):
+            raise search.SizingError(f"{path}: {key} is {now} in the confirming round against {value} committed, "
+                                     f"more than {100 * CONFIRM_TOLERANCE:g} % apart; run make sizing-search and "
+                                     f"commit the file")
+    broken = search.violations(checked)
+    if broken:
+        raise search.SizingError(f"{path}: the committed chain breaks {', '.join(broken)} in the confirming round")
+    _, wells = runner.check_wells()
+    report["confirmed"] = {
+        "runs": runner.runs,
+        **{key: checked[key] for key in committed},
+        "well_share_worst": wells["well_share_worst"],
+    }
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report, indent=2) + "\n")
+    return report
+
+
 def widths(stages):
     return "/".join(f"{stage['nf_n']}x{stage['wn_um']:g}+{stage['nf_p']}x{stage['wp_um']:g}" for stage in stages)
 
@@ -177,17 +235,25 @@ def summary(report):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shunt_tiles.driver.sizing", description="size the inverter-chain driver")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--search", action="store_true", help="run the whole search from the calibration on")
+    mode.add_argument("--confirm", type=Path, metavar="SIZES", help="run one round on the chain of a committed sizes file")
     parser.add_argument("--out", type=Path, required=True, help="sizing.json to write")
     parser.add_argument("--work", type=Path, help="folder for the ngspice runs (default: sizing_runs beside --out)")
     args = parser.parse_args(argv)
     work = args.work or args.out.parent / "sizing_runs"
     started = time.monotonic()
     try:
-        report = size(args.out, work)
+        if args.confirm:
+            report = confirm(args.confirm, args.out, work / "confirm")
+        else:
+            report = size(args.out, work)
     except (SpiceError, search.SizingError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
     print(summary(report))
+    if args.confirm:
+        print(f"confirmed {args.confirm} in {report['confirmed']['runs']} ngspice runs")
     print(f"wrote {args.out} in {time.monotonic() - started:.0f} s")
     return 0
 

@@ -355,14 +355,17 @@ def rule_faults():
 
 FAULT_EXAMPLES = [
     ("drop_top_gate_contacts.patch", "mos_nfet_w5_nf1", "contacted at its bottom end only"),
-    ("widen_fingers.patch", "mos_pfet_w5_nf16", "a finger 5.005 um wide, over the set maximum of 5.000 um"),
     ("close_urail.patch", "mos_nfet_w0p42_nf1", "the met1 closes into a ring"),
 ]
+
+# planted in the driver's layout, and judged on drivers in tests/test_faults.py
+DRIVER_FAULTS = ["widen_driver_fingers.patch"]
 
 
 def test_each_rule_fault_is_an_entry_in_signoff():
     entries = {entry["patch"]: entry for entry in rule_faults()}
-    assert sorted(entries) == sorted(f"tests/faults/{patch}" for patch, _, _ in FAULT_EXAMPLES)
+    patches = [patch for patch, _, _ in FAULT_EXAMPLES] + DRIVER_FAULTS
+    assert sorted(entries) == sorted(f"tests/faults/{patch}" for patch in patches)
     for entry in entries.values():
         assert entry["says"]
         assert (ROOT / entry["patch"]).read_text().startswith("Deliberate test bug: ")

@@ -154,7 +154,9 @@ closed guard ring, says so with its reason in `src/shunt_tiles/examples.py`
 guard rings on `vdd` and `vss`, so the Makefile allows its rings with that reason, and the check
 lists each one. Three
 planted faults in `tests/faults/` (gate contacts at one end, a closed U-rail, fingers 5 nm over the
-maximum) are `[[fault]]` entries whose command is the rule check.
+maximum) are `[[fault]]` entries whose command is the rule check. The first two are planted in the
+tiles. The third is planted in the driver's layout, which runs the wider device of every stage on to
+one grid step over the maximum, so it trips whatever the sizes file says.
 
 ## CI
 

@@ -39,15 +39,6 @@ def test_model_follows_the_extraction_into_half_the_load(extracted, tmp_path):
     assert characterise.outside(model, reference, HALF_LOAD_LIMIT) == [], report
 
 
-def test_model_with_rise_and_fall_exchanged_fails(extracted, tmp_path):
-    reference = extracted[LOAD_FF]
-    parameters = characterise.exchange(characterise.read_parameters())
-    model = characterise.run_model(tmp_path / "model", LOAD_FF, parameters=parameters)
-    report = characterise.table(model, reference)
-    print(f"\nrise and fall exchanged, into {LOAD_FF:g} fF\n{report}")
-    assert characterise.exchanged(model, reference), report
-
-
 def test_missing_osdi_fails(tmp_path):
     with pytest.raises(ViewError, match="driver.osdi does not exist; make all compiles it"):
         characterise.run_model(tmp_path / "model", LOAD_FF, osdi=tmp_path / "driver.osdi")
@@ -62,6 +53,28 @@ def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ViewError, match="signoff is not on PATH"):
         characterise.extract(to=tmp_path / "netlist", logs=tmp_path / "logs")
+
+
+# the compiled model against itself with rise and fall set apart
+
+# The extracted driver's rise and fall can lie within the model's own error of each other, and then
+# no exchange can be told. We give the model a fall 20 % slower than its rise instead.
+SPREAD = 1.2
+
+
+def test_model_with_rise_and_fall_exchanged_fails(tmp_path):
+    parameters = characterise.read_parameters()
+    parameters.update(td_fall=parameters["td_rise"] * SPREAD, r_fall=parameters["r_rise"] * SPREAD)
+    slower_fall = characterise.run_model(tmp_path / "slower_fall", LOAD_FF, parameters=parameters)
+    slower_rise = characterise.run_model(tmp_path / "slower_rise", LOAD_FF, parameters=characterise.exchange(parameters))
+    report = characterise.table(slower_rise, slower_fall)
+    print(f"\nrise and fall exchanged, into {LOAD_FF:g} fF\n{report}")
+
+    assert slower_fall["delay_fall_s"] / slower_fall["delay_rise_s"] == pytest.approx(SPREAD, rel=0.05), report
+    assert slower_fall["fall_s"] / slower_fall["rise_s"] == pytest.approx(SPREAD, rel=0.05), report
+    for model, reference in ((slower_rise, slower_fall), (slower_fall, slower_rise)):
+        assert not characterise.exchanged(reference, reference), report
+        assert characterise.exchanged(model, reference), report
 
 
 # the extracted netlist and the bench

@@ -43,7 +43,8 @@ def patched(tmp_path_factory):
     (root / "build").mkdir()
     (root / "build" / "venv").symlink_to(ROOT / "build" / "venv")
 
-    # A tmp folder inside some other repository would make git apply there, so it stops looking here.
+    # Stop git from finding a repository above the tmp folder, because git apply would then take
+    # the patch's paths from that repository's root.
     git = shutil.which("git")
     assert git, "git is not on PATH"
     environment = dict(os.environ, GIT_CEILING_DIRECTORIES=str(root.parent))

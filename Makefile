@@ -92,12 +92,12 @@ crossings: all
 unit: all
 	$(PY) -m pytest -q
 
-# the project's rule check; each example takes its supplies and any allowed closed ring from src/shunt_tiles/examples.py
+# the project's rule check; each example takes its supplies and any allowed guard ring from src/shunt_tiles/examples.py
 rules: all
 	$(PY) -m shunt_tiles.rules build/gds/driver.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss
 	$(PY) -m shunt_tiles.rules --examples build/gds --finger-max $(FINGER_MAX_UM)
 	$(PY) -m shunt_tiles.rules build/gds/chargepump.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss \
-		--ring-allowed "the guard rings of its pair tiles close round them on vdd and vss"
+		--guard-rings-allowed "the guard rings of its pair tiles close round them on vdd and vss"
 
 signoff: all
 	signoff run signoff/driver.toml

@@ -11,6 +11,8 @@ import pytest
 
 from shunt_tiles import examples, params, rules
 from shunt_tiles import layout as layout_main
+from shunt_tiles.chargepump import layout as pump_layout, schematic as pump_schematic
+from shunt_tiles.tiles import pair
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -28,6 +30,7 @@ def case_script(name):
 
 GATES = case_script("rules_gates")
 RINGS = case_script("rules_rings")
+PUMP_RING = case_script("rules_pump_ring")
 
 
 def check(path, *arguments, finger_max=5.0, supplies=("vss",)):
@@ -175,12 +178,104 @@ def test_two_rings_are_both_listed_in_either_order(tmp_path, reverse):
     assert [line.split(" at ")[1].split(" um:")[0] for line in violations(lines)] == ["(0.770, 2.550)", "(5.770, 2.550)"]
 
 
-def test_allowed_ring_is_shown_with_its_reason_and_passes(tmp_path):
-    path = RINGS.draw("rail_strapped", tmp_path / "strapped.gds")
-    code, lines = check(path, "--ring-allowed", "the guard closes round the device")
+# guard rings where a reason allows them
+GUARD_REASON = "the guard closes round the device"
+
+
+def allowed(lines):
+    return [line for line in violations(lines) if line.endswith(f" (allowed guard ring: {GUARD_REASON})")]
+
+
+def test_guard_ring_fails_without_an_allowance(tmp_path):
+    code, lines = check(RINGS.draw("guard", tmp_path / "guard.gds"))
+    assert code == 1
+    assert violations(lines) == ["supply-ring net vss at (1.000, 1.000) um: the met1 closes into a ring around a "
+                                 "2.000 x 2.000 um hole"]
+
+
+def test_allowed_guard_ring_is_shown_with_its_reason_and_passes(tmp_path):
+    code, lines = check(RINGS.draw("guard", tmp_path / "guard.gds"), "--guard-rings-allowed", GUARD_REASON)
     assert code == 0
-    assert lines[1].endswith("0.140 x 2.700 um hole (allowed: the guard closes round the device)")
-    assert "rules: rail_strapped: closed supply rings allowed: the guard closes round the device" in lines
+    assert violations(lines) == [f"supply-ring net vss at (1.000, 1.000) um: the met1 closes into a ring around a "
+                                 f"2.000 x 2.000 um hole (allowed guard ring: {GUARD_REASON})"]
+    assert lines[-2:] == [f"rules: guard: 1 guard ring allowed: {GUARD_REASON}",
+                          "rules: guard: clean (finger-width, poly-ends, supply-ring)"]
+
+
+def test_allowance_does_not_cover_a_strapped_rail(tmp_path):
+    code, lines = check(RINGS.draw("rail_strapped", tmp_path / "strapped.gds"), "--guard-rings-allowed", GUARD_REASON)
+    assert code == 1
+    assert violations(lines) == ["supply-ring net vss at (0.770, 2.550) um: the met1 closes into a ring around a "
+                                 "0.140 x 2.700 um hole"]
+    assert f"rules: rail_strapped: 0 guard rings allowed: {GUARD_REASON}" in lines
+
+
+def test_landing_standing_into_the_hole_leaves_the_guard_ring_allowed(tmp_path):
+    code, lines = check(RINGS.draw("guard_notched", tmp_path / "notched.gds"), "--guard-rings-allowed", GUARD_REASON)
+    assert code == 0
+    assert len(allowed(lines)) == 1
+
+
+def test_met1_one_grid_step_inside_the_tap_ring_is_found(tmp_path):
+    code, lines = check(RINGS.draw("guard_sliver", tmp_path / "sliver.gds"), "--guard-rings-allowed", GUARD_REASON)
+    assert code == 1
+    assert violations(lines) == ["supply-ring net vss at (1.002, 1.000) um: the met1 closes into a ring around a "
+                                 "1.995 x 2.000 um hole"]
+
+
+def test_strap_across_a_guard_ring_is_found_on_both_sides(tmp_path):
+    code, lines = check(RINGS.draw("guard_strapped", tmp_path / "strapped.gds"), "--guard-rings-allowed", GUARD_REASON)
+    assert code == 1
+    assert [line.split(" um: ")[0] for line in violations(lines)] == ["supply-ring net vss at (1.000, 0.425)",
+                                                                       "supply-ring net vss at (1.000, 1.575)"]
+    assert allowed(lines) == []
+
+
+def test_met2_ring_over_a_guard_ring_is_found(tmp_path):
+    code, lines = check(RINGS.draw("guard_on_met2_too", tmp_path / "met2.gds"), "--guard-rings-allowed", GUARD_REASON)
+    assert code == 1
+    assert [line for line in violations(lines) if line not in allowed(lines)] == [
+        "supply-ring net vss at (1.000, 1.000) um: the met2 closes into a ring around a 2.000 x 2.000 um hole"]
+    assert [line.split(" closes")[0] for line in allowed(lines)] == [
+        "supply-ring net vss at (1.000, 1.000) um: the met1"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_guard_ring_and_strapped_rail_are_told_apart_in_either_order(tmp_path, reverse):
+    path = RINGS.draw("guard_and_rail_strapped", tmp_path / "both.gds", reverse=reverse)
+    code, lines = check(path, "--guard-rings-allowed", GUARD_REASON)
+    assert code == 1
+    assert [line.split(" um: ")[0] for line in violations(lines)] == ["supply-ring net vss at (5.770, 2.550)",
+                                                                       "supply-ring net vss at (1.000, 1.000)"]
+    assert [line.split(" um: ")[0] for line in allowed(lines)] == ["supply-ring net vss at (1.000, 1.000)"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_guard_rings_on_two_supplies_are_both_allowed_in_either_order(tmp_path, reverse):
+    path = RINGS.draw("guards_on_both_supplies", tmp_path / "both.gds", reverse=reverse)
+    code, lines = check(path, "--guard-rings-allowed", GUARD_REASON, supplies=("vdd", "vss"))
+    assert code == 0
+    assert [line.split(" um: ")[0] for line in allowed(lines)] == ["supply-ring net vss at (1.000, 1.000)",
+                                                                    "supply-ring net vdd at (6.000, 1.000)"]
+
+
+@pytest.mark.parametrize("reason", ["", "   ", "first line\nsecond line", "a\tb"])
+def test_blank_or_garbled_reason_fails(tmp_path, capsys, reason):
+    code, lines = check(RINGS.draw("guard", tmp_path / "guard.gds"), "--guard-rings-allowed", reason)
+    assert code == 2
+    assert lines == []
+    assert "rules: error: " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--guard-rings-allowed"],
+    ["--ring-allowed", GUARD_REASON],
+    ["--guard", GUARD_REASON],
+])
+def test_missing_or_retired_allowance_argument_fails(tmp_path, arguments):
+    with pytest.raises(SystemExit) as stop:
+        check(RINGS.draw("guard", tmp_path / "guard.gds"), *arguments)
+    assert stop.value.code == 2
 
 
 # inputs the check can not judge
@@ -243,6 +338,7 @@ def test_bad_finger_maximum_fails(tmp_path, capsys, value):
     ["x.gds", "--supply", "vss"],
     ["--finger-max", "5.0", "--supply", "vss"],
     ["x.gds", "--examples", "build/gds", "--finger-max", "5.0"],
+    ["--examples", "build/gds", "--finger-max", "5.0", "--guard-rings-allowed", "a reason"],
 ])
 def test_incomplete_command_line_fails(argv):
     with pytest.raises(SystemExit) as stop:
@@ -289,27 +385,35 @@ MOS = ("mos_ring", "mos", {"device": params.DEVICES[0], "w": 1.0, "l": 0.5, "nf"
 REASON = "the guard ring closes round the device"
 
 
-def ringed_example(tmp_path, monkeypatch, entry):
-    """The examples list holding the entry alone, and a folder where its GDS is a b rail closed by a strap."""
+def ringed_example(tmp_path, monkeypatch, entry, case="body_guard"):
+    """The examples list holding the entry alone, and a folder where its GDS is the case, a ring on b."""
     monkeypatch.setattr(examples, "EXAMPLES", (entry,))
     (tmp_path / "gds").mkdir()
-    RINGS.draw("body_rail_strapped", tmp_path / "gds" / "mos_ring.gds")
+    RINGS.draw(case, tmp_path / "gds" / "mos_ring.gds")
     return tmp_path / "gds"
 
 
-def test_example_ring_fails_unless_allowed(tmp_path, monkeypatch):
+def test_example_guard_ring_fails_unless_allowed(tmp_path, monkeypatch):
     folder = ringed_example(tmp_path, monkeypatch, MOS)
     code, lines = run_examples(folder)
     assert code == 1
     assert lines[1].startswith("supply-ring net b at")
 
 
-def test_example_ring_allowed_with_its_reason_passes_and_says_so(tmp_path, monkeypatch):
+def test_example_guard_ring_allowed_with_its_reason_passes_and_says_so(tmp_path, monkeypatch):
     folder = ringed_example(tmp_path, monkeypatch, (*MOS, {"closed_ring_allowed": REASON}))
     code, lines = run_examples(folder)
     assert code == 0
-    assert lines[1].endswith(f"(allowed: {REASON})")
-    assert f"rules: body_rail_strapped: closed supply rings allowed: {REASON}" in lines
+    assert lines[1].endswith(f"(allowed guard ring: {REASON})")
+    assert f"rules: body_guard: 1 guard ring allowed: {REASON}" in lines
+
+
+def test_example_reason_does_not_cover_a_strapped_rail(tmp_path, monkeypatch):
+    folder = ringed_example(tmp_path, monkeypatch, (*MOS, {"closed_ring_allowed": REASON}), "body_rail_strapped")
+    code, lines = run_examples(folder)
+    assert code == 1
+    assert lines[1].startswith("supply-ring net b at")
+    assert "allowed" not in lines[1]
 
 
 def test_missing_example_gds_fails(tmp_path, monkeypatch, capsys):
@@ -344,6 +448,91 @@ def test_bad_example_options_are_refused(options, fragment):
     with pytest.raises(examples.ExampleError, match="example mos_ring") as error:
         examples.check((*MOS, options))
     assert fragment in str(error.value)
+
+
+# the charge pump, whose pair tiles close their guard rings on vdd and vss
+PUMP_REASON = "the guard rings of its pair tiles close round them on vdd and vss"
+
+
+@pytest.fixture(scope="module")
+def pump(tmp_path_factory):
+    """The pump's GDS, and the guard box that each pair tile reports, moved to where the tile is placed."""
+    placed = []
+    lift = pump_layout.lift
+
+    def recording(rows):
+        placed.extend(lift(rows))
+        return placed
+
+    layout = layout_main.new_layout()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(pump_layout, "lift", recording)
+        cell = pump_layout.build(layout)
+    path = tmp_path_factory.mktemp("pump") / "chargepump.gds"
+    layout_main.write(layout, cell, path)
+
+    # each pair drawn again on its own, for the ring it reports
+    groups = {group.name: group for group in pump_schematic.groups()}
+    scratch = layout_main.new_layout()
+    guards = {}
+    for row in placed:
+        for tile in row.tiles:
+            group = groups.get(tile.name)
+            if group is None or group.tile != "pair":
+                continue
+            first = group.devices[0]
+            ring = pair.draw(scratch.create_cell(tile.name), first.device, first.w, first.l, first.nf).ring
+            guards[tile.name] = (tile.nets["b"], ring.box.moved(tile.x, tile.y + row.y))
+    return path, guards
+
+
+def check_pump(path):
+    return check(path, "--guard-rings-allowed", PUMP_REASON, finger_max=params.FINGER_MAX_UM, supplies=("vdd", "vss"))
+
+
+def pump_allowed(lines):
+    return [line for line in violations(lines) if line.endswith(f" (allowed guard ring: {PUMP_REASON})")]
+
+
+def ring_line(net, box):
+    centre = box.center()
+    return (f"supply-ring net {net} at ({centre.x:.3f}, {centre.y:.3f}) um: the met1 closes into a ring around a "
+            f"{box.width():.3f} x {box.height():.3f} um hole")
+
+
+def test_pump_allows_exactly_the_guard_rings_of_its_pair_tiles_on_the_supplies(pump):
+    path, guards = pump
+    code, lines = check_pump(path)
+    assert code == 0, lines
+    expected = [ring_line(net, box) for net, box in guards.values() if net in ("vdd", "vss")]
+    assert len(expected) == 8
+    assert sorted(pump_allowed(lines)) == sorted(f"{line} (allowed guard ring: {PUMP_REASON})" for line in expected)
+    assert lines[-2:] == [f"rules: chargepump: 8 guard rings allowed: {PUMP_REASON}",
+                          "rules: chargepump: clean (finger-width, poly-ends, supply-ring)"]
+
+
+def test_pump_fails_without_the_allowance(pump):
+    code, lines = check(pump[0], finger_max=params.FINGER_MAX_UM, supplies=("vdd", "vss"))
+    assert code == 1
+    assert lines[-1] == "rules: chargepump: 8 violations"
+
+
+@pytest.mark.parametrize("tile, net, where", [
+    ("up_pair", "vdd", "outside"),
+    ("dn_pair", "vss", "outside"),
+    ("amp_top", "vdd", "inside"),
+    ("amp_bottom", "vss", "inside"),
+])
+def test_one_more_ring_on_a_supply_of_the_pump_is_found(tmp_path, pump, tile, net, where):
+    path, guards = pump
+    guard_net, box = guards[tile]
+    assert guard_net == net
+    hole = PUMP_RING.add(path, tmp_path / "ringed.gds", (box.left, box.bottom, box.right, box.top), where)
+    code, lines = check_pump(tmp_path / "ringed.gds")
+    assert code == 1
+    assert [line for line in violations(lines) if line not in pump_allowed(lines)] == [ring_line(net, hole)]
+    assert len(pump_allowed(lines)) == 8
+    assert lines[-1] == "rules: chargepump: 1 violation"
 
 
 # the planted faults for signoff's faults check

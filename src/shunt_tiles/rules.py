@@ -1,4 +1,4 @@
-"""The project's own layout rules: finger width, poly contacted at both ends, open supply rails on every metal."""
+"""The project's own layout rules: finger width, poly contacted at both ends, open supply rails on every metal but guard rings."""
 
 import argparse
 import math
@@ -24,6 +24,9 @@ RING_METALS = ("met1", "met2", "met3", "met4")
 # ports that carry a supply; b is the tap rail of a lone mos
 SUPPLY_PORTS = ("vdd", "vss", "b")
 
+# a guard ring straps its tap on met1 alone
+GUARD_METAL = "met1"
+
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -46,6 +49,7 @@ class Report(NamedTuple):
     cell: str
     violations: list
     allowed: list
+    reason: str | None
 
 
 def read(path):
@@ -238,6 +242,16 @@ def supply_metal(layout, top, supply, found):
     return list(polygons.values())
 
 
+class Ring(NamedTuple):
+    violation: Violation
+    metal: str
+    hole: tuple
+
+
+def box_key(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
 def check_rings(layout, top, supplies, nets):
     """Closed rings of each supply on every metal, once each of its labels is found on metal."""
     found = []
@@ -248,19 +262,53 @@ def check_rings(layout, top, supplies, nets):
             for index in range(polygon.holes()):
                 hole = db.Polygon(list(polygon.each_point_hole(index))).bbox()
                 centre = hole.center()
-                found.append(Violation("supply-ring", supply, um(centre.x, layout), um(centre.y, layout),
-                                       f"the {metal} closes into a ring around a "
-                                       f"{um(hole.width(), layout):.3f} x {um(hole.height(), layout):.3f} um hole"))
+                violation = Violation("supply-ring", supply, um(centre.x, layout), um(centre.y, layout),
+                                      f"the {metal} closes into a ring around a "
+                                      f"{um(hole.width(), layout):.3f} x {um(hole.height(), layout):.3f} um hole")
+                found.append(Ring(violation, metal, box_key(hole)))
     return found
 
 
-def check(path, finger_max, supplies, ring_allowed=""):
-    """The violations of one GDS, and the closed rings its reason allows; RuleError when the check can not run."""
+def guard_holes(layout, top):
+    """The rectangular hole of every closed tap ring, each as (left, bottom, right, top) in dbu."""
+    holes = set()
+    for polygon in region(layout, top, "tap").merged().each():
+        for index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(index)))
+            if hole.is_box():
+                holes.add(box_key(hole.bbox()))
+    return holes
+
+
+def is_guard(ring, holes):
+    """A guard ring's met1 lies on its closed tap ring, so both outline the same box.
+
+    A landing that stands into the hole from the ring leaves the box as the hole's outline, while a
+    strap across it or a second ring inside changes it.
+    """
+    return ring.metal == GUARD_METAL and ring.hole in holes
+
+
+def checked_reason(reason):
+    """The reason with its ends stripped, or a RuleError when there is no reason to print on one line."""
+    if not isinstance(reason, str) or not reason.strip():
+        raise RuleError("an allowance of guard rings needs its reason as text")
+    if not reason.isprintable():
+        raise RuleError(f"the reason {reason!r} for allowing guard rings holds a line break or a control character")
+    return reason.strip()
+
+
+def check(path, finger_max, supplies, guard_rings_allowed=None):
+    """The violations of one GDS, and the guard rings that the reason allows; RuleError when the check can not run.
+
+    With no reason every closed supply ring is a violation.
+    """
     if isinstance(finger_max, bool) or not isinstance(finger_max, (int, float)) or not math.isfinite(finger_max) \
             or finger_max <= 0:
         raise RuleError(f"the set maximum finger width {finger_max!r} is not a positive length in um")
     if not supplies:
         raise RuleError("no supply net is named, so the ring rule has nothing to judge")
+    reason = None if guard_rings_allowed is None else checked_reason(guard_rings_allowed)
     layout, top = read(path)
     nets = Nets(layout, top)
     violations = check_gates(layout, top, finger_max, nets)
@@ -268,26 +316,28 @@ def check(path, finger_max, supplies, ring_allowed=""):
         rings = check_rings(layout, top, supplies, nets)
     except RuleError as error:
         raise RuleError(f"{path}: {error}") from None
+    holes = guard_holes(layout, top) if reason is not None else set()
     allowed = []
-    if ring_allowed:
-        allowed, rings = rings, []
+    for ring in rings:
+        (allowed if is_guard(ring, holes) else violations).append(ring.violation)
     order = {rule: index for index, rule in enumerate(RULES)}
 
     # the same lines whichever shape was drawn first
     def key(violation):
         return order[violation.rule], round(violation.y, 3), round(violation.x, 3), violation.net, violation.text
 
-    return Report(top.name, sorted(violations + rings, key=key), sorted(allowed, key=key))
+    return Report(top.name, sorted(violations, key=key), sorted(allowed, key=key), reason)
 
 
-def show(path, report, finger_max, supplies, ring_allowed, out):
+def show(path, report, finger_max, supplies, out):
     print(f"rules: {path}: cell {report.cell}, finger maximum {finger_max:.3f} um, supplies {' '.join(supplies)}", file=out)
     for violation in report.violations:
         print(violation.line(), file=out)
     for ring in report.allowed:
-        print(f"{ring.line()} (allowed: {ring_allowed})", file=out)
-    if ring_allowed:
-        print(f"rules: {report.cell}: closed supply rings allowed: {ring_allowed}", file=out)
+        print(f"{ring.line()} (allowed guard ring: {report.reason})", file=out)
+    if report.reason is not None:
+        count = len(report.allowed)
+        print(f"rules: {report.cell}: {count} guard ring{'' if count == 1 else 's'} allowed: {report.reason}", file=out)
     if report.violations:
         count = len(report.violations)
         print(f"rules: {report.cell}: {count} violation{'' if count == 1 else 's'}", file=out)
@@ -295,14 +345,14 @@ def show(path, report, finger_max, supplies, ring_allowed, out):
         print(f"rules: {report.cell}: clean ({', '.join(RULES)})", file=out)
 
 
-def run_one(path, finger_max, supplies, ring_allowed, out):
+def run_one(path, finger_max, supplies, guard_rings_allowed, out):
     """0 when clean, 1 with violations, 2 when the check can not run."""
     try:
-        report = check(path, finger_max, supplies, ring_allowed)
+        report = check(path, finger_max, supplies, guard_rings_allowed)
     except RuleError as error:
         print(f"rules: error: {error}", file=sys.stderr)
         return 2
-    show(path, report, finger_max, supplies, ring_allowed, out)
+    show(path, report, finger_max, supplies, out)
     return 1 if report.violations else 0
 
 
@@ -311,7 +361,7 @@ def example_supplies(example):
 
 
 def run_examples(folder, finger_max, out):
-    """Every tile example's GDS in folder, each with its own supplies and any closed ring it is allowed."""
+    """Every tile example's GDS in folder, each with its own supplies, and its guard rings allowed where it gives a reason."""
     try:
         listed = examples.examples()
     except examples.ExampleError as error:
@@ -326,30 +376,32 @@ def run_examples(folder, finger_max, out):
                   file=sys.stderr)
             worst = 2
             continue
-        worst = max(worst, run_one(path, finger_max, supplies, example.closed_ring_allowed, out))
+        reason = example.closed_ring_allowed or None
+        worst = max(worst, run_one(path, finger_max, supplies, reason, out))
     return worst
 
 
 def main(argv=None, out=sys.stdout):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, allow_abbrev=False)
     parser.add_argument("gds", nargs="?", help="the GDS to check; its single top cell is judged")
     parser.add_argument("--examples", metavar="FOLDER", help="check every tile example's GDS in FOLDER instead")
     parser.add_argument("--finger-max", type=float, required=True, help="the set maximum finger width, in um")
     parser.add_argument("--supply", action="append", default=[], help="a supply net, named by its label; repeat for more")
-    parser.add_argument("--ring-allowed", default="", metavar="REASON",
-                        help="closed supply rings are allowed in this cell, for this reason")
+    parser.add_argument("--guard-rings-allowed", metavar="REASON",
+                        help="a supply may close into a ring where it is a guard ring's met1 on its closed tap ring, "
+                             "for this reason")
     args = parser.parse_args(argv)
 
     if args.examples:
-        if args.gds or args.supply or args.ring_allowed:
-            parser.error("--examples takes each example's supplies and allowed rings from shunt_tiles.examples; "
-                         "give no GDS, --supply or --ring-allowed with it")
+        if args.gds or args.supply or args.guard_rings_allowed is not None:
+            parser.error("--examples takes each example's supplies and allowed guard rings from shunt_tiles.examples; "
+                         "give no GDS, --supply or --guard-rings-allowed with it")
         return run_examples(args.examples, args.finger_max, out)
     if not args.gds:
         parser.error("give a GDS or --examples FOLDER")
     if not args.supply:
         parser.error("give at least one --supply; the ring rule needs the supply nets")
-    return run_one(args.gds, args.finger_max, args.supply, args.ring_allowed.strip(), out)
+    return run_one(args.gds, args.finger_max, args.supply, args.guard_rings_allowed, out)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
-"""U-rails, open and closed, and supply labels for the supply-ring rule: python rules_rings.py CASE OUT.gds"""
+"""U-rails, guard rings and supply labels for the supply-ring rule: python rules_rings.py CASE OUT.gds"""
 
 import sys
 
 import klayout.db as db
 
 from shunt_tiles import tech
-from shunt_tiles.tiles import urail
+from shunt_tiles.tiles import guard, urail
 
 # the narrowest U that holds two arms, so that one short strap closes it
 LENGTH = 2 * urail.ARM_WIDTH + tech.MET1_SPACE
@@ -31,6 +31,37 @@ def rail(cell, net, x, gap=None, metal="met1"):
         cell.shapes(tech.layer(layout, f"{metal}_label")).insert(db.DText(net, db.DTrans(x + LENGTH / 2, urail.HEIGHT / 2)))
 
 
+GUARD_SIDE = 2.0
+NOTCH = 0.3
+
+
+def guard_ring(cell, net, x, strap=False, notch=False, sliver=False, met2=False):
+    """A closed p tap ring labelled net on its bottom band, its hole a GUARD_SIDE square at x.
+
+    strap crosses the hole on met1 from side to side, notch stands a met1 square into the hole from
+    the left band, sliver lines the left band's inner edge with met1 one grid step wide, and met2
+    repeats the ring on met2 with a via in its bottom band.
+    """
+    layout = cell.layout()
+    met1 = tech.layer(layout, "met1")
+    drawn = guard.draw(cell, "p", (x, 0.0, x + GUARD_SIDE, GUARD_SIDE))
+    if strap:
+        cell.shapes(met1).insert(tech.box(x, GUARD_SIDE / 2 - STRAP / 2, x + GUARD_SIDE, GUARD_SIDE / 2 + STRAP / 2))
+    if notch:
+        cell.shapes(met1).insert(tech.box(x, GUARD_SIDE / 2 - NOTCH / 2, x + NOTCH, GUARD_SIDE / 2 + NOTCH / 2))
+    if sliver:
+        cell.shapes(met1).insert(tech.box(x, 0.0, x + tech.GRID, GUARD_SIDE))
+    if met2:
+        for band in drawn.sides.values():
+            cell.shapes(tech.layer(layout, "met2")).insert(band)
+        middle = drawn.sides["bottom"].center()
+        half = tech.VIA / 2
+        cell.shapes(tech.layer(layout, "via")).insert(tech.box(middle.x - half, middle.y - half, middle.x + half,
+                                                               middle.y + half))
+    bottom = drawn.sides["bottom"].center()
+    cell.shapes(tech.layer(layout, "met1_label")).insert(db.DText(net, db.DTrans(bottom.x, bottom.y)))
+
+
 CASES = {
     "rail_open": [dict(net="vss", x=0.0)],
     "rail_strapped": [dict(net="vss", x=0.0, gap=0.0)],
@@ -39,17 +70,28 @@ CASES = {
     "rails_both_strapped": [dict(net="vss", x=0.0, gap=0.0), dict(net="vdd", x=5.0, gap=0.0)],
     "rail_strapped_on_met2": [dict(net="vss", x=0.0, gap=0.0, metal="met2")],
     "signal_strapped": [dict(net="vss", x=0.0), dict(net="out", x=5.0, gap=0.0)],
+    "guard": [dict(kind="guard", net="vss", x=0.0)],
+    "body_guard": [dict(kind="guard", net="b", x=0.0)],
+    "guard_strapped": [dict(kind="guard", net="vss", x=0.0, strap=True)],
+    "guard_notched": [dict(kind="guard", net="vss", x=0.0, notch=True)],
+    "guard_sliver": [dict(kind="guard", net="vss", x=0.0, sliver=True)],
+    "guard_on_met2_too": [dict(kind="guard", net="vss", x=0.0, met2=True)],
+    "guard_and_rail_strapped": [dict(kind="guard", net="vss", x=0.0), dict(net="vss", x=5.0, gap=0.0)],
+    "guards_on_both_supplies": [dict(kind="guard", net="vss", x=0.0), dict(kind="guard", net="vdd", x=5.0)],
 }
+
+SHAPES = {"rail": rail, "guard": guard_ring}
 
 
 def draw(case, path, reverse=False):
-    """Write the case's GDS; with reverse, its rails are drawn in the opposite order."""
+    """Write the case's GDS; with reverse, its rails and rings are drawn in the opposite order."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell(case)
-    rails = CASES[case][::-1] if reverse else CASES[case]
-    for arguments in rails:
-        rail(cell, **arguments)
+    shapes = CASES[case][::-1] if reverse else CASES[case]
+    for arguments in shapes:
+        arguments = dict(arguments)
+        SHAPES[arguments.pop("kind", "rail")](cell, **arguments)
     layout.write(str(path))
     return path
 

@@ -148,13 +148,26 @@ both ends, and no supply net whose metal closes into a ring. A supply is found b
 any metal from li to met4 and followed through the vias, and its rings are looked for on met1 to
 met4. It prints one line for each violation with its rule, net and place in um, and exits 1 when
 it finds one and 2 when it can not run. `make rules`, part of `make test`, runs it on the driver,
-the charge pump and every tile example. An example that may close a ring, such as a mos inside a
-closed guard ring, says so with its reason in `src/shunt_tiles/examples.py`
-(`closed_ring_allowed`), and the check prints the reason. The charge pump's pair tiles close their
-guard rings on `vdd` and `vss`, so the Makefile allows its rings with that reason, and the check
-lists each one. Three
-planted faults in `tests/faults/` (gate contacts at one end, a closed U-rail, fingers 5 nm over the
-maximum) are `[[fault]]` entries whose command is the rule check.
+the charge pump and every tile example.
+
+A guard ring is the one ring we draw on purpose. With `--guard-rings-allowed REASON` the check
+accepts a supply ring when it is a guard ring's met1 lying on its closed tap ring, which means the
+ring is on met1 and the box around its hole is exactly the hole of a closed tap ring. A met1
+landing that stands into the hole from the ring keeps it a guard ring. A strap across the hole, a
+second ring hung on the guard ring, a copy of the ring on met2, or met1 that leaves the hole a grid
+step smaller than the tap's is still a violation. Each accepted ring is listed with the reason,
+followed by their count, for example
+
+    supply-ring net vdd at (143.270, 106.955) um: the met1 closes into a ring around a 283.820 x 16.210 um hole (allowed guard ring: the guard rings of its pair tiles close round them on vdd and vss)
+    rules: chargepump: 8 guard rings allowed: the guard rings of its pair tiles close round them on vdd and vss
+
+The charge pump is flat, so the check can not go by cell name. Its only closed tap rings are the
+guard rings of its pair tiles, and the Makefile allows them on `vdd` and `vss` with the reason
+above. A tile example whose guard ring closes on its body net (the pairs and the guarded mos)
+gives the reason in `src/shunt_tiles/examples.py` (`closed_ring_allowed`). A blank reason, or one
+with a line break in it, stops the check with exit 2. Three planted faults in `tests/faults/`
+(gate contacts at one end, a closed U-rail, fingers 5 nm over the maximum) are `[[fault]]` entries
+whose command is the rule check.
 
 ## CI
 

@@ -19,23 +19,32 @@ counted (`doc/layout_parasitics.rst`).
 
 Two commands do all the work:
 
-    make        # sizes the driver, writes its GDS and netlists into build/
-    make test   # unit tests, then signoff run on every configuration
+    make        # confirms the driver's sizes, writes every GDS and netlist into build/
+    make test   # unit tests, the rule check, then signoff run on every configuration
 
-`make sizing-report` writes `doc/sizing.rst` from the sizes file. The page is committed, so run it
-after a change to the sizing and commit it with the change.
+The driver's sizes are committed in `src/shunt_tiles/driver/sizing.json`, which the whole sizing
+search writes (`make sizing-search`, about 4 minutes on 8 cores). `make` does not search again. It
+runs the committed chain once more at the search's corners (edges, PRBS energy and eye, and the
+n-well current at five corners, about 30 s) and stops when the chain no longer gives the stages
+that the file lists, breaks a limit of the search, or moves any figure by more than 0.2 %. That
+happens when a sizing source has changed, so run `make sizing-search` after such a change and
+commit the file with it. `make sizing-report` then writes `doc/sizing.rst` from it, which is
+committed too.
 
-`make` creates two venvs under `build/`: `build/venv` (klayout, numpy, pytest) for the layout, the
-sizing and the tests, and `build/venv-hdl21` (hdl21 7.0.0 and sky130-hdl21 7.0.0) for the netlist
-generators, because Hdl21 pins its own pydantic. Our own ngspice runs read the committed
-`.spiceinit` through SPICE_USERINIT_DIR, so they run with the same settings as signoff even with
-an empty HOME.
+`make` creates two venvs under `build/`: `build/venv` (klayout, numpy, pytest, pytest-xdist) for the
+layout, the sizing and the tests, and `build/venv-hdl21` (hdl21 7.0.0 and sky130-hdl21 7.0.0) for
+the netlist generators, because Hdl21 pins its own pydantic. hdl21 7.0.0 installs only on Python
+3.10 to 3.12, so that venv is made with the first of python3.12, python3.11, python3.10 and python3
+on PATH that is such a version, and `make` stops with a message when there is none. Name another
+with `make HDL21_PYTHON=/path/to/python3.12`. Our own ngspice runs read the committed `.spiceinit`
+through SPICE_USERINIT_DIR, so they run with the same settings as signoff even with an empty HOME.
+The unit tests run in `TEST_JOBS` workers (all cores unless given), each test file in one worker.
 
-The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout and `signoff`, with the
-sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command. It runs the kit's DRC,
-LVS and extraction and our benches at every corner of `signoff/driver.limits.toml`. Only a run
-whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that
-are all listed on `signoff/pending`, which CI prints on every run.
+The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout, xschem, openvaf and
+`signoff`, with the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off command. It
+runs the kit's DRC, LVS and extraction and our benches at every corner of the locked limits.
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
+failed items that are all listed on `signoff/pending`, which CI prints on every run.
 
 ## Layout
 

@@ -247,6 +247,7 @@ def test_same_input_same_bytes(hdl21_python, tmp_path):
 BAD_SIZING = [
     ("w_under.json", ["stage 2", "NMOS", "w = 0.415", "under the minimum"]),
     ("w_over.json", ["stage 2", "PMOS", "w = 5.005", "over the set maximum"]),
+    ("w_off_grid.json", ["stage 3", "PMOS", "w = 4.0013", "off the 0.005 um grid"]),
     ("l_under.json", ["l = 0.495", "under the minimum"]),
     ("nf_under.json", ["stage 2", "NMOS", "nf = 0", "under the minimum"]),
     ("nf_p_under.json", ["stage 3", "PMOS", "nf = 0", "under the minimum"]),
@@ -357,6 +358,76 @@ def test_generators_refuse_non_finite_sizes(hdl21_python, w, l):
     result = subprocess.run([str(hdl21_python), "-c", probe], cwd=ROOT, env=_environment(), capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() != "accepted"
+
+
+# Sizes that the layout refuses must be refused by the netlist with the same words
+BOTH_VIEWS = {
+    "mos w": ("mos", ["nfet_g5v0d10v5", 2.0013, 0.5, 2], ["w = 2.0013 um is off the 0.005 um grid"]),
+    "mos l": ("mos", ["pfet_g5v0d10v5", 2.0, 0.5025, 2], ["l = 0.5025 um is off the 0.005 um grid"]),
+    "mos w text": ("mos", ["nfet_g5v0d10v5", "2.0", 0.5, 2], ["w = '2.0' is not a finite number"]),
+    "inverter wp": ("inverter", [2, 1.0, 3, 1.0013, 0.5], ["PMOS: w = 1.0013 um is off the"]),
+    "mirror w": ("mirror", ["nfet_g5v0d10v5", 2.0013, 1.0, 2, 2], ["w = 2.0013 um is off the"]),
+    "pair l": ("pair", ["pfet_g5v0d10v5", 2.0, 1.3025, 4], ["l = 1.3025 um is off the"]),
+    "guard box": ("guard", ["p", [0.0, 0.0, 4.0013, 3.0]], ["box = (0.0, 0.0, 4.0013, 3.0) is off the 0.005 um grid"]),
+    "guard box text": ("guard", ["p", "0 0 4 3"], ["box = '0 0 4 3' is not (left, bottom, right, top)"]),
+    "mos just inside": ("mos", ["nfet_g5v0d10v5", 2.005, 0.505, 2], None),
+    "guard just inside": ("guard", ["n", [0.0, 0.0, 4.005, 3.0]], None),
+}
+
+VIEW_PROBE = """
+import json, sys
+from shunt_tiles.params import ParameterError
+{call}
+found = {{}}
+for label, (tile, arguments, _) in json.loads(sys.argv[1]).items():
+    if tile == "guard" and isinstance(arguments[1], list):
+        arguments[1] = tuple(arguments[1])
+    try:
+        call(tile, arguments)
+        found[label] = None
+    except ParameterError as error:
+        found[label] = str(error)
+print(json.dumps(found))
+"""
+
+LAYOUT_CALL = """
+from shunt_tiles import layout
+from shunt_tiles.tiles import guard, inverter, mirror, mos, pair
+
+def call(tile, arguments):
+    if tile == "guard":
+        return guard.build(layout.new_layout(), *arguments)
+    tiles = {"mos": mos, "inverter": inverter, "mirror": mirror, "pair": pair}
+    return tiles[tile].build(layout.new_layout(), *arguments)
+"""
+
+NETLIST_CALL = """
+from shunt_tiles.netlist import generators
+
+def call(tile, arguments):
+    return getattr(generators, tile)(*arguments)
+"""
+
+
+def refusals(python, call):
+    probe = VIEW_PROBE.format(call=call)
+    result = subprocess.run([str(python), "-c", probe, json.dumps(BOTH_VIEWS)], cwd=ROOT, env=_environment(),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def test_both_views_refuse_alike(hdl21_python):
+    drawn = refusals(ROOT / "build" / "venv" / "bin" / "python", LAYOUT_CALL)
+    netlisted = refusals(hdl21_python, NETLIST_CALL)
+    assert netlisted == drawn
+    for label, (_, _, fragments) in BOTH_VIEWS.items():
+        if fragments is None:
+            assert netlisted[label] is None, label
+        else:
+            assert netlisted[label] is not None, f"{label} was accepted"
+            for fragment in fragments:
+                assert fragment in netlisted[label], label
 
 
 # Simulation

@@ -330,6 +330,34 @@ def test_urail_too_short_for_two_arms_is_refused():
         urail.build(new_layout(), 2 * urail.ARM_WIDTH + tech.MET1_SPACE - 0.005, 3.0)
 
 
+@pytest.mark.parametrize("length, arm, names", [
+    (10.0, -2.0, ("arm_length = -2.0", "above zero")),
+    (10.0, 0.0, ("arm_length = 0.0", "above zero")),
+    (10.0, 0, ("arm_length = 0", "above zero")),
+    (10.0013, 3.0, ("length = 10.0013", "off the 0.005 um grid")),
+    (10.0, 3.0025, ("arm_length = 3.0025", "off the 0.005 um grid")),
+    ("10", 3.0, ("length = '10'", "not a finite number")),
+    (10.0, None, ("arm_length = None", "not a finite number")),
+    (float("nan"), 3.0, ("length = nan", "not a finite number")),
+])
+def test_bad_urail_names_its_parameter_and_draws_nothing(length, arm, names):
+    layout = new_layout()
+    with pytest.raises(params.ParameterError) as error:
+        urail.build(layout, length, arm)
+    for name in names:
+        assert name in str(error.value)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("length, arm", [(urail.LENGTH_MIN, tech.GRID), (10.005, 3.005)])
+def test_urail_just_inside_draws_one_u(length, arm):
+    layout = new_layout()
+    cell = urail.build(layout, length, arm)
+    metal = region(cell, "met1").merged()
+    assert metal.count() == 1
+    assert metal.bbox().height() == round((urail.HEIGHT + arm) / tech.DBU)
+
+
 @pytest.mark.parametrize("example", MOS_EXAMPLES, ids=MOS_IDS)
 def test_mos_pins_reach_their_own_terminals(example):
     layout, cell = railed(example)
@@ -417,8 +445,31 @@ def test_stack_refuses_a_wrong_pair(bottom, top, message):
 def test_stack_too_narrow_for_a_cut_is_refused():
     layout = new_layout()
     cell = layout.create_cell("stack")
-    with pytest.raises(ValueError, match="holds no cut"):
+    with pytest.raises(params.ParameterError, match="area = .*holds no cut"):
         via.stack(cell, "li", "met2", tech.box(0, 0, mos.FINGER_WIDTH - 0.01, 2.0))
+
+
+@pytest.mark.parametrize("area, names", [
+    ("0 0 1 1", ("area = '0 0 1 1'", "not (left, bottom, right, top)")),
+    (None, ("area = None",)),
+    ((0.0, 0.0, 1.0), ("area = (0.0, 0.0, 1.0)",)),
+    ((0.0, 0.0, 0.2625, 2.0), ("area = (0.0, 0.0, 0.2625, 2.0)", "off the 0.005 um grid")),
+    ((0.0, 2.0, 0.26, 0.0), ("area = (0.0, 2.0, 0.26, 0.0)", "zero size")),
+])
+def test_stack_names_a_bad_area(area, names):
+    layout = new_layout()
+    cell = layout.create_cell("stack")
+    with pytest.raises(params.ParameterError) as error:
+        via.stack(cell, "li", "met2", area)
+    for name in names:
+        assert name in str(error.value)
+    assert cell.is_empty()
+
+
+def test_stack_takes_an_area_as_numbers():
+    layout = new_layout()
+    cell = layout.create_cell("stack")
+    assert [len(cuts) for cuts in via.stack(cell, "li", "met2", (0.0, 0.0, mos.FINGER_WIDTH, 2.0))] == [5, 6]
 
 
 # the inverter with its own finger count per device

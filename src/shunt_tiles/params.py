@@ -5,6 +5,9 @@ import math
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 KIT_PREFIX = "sky130_fd_pr__"
 
+# the kit's manufacturing grid, which every drawn length keeps
+GRID_UM = 0.005
+
 W_MIN_UM = 0.42
 L_MIN_UM = 0.5
 NF_MIN = 1
@@ -17,11 +20,38 @@ class ParameterError(ValueError):
     pass
 
 
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name} = {value!r} is not a finite number of um")
+
+
+def _on_grid(value):
+    return abs(value - round(value / GRID_UM) * GRID_UM) < 1e-9
+
+
+def check_length(name, value):
+    """A finite number of um on the grid."""
+    _number(name, value)
+    if not _on_grid(value):
+        raise ParameterError(f"{name} = {value} um is off the {GRID_UM} um grid")
+
+
+def check_box(name, box):
+    """(left, bottom, right, top) in um, on the grid and with a width and a height."""
+    if (not isinstance(box, (tuple, list)) or len(box) != 4
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) for value in box)):
+        raise ParameterError(f"{name} = {box!r} is not (left, bottom, right, top) in um")
+    left, bottom, right, top = box
+    if right <= left or top <= bottom:
+        raise ParameterError(f"{name} = {tuple(box)} has zero size; it needs a width and a height")
+    if not all(_on_grid(value) for value in box):
+        raise ParameterError(f"{name} = {tuple(box)} is off the {GRID_UM} um grid")
+
+
 def check_mos(device, w, l, nf, finger_max=FINGER_MAX_UM):
     """Raise ParameterError naming the first parameter outside its limit."""
     for name, value in (("w", w), ("l", l), ("finger_max", finger_max)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParameterError(f"{name} = {value!r} is not a finite number of um")
+        _number(name, value)
     if device not in DEVICES:
         raise ParameterError(f"device {device!r} is unknown; use one of {', '.join(DEVICES)}")
     if not isinstance(nf, int) or isinstance(nf, bool):
@@ -36,6 +66,8 @@ def check_mos(device, w, l, nf, finger_max=FINGER_MAX_UM):
         raise ParameterError(f"l = {l} um is under the minimum of {L_MIN_UM} um")
     if finger_max > FINGER_MAX_UM:
         raise ParameterError(f"finger_max = {finger_max} um is over the library maximum of {FINGER_MAX_UM} um")
+    check_length("w", w)
+    check_length("l", l)
 
 
 def _whole(name, value, least):
@@ -75,11 +107,27 @@ def check_guard(kind, box, open_side=None):
         raise ParameterError(f"kind {kind!r} is unknown; use 'p' for a substrate ring or 'n' for an nwell ring")
     if open_side is not None and open_side not in GUARD_SIDES:
         raise ParameterError(f"open_side {open_side!r} is unknown; use None for a closed ring or one of {', '.join(GUARD_SIDES)}")
-    if (not isinstance(box, (tuple, list)) or len(box) != 4
-            or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) for value in box)):
-        raise ParameterError(f"box = {box!r} is not (left, bottom, right, top) in um")
+    check_box("box", box)
     left, bottom, right, top = box
-    if right <= left or top <= bottom:
-        raise ParameterError(f"box = {tuple(box)} has zero size; it needs a width and a height")
     if min(right - left, top - bottom) < GUARD_SIDE_MIN_UM:
         raise ParameterError(f"box = {tuple(box)} has a side under the minimum of {GUARD_SIDE_MIN_UM} um")
+
+
+def check_urail(length, arm_length, length_min):
+    """A stand-alone U: a bar length long with an arm rising arm_length above it at each end."""
+    check_length("length", length)
+    check_length("arm_length", arm_length)
+    if length < length_min:
+        raise ParameterError(f"length = {length} um is under the {length_min} um that two arms need")
+    if arm_length <= 0:
+        raise ParameterError(f"arm_length = {arm_length} um must be above zero, so that the arms rise from the bar")
+
+
+def check_via(bottom, top, area, layers):
+    """A stack from layer bottom up to layer top, both in layers from the lowest up, over area."""
+    for name, value in (("bottom", bottom), ("top", top)):
+        if value not in layers:
+            raise ParameterError(f"{name} = {value!r} is not one of {', '.join(layers)}")
+    if layers.index(top) <= layers.index(bottom):
+        raise ParameterError(f"bottom = {bottom} and top = {top}: a stack from {bottom} to {top} goes nowhere")
+    check_box("area", area)

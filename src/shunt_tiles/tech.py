@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from shunt_tiles import params
+
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -33,7 +35,7 @@ LAYERS = {
 }
 
 DBU = 0.001
-GRID = 0.005
+GRID = params.GRID_UM
 
 # contacts and vias: size, spacing, enclosures
 LICON = 0.17

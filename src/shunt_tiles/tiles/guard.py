@@ -51,8 +51,6 @@ def check(kind, box, open_side=None):
     if isinstance(box, db.DBox):
         box = (box.left, box.bottom, box.right, box.top)
     params.check_guard(kind, box, open_side)
-    if any(abs(value - tech.snap(value)) > 1e-9 for value in box):
-        raise params.ParameterError(f"box = {tuple(box)} is off the {tech.GRID} um grid")
     return tech.box(*box)
 
 

@@ -42,9 +42,6 @@ class Mos:
 
 def geometry(device, w, l, nf, finger_max=params.FINGER_MAX_UM):
     params.check_mos(device, w, l, nf, finger_max)
-    for name, value in (("w", w), ("l", l)):
-        if abs(value - tech.snap(value)) > 1e-9:
-            raise params.ParameterError(f"{name} = {value} um is off the {tech.GRID} um grid")
     strips, gates = [], []
     x = 0.0
     for index in range(nf + 1):

@@ -1,12 +1,13 @@
 """U-shaped supply rails on met1 over a tap strip, open on one side so that they never close into a ring."""
 
-from shunt_tiles import tech
+from shunt_tiles import params, tech
 from shunt_tiles.tiles import via
 
 HEIGHT = 1.2
 ARM_WIDTH = 0.7
 TAP_HEIGHT = tech.LICON + 2 * tech.TAP_LICON_END
 TAP_INSET = 0.2
+LENGTH_MIN = round(2 * ARM_WIDTH + tech.MET1_SPACE, 3)
 
 
 def tap_strip(cell, kind, x0, x1, y0):
@@ -39,11 +40,10 @@ def draw(cell, net, x0, x1, y0, arms, arm_end, kind):
 
 def build(layout, length=10.0, arm_length=3.0, name=None):
     """A stand-alone U: a substrate-tap bar with an arm at either end, open at the top."""
+    params.check_urail(length, arm_length, LENGTH_MIN)
     name = name or f"urail_{length:.3f}_{arm_length:.3f}".replace(".", "p")
     if layout.cell(name) is not None:
         return layout.cell(name)
-    if length < 2 * ARM_WIDTH + tech.MET1_SPACE:
-        raise ValueError(f"length = {length} um is under the {2 * ARM_WIDTH + tech.MET1_SPACE} um two arms need")
     cell = layout.create_cell(name)
     draw(cell, "vss", 0.0, length, 0.0, [0.0, length - ARM_WIDTH], HEIGHT + arm_length, "p")
     bbox = cell.dbbox()

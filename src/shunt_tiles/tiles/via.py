@@ -4,7 +4,7 @@ import math
 
 import klayout.db as db
 
-from shunt_tiles import tech
+from shunt_tiles import params, tech
 
 CUTS = {
     "licon": (tech.LICON, tech.LICON_SPACE),
@@ -55,12 +55,11 @@ def stack(cell, bottom, top, area):
     can stand on a terminal narrower than area, such as a finger's li. Cuts keep the end
     enclosure along the long side of area and the side enclosure across it.
     """
-    for name in (bottom, top):
-        if name not in LAYERS:
-            raise ValueError(f"via stack: {name!r} is not one of {', '.join(LAYERS)}")
+    if isinstance(area, db.DBox):
+        area = (area.left, area.bottom, area.right, area.top)
+    params.check_via(bottom, top, area, LAYERS)
+    area = tech.box(*area)
     first, last = LAYERS.index(bottom), LAYERS.index(top)
-    if last <= first:
-        raise ValueError(f"via stack from {bottom} to {top} goes nowhere")
     layout = cell.layout()
     upright = area.height() >= area.width()
     levels = []
@@ -68,7 +67,10 @@ def stack(cell, bottom, top, area):
         side = max(lower_enclosure[0], upper_enclosure[0])
         end = max(lower_enclosure[1], upper_enclosure[1])
         across, along = (side, end) if upright else (end, side)
-        cuts = array(cell, cut, area.enlarged(-across, -along))
+        try:
+            cuts = array(cell, cut, area.enlarged(-across, -along))
+        except ValueError as error:
+            raise params.ParameterError(f"area = {area.left, area.bottom, area.right, area.top}: {error}") from None
         if lower == bottom:
             hull = db.DBox()
             for box in cuts:

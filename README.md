@@ -76,14 +76,16 @@ fast behavioural simulation of the data path. It does not model the supply curre
 
 Each tile is drawn by its module in `src/shunt_tiles/tiles/`, and `mos`, `inverter`, `mirror`,
 `pair` and `guard` have Hdl21 generators in `src/shunt_tiles/netlist/generators.py` that take the
-same parameters. Lengths are in um and on the 0.005 um grid.
+same parameters. Both sides check them with the same functions of `src/shunt_tiles/params.py`, so
+a size that the layout refuses is refused by the netlist too. Lengths are in um and on the 0.005 um
+grid.
 
 | Tile | Parameters | Limits |
 |---|---|---|
 | `mos` | `device`, `w`, `l`, `nf`, `finger_max`, `rails` | `device` is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`; 0.42 <= `w` <= `finger_max` <= 5.0; `l` >= 0.5; `nf` a whole number >= 1 |
 | `inverter` | `nf_n`, `wn`, `nf_p`, `wp`, `l`, `finger_max` | each device within the `mos` limits, with its own finger count |
-| `urail` | `length`, `arm_length` | `length` >= 1.54, room for two 0.7 um arms a met1 space apart; the bar is 1.2 um tall |
-| `via` | `bottom`, `top`, `area` | a stack from `li`, `met1` or `met2` up to a higher one of them; `area` must hold a cut at each level |
+| `urail` | `length`, `arm_length` | `length` >= 1.54, room for two 0.7 um arms a met1 space apart; `arm_length` > 0; the bar is 1.2 um tall |
+| `via` | `bottom`, `top`, `area` | a stack from `li`, `met1` or `met2` up to a higher one of them; `area` a box on the grid that holds a cut at each level |
 | `mirror` | `device`, `w`, `l`, `m_ref`, `ratio`, `finger_max` | `device`, `w` and `l` within the `mos` limits, `l` 1.0 unless given; `m_ref` even and >= 2; `ratio` a whole number >= 1, and the output has `ratio * m_ref` fingers |
 | `pair` | `device`, `w`, `l`, `nf`, `finger_max` | `device`, `w` and `l` within the `mos` limits, `l` 1.0 unless given; `nf` fingers for each device, a multiple of 4 and >= 4 |
 | `guard` | `kind`, `box`, `open_side` | `kind` `p` (substrate) or `n` (nwell); `box` (left, bottom, right, top) on the grid with each side >= 0.31; `open_side` none for a closed ring, or `bottom`, `top`, `left` or `right` |
@@ -134,8 +136,8 @@ no device. They are judged inside the examples instead.
 |---|---|---|
 | `mos` | its 8 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
 | `inverter` | its 2 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
-| `urail` | inside the 10 `mos` and `inverter` examples | one open U that never rings; too short for two arms refused |
-| `via` | the stacks on every strip of the 8 `mos` examples | cuts enclosed at each level; a wrong pair or too small an area refused |
+| `urail` | inside the 10 `mos` and `inverter` examples | one open U that never rings; too short for two arms, no arm, or a length that is off the grid or not a number refused |
+| `via` | the stacks on every strip of the 8 `mos` examples | cuts enclosed at each level; a wrong pair, an area that is not a box, or too small an area refused |
 | `mirror` | its 2 examples | in `tests/test_analog_tiles.py`: limits, the finger order read from the layout's nets (a dummy at each end, the reference's pairs among the output's), counts 1:N, dummy gates on the sources, every diffusion within 15 um of a tap, the output current at 50 uA against a hand calculation |
 | `pair` | its 2 examples | in `tests/test_analog_tiles.py`: limits, each device's gate centroid on the cell's centre for three sizes, half of each device in each row, taps |
 | `guard` | closed round `guarded_mos_nfet_nf4` and both pairs, open round both mirrors | in `tests/test_analog_tiles.py`: one hole when closed, none when open on any side, every side contacted along its length, an nwell only in an n ring, limits |

@@ -13,7 +13,7 @@ import pytest
 
 from shunt_tiles import layout as layout_main
 from shunt_tiles import examples, params, sizes, tech
-from shunt_tiles.tiles import inverter, mos, urail, via
+from shunt_tiles.tiles import guard, inverter, mirror, mos, pair, urail, via
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -402,6 +402,68 @@ def test_rails_do_not_change_the_bare_name():
     assert with_rails.name != bare.name
 
 
+# every tile that takes l, with every edge on the grid at lengths of an odd count of grid steps
+def off_grid(cell):
+    """Layers and places of the vertices that are off the grid, in dbu."""
+    step = round(tech.GRID / tech.DBU)
+    found = []
+    for name in tech.LAYERS:
+        for polygon in region(cell, name).each():
+            found += [(name, point.x, point.y) for point in polygon.each_point_hull() if point.x % step or point.y % step]
+    return found
+
+
+def test_a_vertex_off_the_grid_is_found():
+    layout = new_layout()
+    cell = mos.build(layout, NFET, 2.0, 0.5, 2)
+    assert off_grid(cell) == []
+    cell.shapes(tech.layer(layout, "licon")).insert(db.Box(457, -440, 628, -270))
+    assert off_grid(cell) == [("licon", 457, -440), ("licon", 457, -270), ("licon", 628, -270), ("licon", 628, -440)]
+
+
+def build_at(tile, device, l):
+    layout = new_layout()
+    if tile == "mos":
+        return layout, mos.build(layout, device, 1.0, l, 3, rails=True)
+    if tile == "inverter":
+        return layout, inverter.build(layout, 2, 1.0, 3, 2.0, l)
+    if tile == "mirror":
+        return layout, mirror.build(layout, device, 1.0, l, 2, 2)
+    if tile == "pair":
+        return layout, pair.build(layout, device, 1.0, l, 4)
+    return layout, guard.build_with_mos(layout, device, 1.0, l, 3)
+
+
+L_TILES = ["mos", "inverter", "mirror", "pair", "guarded_mos"]
+L_CASES = [(tile, device) for tile in L_TILES for device in ((NFET,) if tile == "inverter" else (NFET, PFET))]
+
+
+@pytest.mark.parametrize("l", [0.5, 0.505, 0.51, 1.805])
+@pytest.mark.parametrize("tile, device", L_CASES, ids=[f"{tile}-{device[:4]}" for tile, device in L_CASES])
+def test_every_edge_is_on_the_grid_at_any_length(tile, device, l):
+    layout, cell = build_at(tile, device, l)
+    assert off_grid(cell) == []
+
+
+@pytest.mark.parametrize("l", [0.505, 1.805])
+@pytest.mark.parametrize("tile", L_TILES)
+def test_gate_contacts_stay_within_their_stripes(tile, l):
+    layout, cell = build_at(tile, NFET, l)
+    poly = region(cell, "poly").merged()
+    contacts = gate_contacts(cell)
+    assert contacts.count() > 0
+    assert (contacts - poly).is_empty()
+    inside = poly.sized(-round(0.05 / tech.DBU))
+    assert (contacts - inside).is_empty()
+
+
+@pytest.mark.parametrize("l, offset", [(0.5, 0.25), (0.505, 0.25), (0.51, 0.255), (0.515, 0.255), (1.805, 0.9)])
+def test_contacts_sit_on_the_middle_rounded_down(l, offset):
+    assert mos.contact_offset(l) == offset
+    drawn = mos.geometry(NFET, 1.0, l, 2)
+    assert drawn.gate_centres == [round(x + offset, 4) for x in drawn.gates]
+
+
 # SHA-256 of the GDS that mos.build wrote for these sizes just before the tap rails came in: the
 # mos.py of commit 4d5b644 with the inverter rewrite's change on top (gate rows bottom first, gate_mcons)
 BARE_GDS = [
@@ -731,10 +793,22 @@ def test_signoff_lists_no_cell_but_the_driver_the_charge_pump_and_the_examples()
 
 def test_examples_cover_both_devices_at_both_limits_and_both_count_orders():
     listed = examples.examples()
-    sizes = {(e.parameters["device"], e.parameters["w"], e.parameters["nf"]) for e in listed if e.tile == "mos"}
+    sizes = {(e.parameters["device"], e.parameters["w"], e.parameters["nf"]) for e in listed
+             if e.tile == "mos" and e.parameters["l"] == params.L_MIN_UM}
     assert sizes == {(device, w, nf) for device in (NFET, PFET) for w in (params.W_MIN_UM, params.FINGER_MAX_UM) for nf in (1, 16)}
     counts = [(e.parameters["nf_n"], e.parameters["nf_p"]) for e in listed if e.tile == "inverter"]
     assert any(n > p for n, p in counts) and any(n < p for n, p in counts)
+
+
+def odd_steps(length):
+    return round(length / tech.GRID) % 2 == 1
+
+
+def test_every_tile_that_takes_l_has_an_example_at_an_odd_length():
+    listed = examples.examples()
+    odd = {e.tile for e in listed if odd_steps(e.parameters["l"])}
+    assert odd == {tile for tile, entry in examples.TILES.items() if "l" in entry["parameters"]}
+    assert any(not odd_steps(e.parameters["l"]) for e in listed if e.tile == "mos")
 
 
 GOOD_MOS = ("mos_good", "mos", {"device": NFET, "w": 1.0, "l": 0.5, "nf": 2})

@@ -46,6 +46,15 @@ EXAMPLES = (
      {"closed_ring_allowed": "the pair's guard ring closes round it on the body net b"}),
     ("guarded_mos_nfet_nf4", "guarded_mos", {"device": NFET, "w": 2.0, "l": 0.5, "nf": 4},
      {"closed_ring_allowed": "the example is a mos in a closed guard ring on the body net b"}),
+
+    # every tile that takes l, at an l of an odd count of grid steps, whose gate middles lie on a half step
+    ("mos_nfet_w2_l0p505_nf1", "mos", {"device": NFET, "w": 2.0, "l": 0.505, "nf": 1}),
+    ("inverter_nfn3_nfp8_l0p635", "inverter", {"nf_n": 3, "wn": 1.615, "nf_p": 8, "wp": 1.09, "l": 0.635}),
+    ("mirror_pfet_1to2_l1p985", "mirror", {"device": PFET, "w": 1.37, "l": 1.985, "m_ref": 2, "ratio": 2}),
+    ("pair_nfet_nf4_l1p305", "pair", {"device": NFET, "w": 2.0, "l": 1.305, "nf": 4},
+     {"closed_ring_allowed": "the pair's guard ring closes round it on the body net b"}),
+    ("guarded_mos_nfet_nf3_l0p755", "guarded_mos", {"device": NFET, "w": 1.5, "l": 0.755, "nf": 3},
+     {"closed_ring_allowed": "the example is a mos in a closed guard ring on the body net b"}),
 )
 
 

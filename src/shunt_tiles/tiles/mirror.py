@@ -89,6 +89,7 @@ def draw_row(cell, device, w, l, pairs, x0, y0, gate_nets, levels, tops):
 
     # gate stripes, contacted at each end at their net's level
     gates = [round(x0 + x, 4) for x in shape.gates]
+    centres_of = {x: round(x + mos.contact_offset(l), 4) for x in gates}
     row = Row(device, w, l, x0, y0, shape.width, labels, gates, strips)
     nets = [DUMMY if label == DUMMY else gate_nets[label] for label in labels]
     reach = {}
@@ -98,7 +99,7 @@ def draw_row(cell, device, w, l, pairs, x0, y0, gate_nets, levels, tops):
             level = levels[end][net]
             deepest = max(deepest, level)
             near, far = contact_span(end, level, y0, w)
-            centres = [x + l / 2 for x, gate_net in zip(gates, nets) if gate_net == net]
+            centres = [centres_of[x] for x, gate_net in zip(gates, nets) if gate_net == net]
             for centre in centres:
                 contact = tech.box(centre - tech.LICON / 2, near, centre + tech.LICON / 2, far)
                 put("licon", contact)
@@ -114,7 +115,7 @@ def draw_row(cell, device, w, l, pairs, x0, y0, gate_nets, levels, tops):
         # each dummy's contact at the first level, tied on li to the source strip beside it
         near, far = contact_span(end, 1, y0, w)
         for index in (0, len(labels) - 1):
-            centre = gates[index] + l / 2
+            centre = centres_of[gates[index]]
             put("licon", tech.box(centre - tech.LICON / 2, near, centre + tech.LICON / 2, far))
             reach[(end, centre)] = far if end == "top" else near
             outer = strips[0][0] if index == 0 else strips[-1][0]
@@ -126,12 +127,12 @@ def draw_row(cell, device, w, l, pairs, x0, y0, gate_nets, levels, tops):
         # one npc over every contact row at this end
         inner, outer = contact_span(end, 1, y0, w), contact_span(end, deepest, y0, w)
         low, high = (outer[0], inner[1]) if end == "bottom" else (inner[0], outer[1])
-        put("npc", tech.box(gates[0] + l / 2 - tech.LICON / 2 - tech.NPC_ENCLOSURE, low - tech.NPC_ENCLOSURE,
-                            gates[-1] + l / 2 + tech.LICON / 2 + tech.NPC_ENCLOSURE, high + tech.NPC_ENCLOSURE))
+        put("npc", tech.box(centres_of[gates[0]] - tech.LICON / 2 - tech.NPC_ENCLOSURE, low - tech.NPC_ENCLOSURE,
+                            centres_of[gates[-1]] + tech.LICON / 2 + tech.NPC_ENCLOSURE, high + tech.NPC_ENCLOSURE))
 
     for x in gates:
-        bottom_end = reach[("bottom", x + l / 2)] - tech.POLY_LICON_END
-        top_end = reach[("top", x + l / 2)] + tech.POLY_LICON_END
+        bottom_end = reach[("bottom", centres_of[x])] - tech.POLY_LICON_END
+        top_end = reach[("top", centres_of[x])] + tech.POLY_LICON_END
         put("poly", tech.box(x, bottom_end, x + l, top_end))
     return row
 

@@ -1,5 +1,6 @@
 """One thick-oxide transistor of nf vertical fingers, each poly stripe contacted at both ends, with optional tap rails."""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -14,6 +15,15 @@ GATE_REACH = GATE_LICON_FROM_DIFF + tech.LICON + tech.POLY_LICON_END
 SPINE_SPACE = tech.LI_SPACE - (tech.END_STRIP - tech.LICON_GATE_SPACE - tech.LICON)
 SPINE_WIDTH = tech.LI_WIDTH
 FINGER_WIDTH = tech.VIA + 2 * tech.VIA_SIDE
+
+
+def contact_offset(l):
+    """From a gate's left edge to the centre of its contacts.
+
+    A length of an odd count of grid steps puts the gate's middle on a half step, so the contacts
+    sit half a step left of it to keep every edge on the grid.
+    """
+    return round(math.floor(l / 2 / tech.GRID + 1e-6) * tech.GRID, 4)
 
 
 @dataclass
@@ -37,7 +47,7 @@ class Mos:
 
     @property
     def gate_centres(self):
-        return [round(x + self.l / 2, 4) for x in self.gates]
+        return [round(x + contact_offset(self.l), 4) for x in self.gates]
 
 
 def geometry(device, w, l, nf, finger_max=params.FINGER_MAX_UM):
@@ -105,18 +115,18 @@ def draw(cell, device, w, l, nf, x0=0.0, y0=0.0, finger_max=params.FINGER_MAX_UM
     left = -SPINE_SPACE - SPINE_WIDTH
     right = mos.width + SPINE_SPACE + SPINE_WIDTH
     rows = []
+    centres = mos.gate_centres
     for sign, edge in ((-1, 0.0), (1, w)):
         near = edge + sign * GATE_LICON_FROM_DIFF
         far = near + sign * tech.LICON
         rows.append((round(min(near, far) + y0, 4), round(max(near, far) + y0, 4)))
-        for gate in mos.gates:
-            centre = gate + l / 2
+        for centre in centres:
             contact = tech.box(centre - tech.LICON / 2, near, centre + tech.LICON / 2, far)
             put("licon", contact)
             if gate_mcons:
                 put("mcon", contact)
-        first = mos.gates[0] + l / 2 - tech.LICON / 2 - tech.NPC_ENCLOSURE
-        last = mos.gates[-1] + l / 2 + tech.LICON / 2 + tech.NPC_ENCLOSURE
+        first = centres[0] - tech.LICON / 2 - tech.NPC_ENCLOSURE
+        last = centres[-1] + tech.LICON / 2 + tech.NPC_ENCLOSURE
         put("npc", tech.box(first, near - sign * tech.NPC_ENCLOSURE, last, far + sign * tech.NPC_ENCLOSURE))
         put("li", tech.box(left, near, right, far))
     for gate in mos.gates:

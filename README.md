@@ -98,6 +98,10 @@ drains one on the open side, and met1 straps over both gate contact rows meet at
 left. The pins are d and s on met2, and g and b on met1. Without rails a `mos` has no taps and no
 pins, for the blocks that wire it themselves, and `tests/test_tiles.py` holds its GDS to fixed hashes.
 
+Every tile places a gate's contacts on its middle, rounded down to the grid. When `l` is an odd
+count of grid steps (0.505 um, for example), the middle lies on a half step, and the contacts sit
+2.5 nm left of it, so that no edge falls off the grid.
+
 A `mirror` is one row of fingers: a dummy at each end, then pairs of fingers that share a drain,
 the reference's pairs spread evenly through the output's and placed mirror-symmetrically where the
 counts allow (1:4 with `m_ref` 2 reads D OO OO RR OO OO D). Each dummy's gate is tied on li to the
@@ -128,19 +132,26 @@ The tile examples are the fixed list `EXAMPLES` in `src/shunt_tiles/examples.py`
 | `pair_nfet_nf8` | `pair` | NMOS, `w` 2.0, `l` 1.0, `nf` 8 (ABBA / BAAB) | g1 g2 d1 d2 s b |
 | `pair_pfet_nf4` | `pair` | PMOS, `w` 2.0, `l` 1.0, `nf` 4 (AB / BA) | g1 g2 d1 d2 s b |
 | `guarded_mos_nfet_nf4` | a `mos` without rails in a closed `guard` | NMOS, `w` 2.0, `l` 0.5, `nf` 4 | d g s b |
+| `mos_nfet_w2_l0p505_nf1` | `mos` with rails | NMOS, `w` 2.0, `l` 0.505, `nf` 1 | d g s b |
+| `inverter_nfn3_nfp8_l0p635` | `inverter` | `nf_n` 3, `wn` 1.615, `nf_p` 8, `wp` 1.09, `l` 0.635 | in out vdd vss |
+| `mirror_pfet_1to2_l1p985` | `mirror` | PMOS, `w` 1.37, `l` 1.985, `m_ref` 2, `ratio` 2 | ref out s b |
+| `pair_nfet_nf4_l1p305` | `pair` | NMOS, `w` 2.0, `l` 1.305, `nf` 4 (AB / BA) | g1 g2 d1 d2 s b |
+| `guarded_mos_nfet_nf3_l0p755` | a `mos` without rails in a closed `guard` | NMOS, `w` 1.5, `l` 0.755, `nf` 3 | d g s b |
+
+The last five have an `l` of an odd count of grid steps, one for each tile that takes `l`.
 
 `urail`, `via` and `guard` are never cells alone, because signoff's lvs refuses a cell that holds
 no device. They are judged inside the examples instead.
 
 | Tile | signoff (drc, lvs) | pytest geometry checks (`tests/test_tiles.py`) |
 |---|---|---|
-| `mos` | its 8 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
-| `inverter` | its 2 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
-| `urail` | inside the 10 `mos` and `inverter` examples | one open U that never rings; too short for two arms, no arm, or a length that is off the grid or not a number refused |
-| `via` | the stacks on every strip of the 8 `mos` examples | cuts enclosed at each level; a wrong pair, an area that is not a box, or too small an area refused |
-| `mirror` | its 2 examples | in `tests/test_analog_tiles.py`: limits, the finger order read from the layout's nets (a dummy at each end, the reference's pairs among the output's), counts 1:N, dummy gates on the sources, every diffusion within 15 um of a tap, the output current at 50 uA against a hand calculation |
-| `pair` | its 2 examples | in `tests/test_analog_tiles.py`: limits, each device's gate centroid on the cell's centre for three sizes, half of each device in each row, taps |
-| `guard` | closed round `guarded_mos_nfet_nf4` and both pairs, open round both mirrors | in `tests/test_analog_tiles.py`: one hole when closed, none when open on any side, every side contacted along its length, an nwell only in an n ring, limits |
+| `mos` | its 9 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
+| `inverter` | its 3 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
+| `urail` | inside the 12 `mos` and `inverter` examples | one open U that never rings; too short for two arms, no arm, or a length that is off the grid or not a number refused |
+| `via` | the stacks on every strip of the 9 `mos` examples | cuts enclosed at each level; a wrong pair, an area that is not a box, or too small an area refused |
+| `mirror` | its 3 examples | in `tests/test_analog_tiles.py`: limits, the finger order read from the layout's nets (a dummy at each end, the reference's pairs among the output's), counts 1:N, dummy gates on the sources, every diffusion within 15 um of a tap, the output current at 50 uA against a hand calculation |
+| `pair` | its 3 examples | in `tests/test_analog_tiles.py`: limits, each device's gate centroid on the cell's centre for three sizes, half of each device in each row, taps |
+| `guard` | closed round both `guarded_mos` examples and the three pairs, open round the three mirrors | in `tests/test_analog_tiles.py`: one hole when closed, none when open on any side, every side contacted along its length, an nwell only in an n ring, limits |
 
 ## Rule check
 

@@ -85,14 +85,16 @@ fast behavioural simulation of the data path. It does not model the supply curre
 
 Each tile is drawn by its module in `src/shunt_tiles/tiles/`, and `mos`, `inverter`, `mirror`,
 `pair` and `guard` have Hdl21 generators in `src/shunt_tiles/netlist/generators.py` that take the
-same parameters. Lengths are in um and on the 0.005 um grid.
+same parameters. Both sides check them with the same functions of `src/shunt_tiles/params.py`, so
+a size that the layout refuses is refused by the netlist too. Lengths are in um and on the 0.005 um
+grid.
 
 | Tile | Parameters | Limits |
 |---|---|---|
 | `mos` | `device`, `w`, `l`, `nf`, `finger_max`, `rails` | `device` is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`; 0.42 <= `w` <= `finger_max` <= 5.0; `l` >= 0.5; `nf` a whole number >= 1 |
 | `inverter` | `nf_n`, `wn`, `nf_p`, `wp`, `l`, `finger_max` | each device within the `mos` limits, with its own finger count |
-| `urail` | `length`, `arm_length` | `length` >= 1.54, room for two 0.7 um arms a met1 space apart; the bar is 1.2 um tall |
-| `via` | `bottom`, `top`, `area` | a stack from `li`, `met1` or `met2` up to a higher one of them; `area` must hold a cut at each level |
+| `urail` | `length`, `arm_length` | `length` >= 1.54, room for two 0.7 um arms a met1 space apart; `arm_length` > 0; the bar is 1.2 um tall |
+| `via` | `bottom`, `top`, `area` | a stack from `li`, `met1` or `met2` up to a higher one of them; `area` a box on the grid that holds a cut at each level |
 | `mirror` | `device`, `w`, `l`, `m_ref`, `ratio`, `finger_max` | `device`, `w` and `l` within the `mos` limits, `l` 1.0 unless given; `m_ref` even and >= 2; `ratio` a whole number >= 1, and the output has `ratio * m_ref` fingers |
 | `pair` | `device`, `w`, `l`, `nf`, `finger_max` | `device`, `w` and `l` within the `mos` limits, `l` 1.0 unless given; `nf` fingers for each device, a multiple of 4 and >= 4 |
 | `guard` | `kind`, `box`, `open_side` | `kind` `p` (substrate) or `n` (nwell); `box` (left, bottom, right, top) on the grid with each side >= 0.31; `open_side` none for a closed ring, or `bottom`, `top`, `left` or `right` |
@@ -104,6 +106,10 @@ strip rises to met2 in a `via` stack, the sources join a met2 bus on the rail's 
 drains one on the open side, and met1 straps over both gate contact rows meet at a spine on the
 left. The pins are d and s on met2, and g and b on met1. Without rails a `mos` has no taps and no
 pins, for the blocks that wire it themselves, and `tests/test_tiles.py` holds its GDS to fixed hashes.
+
+Every tile places a gate's contacts on its middle, rounded down to the grid. When `l` is an odd
+count of grid steps (0.505 um, for example), the middle lies on a half step, and the contacts sit
+2.5 nm left of it, so that no edge falls off the grid.
 
 A `mirror` is one row of fingers: a dummy at each end, then pairs of fingers that share a drain,
 the reference's pairs spread evenly through the output's and placed mirror-symmetrically where the
@@ -135,19 +141,26 @@ The tile examples are the fixed list `EXAMPLES` in `src/shunt_tiles/examples.py`
 | `pair_nfet_nf8` | `pair` | NMOS, `w` 2.0, `l` 1.0, `nf` 8 (ABBA / BAAB) | g1 g2 d1 d2 s b |
 | `pair_pfet_nf4` | `pair` | PMOS, `w` 2.0, `l` 1.0, `nf` 4 (AB / BA) | g1 g2 d1 d2 s b |
 | `guarded_mos_nfet_nf4` | a `mos` without rails in a closed `guard` | NMOS, `w` 2.0, `l` 0.5, `nf` 4 | d g s b |
+| `mos_nfet_w2_l0p505_nf1` | `mos` with rails | NMOS, `w` 2.0, `l` 0.505, `nf` 1 | d g s b |
+| `inverter_nfn3_nfp8_l0p635` | `inverter` | `nf_n` 3, `wn` 1.615, `nf_p` 8, `wp` 1.09, `l` 0.635 | in out vdd vss |
+| `mirror_pfet_1to2_l1p985` | `mirror` | PMOS, `w` 1.37, `l` 1.985, `m_ref` 2, `ratio` 2 | ref out s b |
+| `pair_nfet_nf4_l1p305` | `pair` | NMOS, `w` 2.0, `l` 1.305, `nf` 4 (AB / BA) | g1 g2 d1 d2 s b |
+| `guarded_mos_nfet_nf3_l0p755` | a `mos` without rails in a closed `guard` | NMOS, `w` 1.5, `l` 0.755, `nf` 3 | d g s b |
+
+The last five have an `l` of an odd count of grid steps, one for each tile that takes `l`.
 
 `urail`, `via` and `guard` are never cells alone, because signoff's lvs refuses a cell that holds
 no device. They are judged inside the examples instead.
 
 | Tile | signoff (drc, lvs) | pytest geometry checks (`tests/test_tiles.py`) |
 |---|---|---|
-| `mos` | its 8 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
-| `inverter` | its 2 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
-| `urail` | inside the 10 `mos` and `inverter` examples | one open U that never rings; too short for two arms refused |
-| `via` | the stacks on every strip of the 8 `mos` examples | cuts enclosed at each level; a wrong pair or too small an area refused |
-| `mirror` | its 2 examples | in `tests/test_analog_tiles.py`: limits, the finger order read from the layout's nets (a dummy at each end, the reference's pairs among the output's), counts 1:N, dummy gates on the sources, every diffusion within 15 um of a tap, the output current at 50 uA against a hand calculation |
-| `pair` | its 2 examples | in `tests/test_analog_tiles.py`: limits, each device's gate centroid on the cell's centre for three sizes, half of each device in each row, taps |
-| `guard` | closed round `guarded_mos_nfet_nf4` and both pairs, open round both mirrors | in `tests/test_analog_tiles.py`: one hole when closed, none when open on any side, every side contacted along its length, an nwell only in an n ring, limits |
+| `mos` | its 9 examples | limits, fingers and widths, poly contacted at both ends, every diffusion within 15 um of a tap of its type, pins on their own nets, no ring in the rails, drawn as before without rails |
+| `inverter` | its 3 examples | own finger counts and poly, every gate row reaching the input on metal, no ring in the rails, nets apart |
+| `urail` | inside the 12 `mos` and `inverter` examples | one open U that never rings; too short for two arms, no arm, or a length that is off the grid or not a number refused |
+| `via` | the stacks on every strip of the 9 `mos` examples | cuts enclosed at each level; a wrong pair, an area that is not a box, or too small an area refused |
+| `mirror` | its 3 examples | in `tests/test_analog_tiles.py`: limits, the finger order read from the layout's nets (a dummy at each end, the reference's pairs among the output's), counts 1:N, dummy gates on the sources, every diffusion within 15 um of a tap, the output current at 50 uA against a hand calculation |
+| `pair` | its 3 examples | in `tests/test_analog_tiles.py`: limits, each device's gate centroid on the cell's centre for three sizes, half of each device in each row, taps |
+| `guard` | closed round both `guarded_mos` examples and the three pairs, open round the three mirrors | in `tests/test_analog_tiles.py`: one hole when closed, none when open on any side, every side contacted along its length, an nwell only in an n ring, limits |
 
 ## Rule check
 

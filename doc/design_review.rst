@@ -199,3 +199,15 @@ pump was laid out, every finding has its test or run.
      - minor
      - Corrected in the plan.
      - None needed.
+   * - V5
+     - A failing unit test stops ``make test`` before any signoff run, and an unreadable
+       configuration ends in SIGNOFF ERROR, so neither prints SIGNOFF FAIL, and a second
+       configuration would not run after the first had failed.
+     - serious
+     - ``make signoff`` runs every configuration in ``signoff/`` even after one fails, and
+       ``.ci/run`` fails on any non-zero exit of ``make test`` and on any configuration whose last
+       line is not SIGNOFF PASS or SIGNOFF OPEN.
+     - Two trial runs of ``.ci/run`` in scratch clones of commit a6f7732 with an empty HOME: with a
+       unit test made to fail it ended with exit 1 after 191 s (no signoff verdict), and with an
+       unreadable configuration sorted before ``driver.toml`` it ended with exit 1 after 530 s,
+       that configuration in SIGNOFF ERROR and ``driver.toml`` still run to SIGNOFF OPEN.

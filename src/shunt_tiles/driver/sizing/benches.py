@@ -8,6 +8,7 @@ import numpy as np
 from shunt_tiles import spice
 from shunt_tiles.driver import eye, prbs
 from shunt_tiles.driver.prbs import BIT_PS, PRBS_BITS, WARMUP_BITS, prbs7, pwl_points
+from shunt_tiles.driver.sizing import parasitics
 from shunt_tiles.driver.sizing.chain import chain_lines
 
 
@@ -39,7 +40,7 @@ def ps(bit):
     return f"{bit * BIT_PS:g}p"
 
 
-def edge_body(chains, vdd=EDGE_VDD):
+def edge_body(chains, vdd=EDGE_VDD, wiring=parasitics.LAYOUT):
     """Edge bench body for a list of chains; each chain has its own input ammeter."""
     low, high = 0.1 * vdd, 0.9 * vdd
     lines = [f"vdd vdd 0 {vdd}", f"vin in 0 {pwl(EDGE_BITS, vdd)}"]
@@ -47,7 +48,7 @@ def edge_body(chains, vdd=EDGE_VDD):
     for index, chain in enumerate(chains):
         tag = f"c{index}"
         lines.append(f"vin_{tag} in in_{tag} 0")
-        devices, inner = chain_lines(tag, chain, f"in_{tag}", f"out_{tag}", "vdd")
+        devices, inner = chain_lines(tag, chain, f"in_{tag}", f"out_{tag}", "vdd", wiring=wiring)
         lines += devices
         out = f"v(out_{tag})"
 
@@ -103,13 +104,13 @@ def edge_figures(measured, count, vdd=EDGE_VDD):
     return results
 
 
-def run_edges(chains, folder):
-    body, measures = edge_body(chains)
+def run_edges(chains, folder, wiring=parasitics.LAYOUT):
+    body, measures = edge_body(chains, wiring=wiring)
     deck = spice.compose(f"edges {EDGE_CORNER} {EDGE_TEMP_C} C {EDGE_VDD} V", EDGE_CORNER, body, temp=EDGE_TEMP_C)
     return edge_figures(spice.run(deck, folder, measures), len(chains))
 
 
-def prbs_body(chains, vdd, extra=None, probes=False):
+def prbs_body(chains, vdd, extra=None, probes=False, wiring=parasitics.LAYOUT):
     """The prbs bench of signoff for model chains: each chain has its own source inverter, supply and input ammeter.
 
     extra holds, for each chain, the capacitance to add to each of its inner nets. The vectors
@@ -126,7 +127,7 @@ def prbs_body(chains, vdd, extra=None, probes=False):
             f"vcin_{tag} src_{tag} in_{tag} 0",
         ]
         devices, _ = chain_lines(tag, chain, f"in_{tag}", f"out_{tag}", f"vdd_{tag}",
-                                 extra_ff=extra[index] if extra else None, probes=probes)
+                                 extra_ff=extra[index] if extra else None, probes=probes, wiring=wiring)
         lines += devices
         vectors += [f"v(src_{tag})", f"v(out_{tag})", f"i(vdd_{tag})", f"i(vcin_{tag})"]
         if probes:
@@ -196,8 +197,8 @@ def prbs_figures(columns, count, vdd, stage_counts=None):
     return results
 
 
-def run_prbs(chains, folder, corner, temp, vdd, extra=None, probes=False):
-    body, control = prbs_body(chains, vdd, extra, probes)
+def run_prbs(chains, folder, corner, temp, vdd, extra=None, probes=False, wiring=parasitics.LAYOUT):
+    body, control = prbs_body(chains, vdd, extra, probes, wiring)
     deck = spice.compose(f"prbs7 {corner} {temp} C {vdd} V", corner, body, temp=temp, control=control)
     spice.run(deck, folder)
     counts = [len(chain) for chain in chains] if probes else None

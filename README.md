@@ -195,11 +195,19 @@ maximum, so it trips whatever the sizes file says.
 
 ## CI
 
-`.ci/run` checks the tools, runs `make test` and prints `signoff/pending`. It fails when the unit
-tests fail or when signoff ends in anything but PASS or OPEN.
+`.ci/run` installs make if it is missing, checks the tools, runs `make test` and prints
+`signoff/pending`. `make signoff` runs `signoff run` on every configuration in `signoff/` (each
+`*.toml` that is not a limits file), even after one has failed, and keeps each one's output in
+`build/signoff-NAME.out`. CI fails when `make test` exits non-zero, and when any configuration has
+no verdict or a last line other than SIGNOFF PASS or SIGNOFF OPEN.
 
-A whole `.ci/run` on a clean clone with an empty HOME took 23 min 18 s on two cores of this
-machine (`taskset -c 0,1`, at commit 5c3d9d9), ending in SIGNOFF OPEN. Of that, the sizing search
-in `make` took 4 min 51 s, the unit tests 4 min 29 s, signoff's spec check, which runs `edges` and
-`prbs` at 15 points each and `cp_dc` at 31 (15 points and 16 mismatch samples) on the charge
-pump's RC extraction, 11 min 27 s, and its faults check 1 min 13 s.
+Whole runs of `.ci/run` on clean clones of commit a09450a with an empty HOME:
+
+| Cores | Time | Sizing confirmation | Unit tests | signoff spec | signoff faults |
+|---|---|---|---|---|---|
+| 8 | 8 min 43 s | 39 s | 1 min 31 s | 4 min 0 s | 1 min 4 s |
+| 4 (`taskset -c 0-3`) | 11 min 49 s | 35 s | 1 min 49 s | 7 min 7 s | 56 s |
+
+Both ended in SIGNOFF OPEN. The spec check runs `edges` and `prbs` at 15 points each and `cp_dc`
+at 31 (15 points and 16 mismatch samples) on the RC extractions. The 4-core run is at most 48
+core-minutes of the 240 that the plan allows.

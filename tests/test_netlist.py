@@ -262,7 +262,9 @@ BAD_SIZING = [
     ("wp_missing.json", ["stage 2", "has no wp_um"]),
     ("no_length.json", ["has no l_um"]),
     ("no_stages.json", ["non-empty list of stages"]),
-    ("odd_stages.json", ["3 stages invert the signal"]),
+    ("odd_stages.json", ["inverting is false, but 3 stages invert the signal"]),
+    ("even_inverting.json", ["inverting is true, but 4 stages do not invert the signal"]),
+    ("no_polarity.json", ["has no inverting"]),
     ("not_object.json", ["must hold a JSON object"]),
     ("garbled.json", ["is not valid JSON"]),
     ("does_not_exist.json", ["does not exist"]),
@@ -298,7 +300,6 @@ calls = {
     "no stages": lambda: driver([]),
     "stage 2 NMOS under": lambda: driver([(1, 1.5, 2, 4.0), (2, 0.3, 4, 4.0)]),
     "stage 2 PMOS count": lambda: driver([(1, 1.5, 2, 4.0), (2, 2.0, 1.5, 4.0)]),
-    "odd stage count": lambda: driver([(1, 1.5, 2, 4.0), (2, 2.0, 4, 4.0), (6, 2.0, 12, 4.0)]),
 }
 found = {}
 for label, call in calls.items():
@@ -323,7 +324,6 @@ API_ERRORS = {
     "no stages": ["stages is empty"],
     "stage 2 NMOS under": ["stage 2 NMOS", "w = 0.3"],
     "stage 2 PMOS count": ["stage 2 PMOS", "nf = 1.5", "integer"],
-    "odd stage count": ["3 stages invert the signal"],
 }
 
 

@@ -260,8 +260,8 @@ def test_formula_width_is_optimistic(sized):
 
 
 def test_sizing_file_schema(sized):
-    assert list(sized) == ["generator", "l_um", "finger_max_um", "stages", "source", "calibration", "optimum",
-                           "formula", "search", "confirmed"]
+    assert list(sized) == ["generator", "l_um", "finger_max_um", "inverting", "stages", "source", "calibration",
+                           "optimum", "formula", "search", "confirmed"]
     assert sized["stages"] == sized["search"]["stages"]
     assert len(sized["stages"]) == sized["search"]["stage_count"] in search.SEEDS
     for item in sized["stages"]:

@@ -737,9 +737,10 @@ def test_garbled_sizes_file_fails(tmp_path, text):
     assert layout_main.main(["--sizing", str(bad), "--out", str(tmp_path / "gds")]) == 1
 
 
-def test_odd_stage_count_is_refused(tmp_path):
+def test_odd_stage_count_marked_as_not_inverting_is_refused(tmp_path, capsys):
     bad = write_sizes(tmp_path, lambda s: s["stages"].pop())
     assert layout_main.main(["--sizing", str(bad), "--out", str(tmp_path / "gds")]) == 1
+    assert "inverting is false, but 3 stages invert the signal" in capsys.readouterr().err
 
 
 # the tile examples, each a cell of its own in signoff

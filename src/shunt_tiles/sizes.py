@@ -26,6 +26,16 @@ class Sizing(NamedTuple):
     l: float
     finger_max: float
     stages: tuple
+    inverting: bool
+
+
+# the key that carries the chain's polarity
+POLARITY = "inverting"
+
+
+def inverting(stage_count):
+    """Whether a chain of stage_count inverters turns its input round, as the sizes file records it."""
+    return stage_count % 2 == 1
 
 
 def _number(record, key, where):
@@ -77,7 +87,13 @@ def read_sizing(path):
         wp = _number(record, "wp_um", stage_where)
         stages.append(Stage(record["nf_n"], wn, record["nf_p"], wp))
 
-    return Sizing(l, finger_max, tuple(stages))
+    if POLARITY not in data:
+        raise SizingError(f"{path} has no {POLARITY}; the sizing writes it, true for an odd stage count")
+    polarity = data[POLARITY]
+    if not isinstance(polarity, bool):
+        raise SizingError(f"{path}: {POLARITY} must be true or false, not {polarity!r}")
+
+    return Sizing(l, finger_max, tuple(stages), polarity)
 
 
 def check_inverter(nf_n, wn, nf_p, wp, l, finger_max):
@@ -91,8 +107,6 @@ def check_inverter(nf_n, wn, nf_p, wp, l, finger_max):
 def check_stages(stages, l, finger_max):
     if not stages:
         raise ParameterError("stages is empty; the driver needs at least one stage")
-    if len(stages) % 2:
-        raise ParameterError(f"stages: {len(stages)} stages invert the signal; the driver needs an even count")
     for index, (nf_n, wn, nf_p, wp) in enumerate(stages, start=1):
         try:
             check_inverter(nf_n, wn, nf_p, wp, l, finger_max)
@@ -100,11 +114,18 @@ def check_stages(stages, l, finger_max):
             raise ParameterError(f"stage {index} {error}") from None
 
 
+def check_polarity(polarity, stage_count):
+    if polarity != inverting(stage_count):
+        turns = "invert" if inverting(stage_count) else "do not invert"
+        raise ParameterError(f"{POLARITY} is {str(polarity).lower()}, but {stage_count} stages {turns} the signal")
+
+
 def load(path):
     """Read and check a sizes file; every problem is a SizingError that names the file."""
     sizing = read_sizing(path)
     try:
         check_stages(sizing.stages, sizing.l, sizing.finger_max)
+        check_polarity(sizing.inverting, len(sizing.stages))
     except ParameterError as error:
         raise SizingError(f"{path}: {error}") from None
     return sizing

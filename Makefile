@@ -36,7 +36,7 @@ ifeq ($(FINGER_MAX_UM),)
 $(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
 endif
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/benches/driver/edges.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -82,6 +82,10 @@ build/gds/chargepump.gds: $(VENV)/ready $(SOURCES)
 # benches/driver/prbs.sp is committed too, and signoff compares it with this one
 build/benches/driver/prbs.sp: $(VENV)/ready src/shunt_tiles/driver/prbs.py
 	$(PY) -m shunt_tiles.driver.prbs $@
+
+# benches/driver/edges.sp is committed too; its delays pair the input and output edges as the sizes file's polarity says
+build/benches/driver/edges.sp: build/driver/sizing.json $(VENV)/ready src/shunt_tiles/driver/edges.py src/shunt_tiles/sizes.py
+	$(PY) -m shunt_tiles.driver.edges $< $@
 
 # views/driver.lef and views/driver.sym are committed too; signoff compares the LEF and a test the symbol
 build/views/driver.lef: build/gds/driver.gds $(VENV)/ready $(SOURCES)

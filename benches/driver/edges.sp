@@ -1,4 +1,5 @@
 * edges: driver into 300 fF, 1 Gb/s square wave through a stated thick-oxide source inverter
+* Generated from the sizes file by `python -m shunt_tiles.driver.edges SIZES benches/driver/edges.sp`; edit the generator, not this file.
 
 * supplies, each stage of the bench on its own source
 vdd vdd 0 {vdd}

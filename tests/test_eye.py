@@ -33,6 +33,7 @@ PRBS_FROM = WINDOWS["prbs_from_ps"]
 ISOLATED_ONES = [index for index in range(1, 126) if PATTERN[index - 1 : index + 2] == [0, 1, 0]]
 ISOLATED_ZEROS = [index for index in range(1, 126) if PATTERN[index - 1 : index + 2] == [1, 0, 1]]
 LINE = re.compile(r"^(\w+) = (\S+)$")
+STAGE = {"nf_n": 1, "wn_um": 1.0, "nf_p": 1, "wp_um": 2.0}
 
 
 # synthetic waves
@@ -67,11 +68,11 @@ def rc(time, levels, tau, delay=0.0):
     return levels[index] + (np.array(starts)[index] - levels[index]) * np.exp(-(shifted - index * BIT) / tau)
 
 
-def switch_run(delay=300.0, input_ff=0.0):
+def switch_run(delay=300.0, input_ff=0.0, inverting=False):
     """An ideal switch into 300 fF, drawing C dV/dt from the supply on rising edges only, and a cap on the input."""
     time = grid(delay)
     src, src_slopes = steps(time, np.array(BITS) * VDD)
-    out, out_slopes = steps(time, np.array(BITS) * VDD, delay)
+    out, out_slopes = steps(time, (np.array(BITS) != inverting) * VDD, delay)
     supply = -LOAD * 1e12 * np.clip(out_slopes, 0, None).sum(axis=1)
     drawn = input_ff * 1e-15 * 1e12 * src_slopes.sum(axis=1)
     return {"time": time, "v(src)": src, "v(out)": out, "i(vdd)": supply, "i(vcin)": drawn}
@@ -91,18 +92,25 @@ def write_windows(folder, **changes):
     return path
 
 
-def write_sizes(folder, **parts):
+def sizes_content(inverting=False, stage_count=None, **parts):
     analytic = {"load_ff": 300.0, "wire_ff": 0.0, "drain_ff": 0.0, "gate_ff": 0.0, **parts}
+    count = stage_count or (5 if inverting else 6)
+    return {"l_um": 0.5, "finger_max_um": 5.0, "inverting": inverting, "stages": [STAGE] * count,
+            "search": {"analytic": analytic}}
+
+
+def write_sizes(folder, inverting=False, **parts):
     path = Path(folder) / "sizing.json"
-    path.write_text(json.dumps({"search": {"analytic": analytic}}))
+    path.write_text(json.dumps(sizes_content(inverting, **parts)))
     return path
 
 
-def run_figures(folder, columns, vdd=VDD, windows=None, **parts):
+def run_figures(folder, columns, vdd=VDD, windows=None, inverting=False, **parts):
     write_wave(folder, columns)
     write_windows(folder, **(windows or {}))
     wave = eye.read_wave(Path(folder) / eye.WAVE)
-    return eye.figures(wave, eye.read_windows(Path(folder) / eye.WINDOWS), vdd, write_sizes(folder, **parts))
+    sizes = write_sizes(folder, inverting, **parts)
+    return eye.figures(wave, eye.read_windows(Path(folder) / eye.WINDOWS), vdd, sizes)
 
 
 # energy
@@ -251,6 +259,129 @@ def test_eye_needs_ones_and_zeros():
     time = np.array([0.0, 100000.0])
     with pytest.raises(eye.EyeError, match="ones and zeros"):
         eye.eye(time, np.zeros(2), np.ones(127, dtype=bool), VDD, PRBS_FROM, BIT, 4)
+
+
+# polarity
+
+def rc_run(tau, inverting=False):
+    """An RC output of a known eye, following the input or turned round, with the supply charging its rises."""
+    time = grid()
+    src, _ = steps(time, np.array(BITS) * VDD)
+    out = rc(time, (np.array(BITS) != inverting) * VDD, tau)
+    supply = -LOAD * 1e12 * np.clip(np.gradient(out, time), 0, None)
+    return {"time": time, "v(src)": src, "v(out)": out, "i(vdd)": supply, "i(vcin)": np.zeros_like(time)}
+
+
+def test_inverted_rc_eye_matches_the_plain_one(tmp_path):
+    tau = BIT / 4
+    plain = run_figures(tmp_path, rc_run(tau))
+    inverted = run_figures(tmp_path, rc_run(tau, inverting=True), inverting=True)
+    hand = 100 * (1 - 2 * math.exp(-BIT / tau))
+    assert plain["eye_height_pct"] == pytest.approx(hand, abs=1e-4)
+    assert inverted["eye_height_pct"] == pytest.approx(plain["eye_height_pct"], abs=1e-6)
+    assert (inverted["eye_latency_bits"], inverted["eye_phase_ps"]) == (plain["eye_latency_bits"], plain["eye_phase_ps"])
+
+
+def test_inverted_switch_reads_as_the_plain_one(tmp_path):
+    plain = run_figures(tmp_path, switch_run())
+    inverted = run_figures(tmp_path, switch_run(inverting=True), inverting=True)
+    assert inverted["eye_height_pct"] == pytest.approx(100, abs=1e-3)
+    assert inverted["chain_delay_bits"] == pytest.approx(plain["chain_delay_bits"], abs=1e-6)
+    assert inverted["chain_delay_bits"] == pytest.approx(300 / BIT, abs=1e-6)
+
+
+@pytest.mark.parametrize("wave_inverts, message", [
+    (True, "v\\(out\\) is the inverse of v\\(src\\), but .*sizing.json says the chain does not invert"),
+    (False, "v\\(out\\) follows v\\(src\\), but .*sizing.json says the chain inverts"),
+])
+def test_polarity_that_disagrees_with_the_sizes_fails(tmp_path, wave_inverts, message):
+    with pytest.raises(eye.EyeError, match=message):
+        run_figures(tmp_path, switch_run(inverting=wave_inverts), inverting=not wave_inverts)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda content: content.pop("inverting"), "has no inverting"),
+    (lambda content: content.update(inverting="yes"), "inverting must be true or false"),
+    (lambda content: content.update(inverting=True), "inverting is true, but 6 stages do not invert"),
+    (lambda content: content["stages"].pop(), "inverting is false, but 5 stages invert"),
+])
+def test_sizes_without_a_sound_polarity_fail(tmp_path, change, message):
+    write_wave(tmp_path, switch_run())
+    write_windows(tmp_path)
+    content = sizes_content()
+    change(content)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(content))
+    with pytest.raises(eye.EyeError, match=message):
+        eye.figures(eye.read_wave(tmp_path / eye.WAVE), eye.read_windows(tmp_path / eye.WINDOWS), VDD, path)
+
+
+def test_expected_data_follow_the_polarity():
+    bits = np.array([True, False, False, True])
+    assert eye.expected(bits, False).tolist() == bits.tolist()
+    assert eye.expected(bits, True).tolist() == (~bits).tolist()
+
+
+# latency
+
+def skewed_run(rise_delay, fall_delay):
+    """An ideal switch whose output rises rise_delay and falls fall_delay after the input."""
+    time = grid(rise_delay, fall_delay)
+    src, _ = steps(time, np.array(BITS) * VDD)
+    levels = np.array(BITS, dtype=float) * VDD
+    jumps = np.diff(levels)
+    rises = np.concatenate(([levels[0]], levels[0] + np.cumsum(np.clip(jumps, 0, None))))
+    falls = np.concatenate(([0.0], np.cumsum(np.clip(jumps, None, 0))))
+    out = steps(time, rises, rise_delay)[0] + steps(time, falls, fall_delay)[0]
+    supply = -LOAD * 1e12 * np.clip(np.gradient(out, time), 0, None)
+    return {"time": time, "v(src)": src, "v(out)": out, "i(vdd)": supply, "i(vcin)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("bits, flagged", [(3.5, True), (2.4, False)])
+def test_delay_near_the_end_of_the_window_is_flagged(tmp_path, bits, flagged):
+    results = run_figures(tmp_path, switch_run(delay=bits * BIT))
+    assert results["chain_delay_bits"] == pytest.approx(bits, abs=1e-6)
+    assert results["eye_height_pct"] == pytest.approx(100, abs=1e-3)
+    note = eye.latency_note(results["chain_delay_bits"], WINDOWS["max_latency_bits"])
+    assert (note is not None) == flagged
+    if flagged:
+        assert "3.50 bits" in note and "4-bit" in note
+
+
+@pytest.mark.parametrize("bits, flagged", [(3.0, False), (3.001, True)])
+def test_flag_either_side_of_one_bit_from_the_end(bits, flagged):
+    assert (eye.latency_note(bits, 4) is not None) == flagged
+
+
+@pytest.mark.parametrize("rise_bits, fall_bits", [(3.2, 2.8), (2.8, 3.2)])
+def test_slower_edge_sets_the_delay_in_either_order(tmp_path, rise_bits, fall_bits):
+    results = run_figures(tmp_path, skewed_run(rise_bits * BIT, fall_bits * BIT))
+    assert results["chain_delay_bits"] == pytest.approx(3.2, abs=1e-6)
+    assert eye.latency_note(results["chain_delay_bits"], 4) is not None
+
+
+def test_output_that_never_switches_fails(tmp_path):
+    columns = switch_run()
+    columns["v(out)"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(eye.EyeError, match="can not be paired edge for edge"):
+        run_figures(tmp_path, columns)
+
+
+@pytest.mark.parametrize("bits, notes", [(3.5, 1), (2.4, 0)])
+def test_main_prints_the_flag_as_no_figure(tmp_path, monkeypatch, capsys, bits, notes):
+    write_wave(tmp_path, switch_run(delay=bits * BIT))
+    write_windows(tmp_path)
+    sizes = write_sizes(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert eye.main(sizes) == 0
+    lines = capsys.readouterr().out.splitlines()
+    others = [line for line in lines if not LINE.match(line)]
+    assert len(others) == notes
+    assert all(line.startswith("latency: ") and "=" not in line for line in others)
+    printed = dict(LINE.match(line).groups() for line in lines if LINE.match(line))
+    assert float(printed["chain_delay_bits"]) == pytest.approx(bits, abs=1e-5)
+    assert "eye_latency_bits" in printed
 
 
 # windows

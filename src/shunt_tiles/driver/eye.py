@@ -8,6 +8,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from shunt_tiles import sizes as sizes_file
 from shunt_tiles.post import report
 from shunt_tiles.driver.prbs import PRBS_BITS, prbs7
 
@@ -166,6 +167,11 @@ def is_prbs7_period(bits):
     return len(bits) == PRBS_BITS and "".join(str(int(value)) for value in bits) in pattern + pattern
 
 
+def expected(bits, inverting):
+    """The data that the output must carry: the input's, or their complement for an inverting chain."""
+    return np.asarray(bits, dtype=bool) != bool(inverting)
+
+
 def eye(time, out, bits, vdd, start, bit, max_latency, step=PHASE_STEP_PS):
     """Best eye height in % of vdd over whole-bit latencies and a phase grid, with its latency and phase."""
     bits = np.asarray(bits, dtype=bool)
@@ -178,6 +184,54 @@ def eye(time, out, bits, vdd, start, bit, max_latency, step=PHASE_STEP_PS):
     heights = samples[..., bits].min(axis=-1) - samples[..., ~bits].max(axis=-1)
     latency, phase = np.unravel_index(np.argmax(heights), heights.shape)
     return heights[latency, phase] / vdd * 100, int(latency), float(phases[phase])
+
+
+def crossings(time, values, level):
+    """Times at which values cross level, interpolated, and whether each crossing is a rise."""
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    before, after = values[index], values[index + 1]
+    times = time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+    return times, above[index + 1]
+
+
+def chain_delays(wave, inverting, vdd, start, stop):
+    """Delay in ps from each crossing of VDD/2 on the input between start and stop to the output's crossing.
+
+    The crossings are paired in order from the start of the run, where both nets sit at their
+    DC levels, because a chain slower than a bit has several edges in flight at once.
+    """
+    path = wave.path
+    src_times, src_rising = crossings(wave.time, wave.src, vdd / 2)
+    out_times, out_rising = crossings(wave.time, wave.out, vdd / 2)
+    inside = np.flatnonzero((src_times >= start) & (src_times < stop))
+    if not inside.size:
+        raise EyeError(f"{path}: v(src) does not cross VDD/2 between {start:g} and {stop:g} ps")
+    if out_times.size <= inside[-1]:
+        raise EyeError(
+            f"{path}: v(out) crosses VDD/2 {out_times.size} times, fewer than the {inside[-1] + 1} crossings "
+            f"of v(src) up to {stop:g} ps, so the delay can not be paired edge for edge"
+        )
+    wrong = np.flatnonzero(out_rising[inside] != (src_rising[inside] != bool(inverting)))
+    if wrong.size:
+        at = src_times[inside[wrong[0]]]
+        raise EyeError(f"{path}: v(out) does not follow v(src) edge for edge; the edge of v(src) at {at:g} ps "
+                       "meets an output edge of the wrong sense")
+    delays = out_times[inside] - src_times[inside]
+    if (delays <= 0).any():
+        raise EyeError(f"{path}: an output edge comes before the input edge it is paired with")
+    return delays
+
+
+def latency_note(delay_bits, max_latency):
+    """A line for a chain whose delay leaves less than one bit of the latency window, else None.
+
+    It must not read as a figure (name = number) in the post script's output.
+    """
+    if delay_bits <= max_latency - 1:
+        return None
+    return (f"latency: the chain's delay of {delay_bits:.2f} bits comes within one bit of the end of "
+            f"the {max_latency}-bit latency window")
 
 
 def integral(time, values, start, stop):
@@ -225,6 +279,14 @@ def analytic_energy(vdd, path=SIZES):
     return total * 1e-3 * vdd**2 / 4
 
 
+def polarity(path=SIZES):
+    """Whether the sizes file says the chain inverts."""
+    try:
+        return sizes_file.load(path).inverting
+    except sizes_file.SizingError as error:
+        raise EyeError(str(error)) from None
+
+
 def energies(wave, bits, vdd, start, bit):
     """Supply and input energy per bit in pJ over the window of len(bits) bits from start."""
     count = len(bits)
@@ -266,7 +328,21 @@ def figures(wave, windows, vdd, sizes=SIZES):
         reads = "".join(str(int(value)) for value in periodic)
         raise EyeError(f"{path}: v(src) over the periodic window is not 1010, it reads {reads}")
 
-    height, latency, phase = eye(wave.time, wave.out, prbs, vdd, windows.prbs_from, bit, windows.max_latency)
+    # polarity
+    inverting = polarity(sizes)
+    height, latency, phase = eye(wave.time, wave.out, expected(prbs, inverting), vdd, windows.prbs_from, bit,
+                                 windows.max_latency)
+    if height < 0:
+        other, _, _ = eye(wave.time, wave.out, expected(prbs, not inverting), vdd, windows.prbs_from, bit,
+                          windows.max_latency)
+        if other > 0:
+            found, said = ("follows", "inverts") if inverting else ("is the inverse of", "does not invert")
+            raise EyeError(
+                f"{path}: v(out) {found} v(src), but {sizes} says the chain {said} "
+                f"(the eye is {other:.1f} % taken the other way and {height:.1f} % as the sizes file says)"
+            )
+
+    delay = chain_delays(wave, inverting, vdd, windows.prbs_from, windows.prbs_to).max() / bit
     supply, drawn = energies(wave, prbs, vdd, windows.prbs_from, bit)
     periodic_supply, periodic_drawn = energies(wave, periodic, vdd, windows.periodic_from, bit)
     energy = supply + drawn
@@ -286,6 +362,7 @@ def figures(wave, windows, vdd, sizes=SIZES):
         "eye_height_pct": height,
         "eye_latency_bits": latency,
         "eye_phase_ps": phase,
+        "chain_delay_bits": delay,
         "energy_pj_bit": energy,
         "supply_energy_pj_bit": supply,
         "input_energy_pj_bit": drawn,
@@ -300,8 +377,18 @@ def figures(wave, windows, vdd, sizes=SIZES):
 
 
 def main(sizes=SIZES):
-    return report("shunt_tiles.driver.eye", EyeError,
-                  lambda folder, vdd: figures(read_wave(folder / WAVE), read_windows(folder / WINDOWS), vdd, sizes))
+    notes = []
+
+    def figures_of(folder, vdd):
+        windows = read_windows(folder / WINDOWS)
+        results = figures(read_wave(folder / WAVE), windows, vdd, sizes)
+        notes.append(latency_note(results["chain_delay_bits"], windows.max_latency))
+        return results
+
+    status = report("shunt_tiles.driver.eye", EyeError, figures_of)
+    for note in filter(None, notes):
+        print(note)
+    return status
 
 
 if __name__ == "__main__":

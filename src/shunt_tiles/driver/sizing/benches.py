@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from shunt_tiles import spice
-from shunt_tiles.driver import eye, prbs
+from shunt_tiles import sizes, spice
+from shunt_tiles.driver import edges, eye, prbs
 from shunt_tiles.driver.prbs import BIT_PS, PRBS_BITS, WARMUP_BITS, prbs7, pwl_points
 from shunt_tiles.driver.sizing import parasitics
 from shunt_tiles.driver.sizing.chain import chain_lines
@@ -19,14 +19,13 @@ ENERGY_CORNER = "tt"
 ENERGY_TEMP_C = 27
 ENERGY_VDD = 3.63
 
-# input levels for the edge bench, one entry per 500 ps bit
+# input levels for the edge bench, one entry per 500 ps bit, with a lone high and a lone low bit
 EDGE_BITS = [0] + [1] * 4 + [0] * 4 + [1] + [0] * 4 + [1] * 4 + [0] + [1] * 4
 HIGH_PULSE_BIT = 9
 LOW_PULSE_BIT = 18
 MAX_STEP_PS = 10
 PRBS_WAVE = "prbs_wave.txt"
 
-SIGNOFF_EDGES = spice.REPO_ROOT / "benches" / "driver" / "edges.sp"
 SIGNOFF_FIGURES = ("t_rise_ps", "t_fall_ps", "c_in_ff")
 DUT_PORTS = ["in", "out", "vdd", "vss", "driver"]
 
@@ -40,8 +39,19 @@ def ps(bit):
     return f"{bit * BIT_PS:g}p"
 
 
+def pulse_bits(chain):
+    """The input bits that give the output its lone high and its lone low bit."""
+    if sizes.inverting(len(chain)):
+        return LOW_PULSE_BIT, HIGH_PULSE_BIT
+    return HIGH_PULSE_BIT, LOW_PULSE_BIT
+
+
 def edge_body(chains, vdd=EDGE_VDD, wiring=parasitics.LAYOUT):
-    """Edge bench body for a list of chains; each chain has its own input ammeter."""
+    """Edge bench body for a list of chains; each chain has its own input ammeter.
+
+    The output's first rise and fall come after runs of four bits whatever the polarity, and
+    the pulses are taken where the output has its lone bits.
+    """
     low, high = 0.1 * vdd, 0.9 * vdd
     lines = [f"vdd vdd 0 {vdd}", f"vin in 0 {pwl(EDGE_BITS, vdd)}"]
     measures = []
@@ -68,8 +78,9 @@ def edge_body(chains, vdd=EDGE_VDD, wiring=parasitics.LAYOUT):
             measures += [f"tr_{node}", f"tf_{node}"]
 
         # input charge and single-bit pulses
-        high_window = f"from={ps(HIGH_PULSE_BIT)} to={ps(HIGH_PULSE_BIT + 5)}"
-        low_window = f"from={ps(LOW_PULSE_BIT)} to={ps(LOW_PULSE_BIT + 5)}"
+        high_bit, low_bit = pulse_bits(chain)
+        high_window = f"from={ps(high_bit)} to={ps(high_bit + 5)}"
+        low_window = f"from={ps(low_bit)} to={ps(low_bit + 5)}"
         lines += [
             f".meas tran qin_{tag} integ i(vin_{tag}) from={ps(0.5)} to={ps(4.5)}",
             f".meas tran peak_{tag} max {out} {high_window}",
@@ -163,8 +174,11 @@ def read_columns(path):
     return columns
 
 
-def prbs_figures(columns, count, vdd, stage_counts=None):
-    """Per chain: eye in % of vdd, energy per bit with the input's part, C_in, and with probes each stage's well share."""
+def prbs_figures(columns, stage_counts, vdd, probes=False):
+    """Per chain: eye in % of vdd, energy per bit with the input's part, C_in, and with probes each stage's well share.
+
+    The stage count of each chain sets its polarity, and so the data that its output must carry.
+    """
     window = prbs.windows()
     bit, start, stop = window["bit_ps"], window["prbs_from_ps"], window["prbs_to_ps"]
     time = columns["time"]
@@ -175,9 +189,10 @@ def prbs_figures(columns, count, vdd, stage_counts=None):
     if not eye.is_prbs7_period(bits):
         raise spice.SpiceError("the stimulus does not carry one PRBS7 period over the window")
     results = []
-    for index in range(count):
+    for index, count in enumerate(stage_counts):
         tag = f"c{index}"
-        height, _, _ = eye.eye(time, columns[f"v(out_{tag})"], bits, vdd, start, bit, window["max_latency_bits"])
+        data = eye.expected(bits, sizes.inverting(count))
+        height, _, _ = eye.eye(time, columns[f"v(out_{tag})"], data, vdd, start, bit, window["max_latency_bits"])
         supply = eye.supply_charge(time, columns[f"i(vdd_{tag})"], start, stop)
         drawn = eye.input_charge(time, columns[f"i(vcin_{tag})"], bits, start, bit)
         rises = int(np.count_nonzero(np.diff(np.concatenate(([0], bits.astype(int)))) == 1))
@@ -186,9 +201,9 @@ def prbs_figures(columns, count, vdd, stage_counts=None):
             "energy_pj_bit": float((supply + drawn) * vdd / PRBS_BITS),
             "c_in_ff": float(drawn / rises / vdd * 1e3),
         }
-        if stage_counts:
+        if probes:
             shares = []
-            for stage in range(1, stage_counts[index] + 1):
+            for stage in range(1, count + 1):
                 source = eye.integral(time, columns[f"i(v{tag}_s{stage})"], start, stop)
                 well = abs(eye.integral(time, columns[f"i(v{tag}_b{stage})"], start, stop))
                 shares.append(float(well / (source + well)))
@@ -201,20 +216,25 @@ def run_prbs(chains, folder, corner, temp, vdd, extra=None, probes=False, wiring
     body, control = prbs_body(chains, vdd, extra, probes, wiring)
     deck = spice.compose(f"prbs7 {corner} {temp} C {vdd} V", corner, body, temp=temp, control=control)
     spice.run(deck, folder)
-    counts = [len(chain) for chain in chains] if probes else None
-    return prbs_figures(read_columns(Path(folder) / PRBS_WAVE), len(chains), vdd, counts)
+    return prbs_figures(read_columns(Path(folder) / PRBS_WAVE), [len(chain) for chain in chains], vdd, probes)
 
 
-def signoff_edges_body(chain, vdd=EDGE_VDD, deck=SIGNOFF_EDGES):
+def signoff_edges_body(chain, vdd=EDGE_VDD, deck=None):
     """Signoff's edges deck with vdd set and the model chain as its subcircuit driver.
 
     The deck feeds the driver through its own source inverter and loads it itself, so the
-    model's figures compare with the extracted netlist's in the same deck.
+    model's figures compare with the extracted netlist's in the same deck. Unless a deck file
+    is given, the deck is the one generated for the chain's polarity.
     """
-    path = Path(deck)
-    if not path.is_file():
-        raise spice.SpiceError(f"{path} does not exist, and the comparison runs signoff's own deck")
-    lines = [line for line in path.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    if deck is None:
+        text = edges.deck(sizes.inverting(len(chain)))
+        path = "the generated edges deck"
+    else:
+        path = Path(deck)
+        if not path.is_file():
+            raise spice.SpiceError(f"{path} does not exist, and the comparison runs signoff's own deck")
+        text = path.read_text()
+    lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
     if not any(line.split()[1:] == DUT_PORTS for line in lines if line.lower().startswith("x")):
         raise spice.SpiceError(f"{path} has no instance of driver on {' '.join(DUT_PORTS[:-1])}")
     devices, _ = chain_lines("dut", chain, "in", "out", "vdd", "vss", load_ff=0)
@@ -222,7 +242,7 @@ def signoff_edges_body(chain, vdd=EDGE_VDD, deck=SIGNOFF_EDGES):
     return "\n".join([f".param vdd={vdd}", *subckt, *lines])
 
 
-def run_signoff_edges(chain, folder, vdd=EDGE_VDD, deck=SIGNOFF_EDGES):
+def run_signoff_edges(chain, folder, vdd=EDGE_VDD, deck=None):
     body = signoff_edges_body(chain, vdd, deck)
     title = f"signoff edges on the model chain, {EDGE_CORNER} {EDGE_TEMP_C} C {vdd} V"
     composed = spice.compose(title, EDGE_CORNER, body, temp=EDGE_TEMP_C)

@@ -91,8 +91,8 @@ build/benches/driver/edges.sp: build/driver/sizing.json $(VENV)/ready src/shunt_
 build/views/driver.lef: build/gds/driver.gds $(VENV)/ready $(SOURCES)
 	$(PY) -m shunt_tiles.driver.views.lef $< $@
 
-build/views/driver.sym: $(HDL21_VENV)/ready $(SOURCES)
-	$(HDL21_VENV)/bin/python -m shunt_tiles.driver.views.symbol $@
+build/views/driver.sym: build/driver/sizing.json $(HDL21_VENV)/ready $(SOURCES)
+	$(HDL21_VENV)/bin/python -m shunt_tiles.driver.views.symbol --sizing $< $@
 
 # views/driver.va is written by python -m shunt_tiles.driver.views.characterise from the extracted driver;
 # openvaf builds for the host's own CPU unless told otherwise

@@ -1,12 +1,17 @@
 """Tests of the driver's Verilog-A view against its extracted netlist, and of its characterisation."""
 
 import math
+from pathlib import Path
 
 import pytest
 
+from shunt_tiles import sizes
 from shunt_tiles.driver.views import ViewError, characterise
 from shunt_tiles.driver.views.characterise import FIGURES, HEAVY_LOAD_FF, LOAD_FF
+from test_edges import FIVE_STAGES, schematic
 
+ROOT = Path(__file__).resolve().parents[1]
+INVERTING = sizes.load(ROOT / "src" / "shunt_tiles" / "driver" / "sizing.json").inverting
 LIMIT = 0.10
 HALF_LOAD_FF = 150.0
 HALF_LOAD_LIMIT = 0.25
@@ -19,7 +24,8 @@ def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     netlist = characterise.extract(to=folder / "netlist", logs=folder / "logs")
     driver = characterise.read_driver(netlist)
-    return {load: characterise.run_edges(driver, folder / f"edges_{load:g}f", load) for load in (LOAD_FF, HALF_LOAD_FF)}
+    return {load: characterise.run_edges(driver, folder / f"edges_{load:g}f", load, INVERTING)
+            for load in (LOAD_FF, HALF_LOAD_FF)}
 
 
 def test_model_matches_the_extraction_into_the_segment(extracted, tmp_path):
@@ -98,11 +104,19 @@ def test_garbled_extraction_fails(tmp_path, text, message):
 
 
 def test_bench_takes_the_driver_and_the_load():
-    body = characterise.edges_body([".subckt driver in out vdd vss", ".ends driver"], HALF_LOAD_FF)
+    body = characterise.edges_body([".subckt driver in out vdd vss", ".ends driver"], HALF_LOAD_FF, False)
     lines = body.splitlines()
     assert lines[:3] == [".param vdd=3.3", ".subckt driver in out vdd vss", ".ends driver"]
     assert "cload out 0 150f" in lines and "cload out 0 300f" not in lines
     assert "xdut in out vdd vss driver" in lines and ".end" not in lines
+    assert lines[-2:] == [".meas tran in_level find v(in) at=500p", ".meas tran out_level find v(out) at=500p"]
+
+
+@pytest.mark.parametrize("inverting, trigger", [(False, "rise=2"), (True, "fall=2")])
+def test_bench_pairs_the_edges_for_the_polarity(inverting, trigger):
+    lines = characterise.edges_body([], LOAD_FF, inverting).splitlines()
+    (delay,) = [line for line in lines if line.startswith(".meas tran delay_rise_s")]
+    assert delay.split(" targ ")[0].endswith(trigger)
 
 
 @pytest.mark.parametrize("deck, message", [
@@ -114,12 +128,12 @@ def test_bench_without_driver_or_load_fails(tmp_path, deck, message):
     path = tmp_path / "edges.sp"
     path.write_text(deck)
     with pytest.raises(ViewError, match=message):
-        characterise.edges_body([], LOAD_FF, deck=path)
+        characterise.edges_body([], LOAD_FF, False, deck=path)
 
 
 # figures from two loads
 
-def runs(resistance, own, delay, c_in_ff=10.0, loads=(LOAD_FF, HEAVY_LOAD_FF)):
+def runs(resistance, own, delay, c_in_ff=10.0, loads=(LOAD_FF, HEAVY_LOAD_FF), inverting=False):
     """Measures of a driver that is exactly the model, into each load."""
     result = []
     for load in loads:
@@ -127,13 +141,14 @@ def runs(resistance, own, delay, c_in_ff=10.0, loads=(LOAD_FF, HEAVY_LOAD_FF)):
         edge = math.log(9) * resistance * total
         result.append({"delay_rise_s": delay + math.log(2) * resistance * total,
                        "delay_fall_s": delay + math.log(2) * resistance * total + 5e-12,
-                       "rise_s": edge, "fall_s": edge * 1.1, "c_in_ff": c_in_ff})
+                       "rise_s": edge, "fall_s": edge * 1.1, "c_in_ff": c_in_ff,
+                       "in_level": 3.3, "out_level": 0.0 if inverting else 3.3})
     return result
 
 
 def test_parameters_from_two_loads():
     nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12)
-    parameters = characterise.parameters_from(nominal, heavy)
+    parameters = characterise.parameters_from(nominal, heavy, False)
     assert parameters["r_rise"] == pytest.approx(100.0)
     assert parameters["r_fall"] == pytest.approx(110.0)
     assert parameters["c_out"] == pytest.approx(50e-15)
@@ -144,23 +159,23 @@ def test_parameters_from_two_loads():
 
 def test_delay_just_over_the_output_slope_is_taken():
     nominal, heavy = runs(resistance=100.0, own=50e-15, delay=1e-13)
-    assert characterise.parameters_from(nominal, heavy)["td_rise"] == pytest.approx(nominal["delay_rise_s"])
+    assert characterise.parameters_from(nominal, heavy, False)["td_rise"] == pytest.approx(nominal["delay_rise_s"])
     nominal, heavy = runs(resistance=100.0, own=50e-15, delay=-1e-13)
     with pytest.raises(ViewError, match="rise delay .* is no more than"):
-        characterise.parameters_from(nominal, heavy)
+        characterise.parameters_from(nominal, heavy, False)
 
 
 def test_transitions_that_do_not_grow_fail():
     nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12)
     heavy.update(rise_s=nominal["rise_s"], fall_s=nominal["fall_s"])
     with pytest.raises(ViewError, match="transitions do not grow"):
-        characterise.parameters_from(nominal, heavy)
+        characterise.parameters_from(nominal, heavy, False)
 
 
 def test_transition_under_zero_at_no_load_fails():
     nominal, heavy = runs(resistance=100.0, own=-10e-15, delay=600e-12)
     with pytest.raises(ViewError, match="transitions would reach zero at a load of 10 fF"):
-        characterise.parameters_from(nominal, heavy)
+        characterise.parameters_from(nominal, heavy, False)
 
 
 @pytest.mark.parametrize("name, value, message", [
@@ -175,13 +190,81 @@ def test_missing_or_garbled_measure_fails(name, value, message):
     else:
         heavy[name] = value
     with pytest.raises(ViewError, match=f"into 600 fF .*{message}"):
-        characterise.parameters_from(nominal, heavy)
+        characterise.parameters_from(nominal, heavy, False)
 
 
 def test_second_load_under_the_first_fails():
     nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12)
     with pytest.raises(ViewError, match="second load"):
-        characterise.parameters_from(nominal, heavy, load_ff=600.0, heavy_ff=300.0)
+        characterise.parameters_from(nominal, heavy, False, load_ff=600.0, heavy_ff=300.0)
+
+
+# polarity
+
+def test_inverting_driver_gives_an_inverting_model():
+    nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12, inverting=True)
+    parameters = characterise.parameters_from(nominal, heavy, True)
+    assert parameters["inverting"] == 1
+    assert parameters["td_rise"] == pytest.approx(nominal["delay_rise_s"])
+    assert characterise.parameters_from(*runs(100.0, 50e-15, 600e-12), False)["inverting"] == 0
+
+
+@pytest.mark.parametrize("driver_inverts, message", [
+    (True, "called non-inverting, but in the run into 300 fF its output is the complement of its input"),
+    (False, "called inverting, but in the run into 300 fF its output follows its input"),
+])
+def test_polarity_that_disagrees_with_the_waveform_fails(driver_inverts, message):
+    nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12, inverting=driver_inverts)
+    with pytest.raises(ViewError, match=message):
+        characterise.parameters_from(nominal, heavy, not driver_inverts)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("out_level", 1.65, "out_level = 1.65 V before the first edge, between the rails"),
+    ("in_level", 0.34, "in_level = 0.34 V before the first edge, between the rails"),
+    ("out_level", None, "has no out_level"),
+])
+def test_level_between_the_rails_or_missing_fails(name, value, message):
+    nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12)
+    if value is None:
+        del nominal[name]
+    else:
+        nominal[name] = value
+    with pytest.raises(ViewError, match=message):
+        characterise.parameters_from(nominal, heavy, False)
+
+
+@pytest.fixture(scope="module")
+def five_stages(tmp_path_factory):
+    """The five-stage case's schematic netlist, every subcircuit of it."""
+    return schematic(FIVE_STAGES, tmp_path_factory.mktemp("five_stages")).splitlines()
+
+
+def test_inverting_chain_is_characterised(five_stages, tmp_path):
+    nominal, heavy = (characterise.run_edges(five_stages, tmp_path / f"{load:g}f", load, True, title="five stages")
+                      for load in (LOAD_FF, HEAVY_LOAD_FF))
+    parameters = characterise.parameters_from(nominal, heavy, True)
+    print(f"\nfive stages, schematic: {parameters}")
+    assert parameters["inverting"] == 1
+    assert 0 < parameters["td_rise"] < 1e-9 and 0 < parameters["td_fall"] < 1e-9
+
+
+def test_inverting_chain_called_non_inverting_is_refused(five_stages, tmp_path):
+    nominal, heavy = (characterise.run_edges(five_stages, tmp_path / f"{load:g}f", load, False, title="five stages")
+                      for load in (LOAD_FF, HEAVY_LOAD_FF))
+    with pytest.raises(ViewError, match="called non-inverting, but .* its output is the complement of its input"):
+        characterise.parameters_from(nominal, heavy, False)
+
+
+def test_model_turned_round_matches_itself(tmp_path):
+    parameters = characterise.read_parameters()
+    plain = characterise.run_model(tmp_path / "plain", LOAD_FF, parameters=dict(parameters, inverting=0))
+    turned = characterise.run_model(tmp_path / "turned", LOAD_FF, parameters=dict(parameters, inverting=1))
+    report = characterise.table(turned, plain)
+    print(f"\nthe model with inverting = 1 against 0, each in its own deck\n{report}")
+    assert characterise.polarity(plain, LOAD_FF) is False
+    assert characterise.polarity(turned, LOAD_FF) is True
+    assert characterise.outside(turned, plain, 0.01) == [], report
 
 
 # the model file
@@ -190,7 +273,7 @@ def test_model_text_round_trip(tmp_path):
     netlist = tmp_path / "driver.spice"
     netlist.write_text("* driver\n")
     nominal, heavy = runs(resistance=100.0, own=50e-15, delay=600e-12)
-    parameters = characterise.parameters_from(nominal, heavy)
+    parameters = characterise.parameters_from(nominal, heavy, False)
     path = tmp_path / "driver.va"
     path.write_text(characterise.model_text(parameters, netlist))
     assert path.read_text().startswith("// Generated by python -m shunt_tiles.driver.views.characterise")
@@ -204,6 +287,10 @@ def test_committed_model_says_where_it_came_from():
     assert lines[1].startswith("// Figures from the extracted driver") and "sha256" in lines[1]
     assert lines[2].startswith("// in benches/driver/edges.sp at tt, 27 C, 3.3 V into 300 fF")
     assert set(characterise.read_parameters()) >= set(characterise.PARAMETERS)
+
+
+def test_committed_model_has_the_polarity_of_the_sizes_file():
+    assert characterise.read_parameters()["inverting"] == int(INVERTING)
 
 
 def test_model_without_a_parameter_fails(tmp_path):

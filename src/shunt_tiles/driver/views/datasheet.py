@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from shunt_tiles import sizes
 from shunt_tiles.driver import eye, prbs
 from shunt_tiles.driver.sizing.report import table
 
@@ -28,6 +29,7 @@ PORTS = (
     ("vdd", "supply", "3.3 V +-10 %"),
     ("vss", "ground", "substrate and source ground"),
 )
+POLARITY = {False: "in phase with ``in``", True: "the complement of ``in``"}
 
 
 class DatasheetError(ValueError):
@@ -69,7 +71,7 @@ def read_pending(path):
     return rows
 
 
-def eye_picture(run, out, vdd=EYE_VDD):
+def eye_picture(run, out, inverting, vdd=EYE_VDD):
     """Every bit of the PRBS7 period overlaid on two bit times at the latency and phase of the best eye."""
     import matplotlib
     matplotlib.use("Agg")
@@ -78,8 +80,8 @@ def eye_picture(run, out, vdd=EYE_VDD):
     wave = eye.read_wave(Path(run) / eye.WAVE)
     windows = eye.read_windows(Path(run) / eye.WINDOWS)
     bits = eye.input_bits(wave.time, wave.src, vdd, windows.prbs_from, windows.bit, prbs.PRBS_BITS)
-    height, latency, phase = eye.eye(wave.time, wave.out, bits, vdd, windows.prbs_from, windows.bit,
-                                     windows.max_latency)
+    height, latency, phase = eye.eye(wave.time, wave.out, eye.expected(bits, inverting), vdd, windows.prbs_from,
+                                     windows.bit, windows.max_latency)
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     span = np.linspace(-windows.bit / 2, 1.5 * windows.bit, 200)
     for index in range(prbs.PRBS_BITS - 1):
@@ -112,7 +114,18 @@ def layout_picture(gds, out, pdk_root):
     view.save_image(str(out), 1200, 500)
 
 
-def render(run, rows, pending, stages, eye_pct):
+def ports(inverting):
+    rows = [list(port) for port in PORTS]
+    for row in rows:
+        if row[0] == "out":
+            row[2] += f", {POLARITY[inverting]}"
+    return rows
+
+
+def render(run, rows, pending, stages, eye_pct, inverting):
+    if inverting != sizes.inverting(len(stages)):
+        raise DatasheetError(f"the chain is called {'inverting' if inverting else 'non-inverting'}, "
+                             f"and {len(stages)} stages {'do not invert' if inverting else 'invert'}")
     where = {row["Row"]: row for row in rows}
     binding = [row for row in rows if "stretch" not in row["Status"]]
     stretch = [row for row in rows if "stretch" in row["Status"]]
@@ -129,6 +142,8 @@ def render(run, rows, pending, stages, eye_pct):
         "``pfet_g5v0d10v5``, L = 0.5 um) that drives a 300 fF lumped modulator segment from one 3.3 V",
         "supply. The stages grow towards the output, each inverter with its own NMOS and PMOS finger",
         "count, and they are sized by logical effort and a short ngspice search (``doc/sizing.rst``).",
+        ("The count is odd, so the chain inverts and ``out`` carries the complement of ``in``." if inverting else
+         "The count is even, so ``out`` follows ``in``."),
         "The NMOS and PMOS fingers of each stage, input first, in um:",
         "",
         f"   {fingers}",
@@ -144,7 +159,7 @@ def render(run, rows, pending, stages, eye_pct):
         "Ports",
         "-----",
         "",
-        *table(["Port", "Direction", "Description"], [list(port) for port in PORTS]),
+        *table(["Port", "Direction", "Description"], ports(inverting)),
         "",
         "Specification",
         "-------------",
@@ -214,10 +229,11 @@ def main(argv=None):
         if not args.sizing.is_file():
             raise DatasheetError(f"{args.sizing} does not exist; make writes it")
         stages = json.loads(args.sizing.read_text())["stages"]
+        inverting = eye.polarity(args.sizing)
         folder = args.out.parent
-        eye_pct = eye_picture(EYE_RUN, folder / "driver_eye.png")
+        eye_pct = eye_picture(EYE_RUN, folder / "driver_eye.png", inverting)
         layout_picture(GDS, folder / "driver_layout.png", os.environ.get("PDK_ROOT", "/opt/pdk"))
-        text = render(args.run, rows, pending, stages, eye_pct)
+        text = render(args.run, rows, pending, stages, eye_pct, inverting)
     except (DatasheetError, eye.EyeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

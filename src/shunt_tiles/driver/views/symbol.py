@@ -1,4 +1,4 @@
-"""Writes views/driver.sym, the driver's xschem symbol, from the ports of its Hdl21 module."""
+"""Writes views/driver.sym, the driver's xschem symbol, from the ports of its Hdl21 module and the polarity in its sizes file."""
 
 import argparse
 import os
@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from shunt_tiles import sizes
 from shunt_tiles.driver.views import CELL, PINS, ViewError, pin
 
 GENERATOR = "python -m shunt_tiles.driver.views.symbol"
@@ -24,6 +25,9 @@ STUBS = {
 NAME_OFFSETS = {"input": (4, -14), "output": (-28, -14), "power": (4, 4), "ground": (4, -16)}
 BODY = ((-40, -40, -40, 40), (-40, -40, 40, 0), (-40, 40, 40, 0))
 PIN_HALF = 2.5
+
+# an inverting chain gets a bubble at the tip, and its output stub starts beyond it
+BUBBLE_RADIUS = 5
 
 # a net label of our own, so that the netlist check needs no xschem library
 LABEL_SYMBOL = f"""v {{{XSCHEM_VERSION}}}
@@ -86,7 +90,7 @@ def check_ports(ports):
 
 
 # Symbol
-def symbol_text(ports):
+def symbol_text(ports, inverting):
     pins = check_ports(ports)
     lines = [
         f"v {{{XSCHEM_VERSION}",
@@ -110,7 +114,12 @@ def symbol_text(ports):
         lines.append(f"L 4 {x0} {y0} {x1} {y1} {{}}")
     for entry in pins:
         (x0, y0), (x1, y1) = STUBS[_role(entry)]
+        if inverting and entry.direction == "output":
+            x1 += 2 * BUBBLE_RADIUS
         lines.append(f"L 4 {x0} {y0} {x1} {y1} {{}}")
+    if inverting:
+        tip_x, tip_y = BODY[1][2:]
+        lines.append(f"A 4 {tip_x + BUBBLE_RADIUS} {tip_y} {BUBBLE_RADIUS} 0 360 {{}}")
 
     # pins, in the port order that @pinlist follows
     for entry in pins:
@@ -222,13 +231,15 @@ def xschem_ports(symbol, folder, timeout=60):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the driver's xschem symbol from its Hdl21 ports.")
+    parser.add_argument("--sizing", type=Path, required=True, help="sizes file, such as build/driver/sizing.json")
     parser.add_argument("out", type=Path, help="symbol file, such as views/driver.sym")
     args = parser.parse_args(argv)
     try:
-        text = symbol_text(hdl21_ports())
+        inverting = sizes.load(args.sizing).inverting
+        text = symbol_text(hdl21_ports(), inverting)
     except ModuleNotFoundError as error:
         parser.exit(1, f"symbol: {error.name} is missing; run this with build/venv-hdl21/bin/python\n")
-    except ViewError as error:
+    except (ViewError, sizes.SizingError) as error:
         parser.exit(1, f"symbol: {error}\n")
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)

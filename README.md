@@ -50,12 +50,12 @@ failed items that are all listed on `signoff/pending`, which CI prints on every 
 
 | Path | Contents |
 |---|---|
-| `src/shunt_tiles/driver/` | the driver: its layout (`layout.py`), the sizing (`sizing/`: calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report), the `prbs` deck generator (`prbs.py`), the eye and energy post script (`eye.py`) and the generators of its views (`views/`) |
+| `src/shunt_tiles/driver/` | the driver: its layout (`layout.py`), the sizing (`sizing/`: calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report), the `edges` and `prbs` deck generators (`edges.py`, `prbs.py`), the eye and energy post script (`eye.py`) and the generators of its views (`views/`) |
 | `src/shunt_tiles/chargepump/` | the charge pump: its schematic netlist and device groups (`schematic.py`), its layout from the tiles, wired on met3 and met4 (`layout.py`), and the post scripts of its benches (`cp_dc.py`, `cp_step.py`, `cp_loop.py`; `doc/chargepump.rst`) |
 | `src/shunt_tiles/tiles/` | `mos`, `inverter`, `mirror`, `pair`, `guard`, `urail` and `via`, drawn with klayout.db |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
 | `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`) and the wiring scaler (`wiring_corner.py`) |
-| `benches/driver/`, `benches/chargepump/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs` |
+| `benches/driver/`, `benches/chargepump/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs`, and `benches/driver/edges.sp` by `python -m shunt_tiles.driver.edges` from the sizes file |
 | `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/driver/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes, the sizing report (`sizing.rst`), the energy attempts (`energy.rst`) and the design review table |
@@ -73,13 +73,27 @@ regenerate it after a change to the sizing or the layout.
 
 | View | Generator | Checked by |
 |---|---|---|
-| `views/driver.sym` (xschem) | `python -m shunt_tiles.driver.views.symbol`, from the Hdl21 port list | `tests/test_symbol.py` netlists a schematic that places it and compares the ports |
+| `views/driver.sym` (xschem) | `python -m shunt_tiles.driver.views.symbol --sizing SIZES`, from the Hdl21 port list and the polarity | `tests/test_symbol.py` netlists a schematic that places it and compares the ports |
 | `views/driver.lef` | `python -m shunt_tiles.driver.views.lef`, from `build/gds/driver.gds` | signoff's lef check, and its rebuilt check against the LEF that `make` writes |
-| `views/driver.va` (Verilog-A, compiled by openvaf) | `python -m shunt_tiles.driver.views.characterise`, from the extracted driver at tt, 27 C, 3.3 V | `tests/test_veriloga.py`, against the extracted driver into 300 and 150 fF |
+| `views/driver.va` (Verilog-A, compiled by openvaf) | `python -m shunt_tiles.driver.views.characterise`, from the extracted driver at tt, 27 C, 3.3 V in the `edges` deck of its polarity | `tests/test_veriloga.py`, against the extracted driver into 300 and 150 fF |
 | `doc/driver.rst` (datasheet) | `python -m shunt_tiles.driver.views.datasheet --run "..."`, from a signoff run | `tests/test_datasheet.py`, on its inputs and the page it writes |
 
 The Verilog-A model is a threshold at VDD/2, a delay and an output resistance to the rail, for
 fast behavioural simulation of the data path. It does not model the supply current.
+
+A chain with an odd stage count inverts, so `out` carries the complement of `in`. The sizes file
+says so in its `inverting` key, and the sizes reader refuses a file without the key or with one
+that disagrees with the stage count. Everything that pairs an input edge with an output edge
+reads it: the generated `edges` deck (each output edge is timed from the input edge of the other
+sense), the eye and energy post script, the search's own edge and PRBS benches, and the
+characteriser. The symbol then gets a bubble on `out`, the datasheet names the polarity in its
+port table, and the Verilog-A model gets `inverting = 1`. The characteriser also reads the levels
+of `in` and `out` before the first edge and refuses a polarity that the waveform contradicts.
+
+The eye post script prints the latency it chose (`eye_latency_bits`) and the chain's slowest
+delay from `in` to `out` at VDD/2 over the PRBS period (`chain_delay_bits`). The latency window is
+4 bits, and a delay over 3 bits leaves less than a bit of it, so the script then prints a line
+that starts with `latency:`. That line holds no `=`, so signoff does not read it as a figure.
 
 ## Tiles
 

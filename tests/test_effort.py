@@ -111,7 +111,7 @@ def sizes_file():
     stage = {"nf_n": 2, "wn_um": 1.0, "nf_p": 1, "wp_um": 2.5}
     figures = {
         "t_rise_ps": 190.0, "t_fall_ps": 185.0, "t_inner_ps": 250.0, "c_in_ff": 12.0, "energy_pj_bit": 3.2,
-        "eye_pct": 98.7, "pulse_high_peak_pct": 101.0, "pulse_low_trough_pct": -1.0, "pulse_high_width_ps": 470.0,
+        "energy_ff_lrlc_pj_bit": 3.125, "energy_ss_hrhc_pj_bit": 3.2, "eye_pct": 98.7, "pulse_high_peak_pct": 101.0, "pulse_low_trough_pct": -1.0, "pulse_high_width_ps": 470.0,
         "pulse_low_width_ps": 480.0, "analytic": {"energy_pj_bit": 2.9}, "round": 1, "label": "formula",
         "stages": [stage, stage],
     }
@@ -130,7 +130,9 @@ def sizes_file():
                        energy_tt_pj_bit=3.15,
                        limits={"t_out_max_ps": 194.0, "c_in_max_ff": 18.0, "eye_min_pct": 95.0, "inner_margin": 0.1,
                                "well_max_share": 0.01},
-                       benches={"edges": "ss, 100 C, 2.97 V", "energy": "ff, -40 C, 3.63 V", "eye": "ss, 100 C, 2.97 V"},
+                       benches={"edges": "ss, 100 C, 2.97 V, hrhc wiring", "energy_ff": "ff, -40 C, 3.63 V, lrlc wiring",
+                                "energy_ss": "ss, 100 C, 3.63 V, hrhc wiring", "prbs": "PRBS7 at 2 Gb/s",
+                                "eye": "ss, 100 C, 2.97 V, hrhc wiring, every inner net 10 % heavier"},
                        wells=[{"label": "n6_r3_g2+", "corners": wells, "holds": True}],
                        best_by_stage_count=[dict(figures, stage_count=4, t_rise_ps=198.7, round=2, label="n4_r2",
                                                  holds_limits=True, violations=[]),
@@ -203,3 +205,17 @@ def test_report_names_a_stage_count_without_a_holding_chain():
     text = report.render(sizes)
     assert "4. searched, nearest miss of 4 stages" in text
     assert "No chain of 4 stages held every limit. Its nearest miss breaks t_fall, eye." in text
+
+
+def test_report_prints_both_energies_and_a_five_stage_column():
+    sizes = sizes_file()
+    sizes["search"]["best_by_stage_count"].insert(1, dict(sizes["search"]["best_by_stage_count"][0], stage_count=5,
+                                                          label="n5_r4", energy_ss_hrhc_pj_bit=3.875))
+    text = report.render(sizes)
+    assert "4. searched, best of 5 stages" in text
+    for label, cells in (("simulated PRBS7 energy at ff, lrlc wiring (pJ per bit)", ["3.125"] * 5),
+                         ("simulated PRBS7 energy at ss, hrhc wiring (pJ per bit)", ["3.200", "3.200", "3.200", "3.875",
+                                                                                     "3.200"])):
+        row = text.split(f"   * - {label}\n", 1)[1].splitlines()[:5]
+        assert [line.strip() for line in row] == [f"- {cell}" for cell in cells], label
+    assert "ss, 100 C, 3.63 V, hrhc wiring" in text and "ff, -40 C, 3.63 V, lrlc wiring" in text

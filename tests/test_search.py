@@ -1,5 +1,6 @@
 """Tests of the sizing search: its limits, its pick, its logic on a made-up model, and the sizes file that make wrote."""
 
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from shunt_tiles.params import check_mos
-from shunt_tiles.driver.sizing import search
+from shunt_tiles.driver.sizing import parasitics, search
 from shunt_tiles.driver.sizing.chain import Shape, inner_ff, stages
 
 SIZES = Path(__file__).resolve().parents[1] / "build" / "driver" / "sizing.json"
@@ -24,6 +25,8 @@ HOLDING = {
     "pulse_high_width_ps": 470.0,
     "pulse_low_width_ps": 480.0,
     "energy_pj_bit": 3.2,
+    "energy_ff_lrlc_pj_bit": 3.2,
+    "energy_ss_hrhc_pj_bit": 3.1,
     "c_in_ff": 17.0,
     "eye_pct": 98.0,
 }
@@ -43,7 +46,9 @@ HOLDING = {
     ("pulse_low_width_ps", 600.1, "pulse_width"),
     ("t_fall_ps", math.nan, "t_fall_ps not finite"),
     ("energy_pj_bit", None, "prbs not run"),
+    ("energy_ss_hrhc_pj_bit", None, "prbs not run"),
     ("eye_pct", math.inf, "prbs not finite"),
+    ("energy_ff_lrlc_pj_bit", math.nan, "prbs not finite"),
 ])
 def test_just_past_each_limit(key, value, limit):
     assert search.violations(HOLDING) == []
@@ -58,13 +63,56 @@ def test_on_the_limits_holds():
 
 def test_limits_as_specified():
     assert (search.T_OUT_MAX_PS, search.C_IN_MAX_FF, search.EYE_MIN_PCT) == (194.0, 18.0, 95.0)
-    assert (search.INNER_MARGIN, search.WELL_MAX_SHARE) == (0.10, 0.01)
-    assert search.CORNERS == {"edges": ("ss", 100, 2.97), "energy": ("ff", -40, 3.63), "eye": ("ss", 100, 2.97)}
+    assert (search.INNER_MARGIN, search.WELL_MAX_SHARE) == (0.05, 0.01)
+    assert search.CORNERS == {"edges": ("ss", 100, 2.97, "hrhc"), "eye": ("ss", 100, 2.97, "hrhc"),
+                              "energy_ff": ("ff", -40, 3.63, "lrlc"), "energy_ss": ("ss", 100, 3.63, "hrhc")}
+    assert search.WELL_WIRING == "nominal" and search.WIRING["nominal"] is parasitics.LAYOUT
+    assert set(search.WIRING) == {"nominal", "hrhc", "lrlc"}
+    assert all(isinstance(wiring, parasitics.Wiring) for wiring in search.WIRING.values())
     assert search.TARGET_PS < search.T_OUT_MAX_PS
 
 
 def test_slow_inner_nodes_break_no_limit():
     assert search.violations(dict(HOLDING, t_inner_ps=900.0)) == []
+
+
+# the objective
+
+@pytest.mark.parametrize("ff, ss", [(3.3, 3.5), (3.5, 3.3)])
+def test_objective_takes_the_larger_energy_in_both_orders(ff, ss):
+    assert search.objective({"energy_ff_lrlc_pj_bit": ff, "energy_ss_hrhc_pj_bit": ss}) == 3.5
+
+
+@pytest.mark.parametrize("ff, ss", [(math.nan, 3.3), (3.3, math.nan), (None, 3.3), (3.3, math.inf)])
+def test_objective_of_a_missing_or_garbled_energy_is_not_finite(ff, ss):
+    figures = {"energy_ff_lrlc_pj_bit": ff, "energy_ss_hrhc_pj_bit": ss}
+    assert math.isnan(search.objective(figures))
+    assert search.violations(dict(HOLDING, **figures, energy_pj_bit=search.objective(figures))) in (
+        ["prbs not run"], ["prbs not finite"])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_search_keeps_the_chain_whose_larger_energy_is_lower(tmp_path, order):
+    # one chain is cheap at ff and dear at ss, the other even at both
+    energies = [(3.0, 3.6), (3.4, 3.4)]
+    if order:
+        energies.reverse()
+
+    class Split(ModelRunner):
+        def edges(self, chains, folder):
+            return [{key: HOLDING[key] for key in search.EDGE_KEYS} for _ in chains]
+
+        def prbs(self, chains, folder):
+            return [dict(figures, energy_ff_lrlc_pj_bit=ff, energy_ss_hrhc_pj_bit=ss)
+                    for figures, (ff, ss) in zip(super().prbs(chains, folder), energies)]
+
+    shapes = [("one", Shape(40.0, (2.2, 1.8, 1.8, 1.8, 1.9), (1.6,) * 5 + (2.5,))),
+              ("two", Shape(40.0, (1.8, 1.8, 1.8, 1.8, 1.6), (2.6,) * 5 + (2.5,)))]
+    finder = search.Search({}, tmp_path, runner=Split())
+    first, second = finder.evaluate(1, shapes)
+    assert [first["energy_pj_bit"], second["energy_pj_bit"]] == [max(pair) for pair in energies]
+    assert not first["violations"] and not second["violations"]
+    assert search.pick([first, second])["energy_pj_bit"] == 3.4
 
 
 # pick
@@ -86,7 +134,7 @@ def test_pick_refuses_the_cheaper_chain_one_ps_over_the_edge(order):
 
 
 def test_pick_refuses_a_chain_whose_eye_fails_with_the_margin():
-    # the eye is taken with every inner net 10 % heavier, so a chain that reads 94.9 there is refused
+    # the eye is taken with every inner net 5 % heavier, so a chain that reads 94.9 there is refused
     cliff = dict(HOLDING, label="cliff", energy_pj_bit=2.9, eye_pct=94.9)
     assert search.pick([cliff, HOLDING])["label"] == HOLDING["label"]
 
@@ -149,30 +197,55 @@ def test_neighbours_move_one_value_each():
 def test_shapes_refuse_bad_lengths_and_values():
     with pytest.raises(ValueError, match="one per interface"):
         Shape(36.0, (2.8, 2.6), (2.7, 2.0, 1.8, 2.4))
-    with pytest.raises(ValueError, match="even count"):
-        Shape(36.0, (2.8, 2.6), (2.7, 2.0, 1.8))
+    with pytest.raises(ValueError, match="at least two"):
+        Shape(36.0, (), (2.7,))
     with pytest.raises(ValueError, match="positive"):
         Shape(36.0, (2.8, -2.6, 2.1), (2.7, 2.0, 1.8, 2.4))
+
+
+def test_five_stage_shape_gives_five_stages():
+    width, efforts, gammas = search.SEEDS[5][0]
+    chain = stages(Shape(width, efforts, gammas))
+    assert len(chain) == 5
+    assert Shape(width, efforts, gammas).as_dict()["stage_count"] == 5
+    assert len(search.neighbours(Shape(width, efforts, gammas), 0.1)) == 2 * 4 + 2 * 4
+
+
+def test_five_stage_seeds_merge_two_stages_of_the_six_stage_ones():
+    for (width, efforts, gammas), (six_width, six_efforts, six_gammas) in zip(search.SEEDS[5], search.SEEDS[6]):
+        assert width == six_width and gammas[-1] == six_gammas[-1]
+        assert efforts[1] == pytest.approx(six_efforts[1] * six_efforts[2])
+        assert math.prod(efforts) == pytest.approx(math.prod(six_efforts))
 
 
 # the search on a made-up model
 
 class ModelRunner:
-    """Smooth made-up figures: edges follow the last stage, the eye the smallest early stage, energy every gate."""
+    """Smooth made-up figures: edges follow the last stage, the eye the smallest early stage, energy every gate.
+
+    Each bench's wiring style, as search.CORNERS names it, scales its figures. The energy at ss
+    carries more fixed charge than the one at ff, so the larger of the two changes with the chain.
+    """
+
+    SCALE = {"nominal": 1.0, "hrhc": 1.05, "lrlc": 0.95}
 
     def __init__(self, well_share=0.001):
         self.well_share = well_share
         self.calls = []
 
+    def scale(self, bench):
+        return self.SCALE[search.CORNERS[bench][3]]
+
     def edges(self, chains, folder):
         self.calls.append(("edges", len(chains)))
+        slower = self.scale("edges")
         results = []
         for chain in chains:
             last, before = chain[-1], chain[-2]
             drive = (before.wn_total + before.wp_total) / (last.wn_total + last.wp_total)
             results.append({
-                "t_rise_ps": 60 + 9000 / last.wp_total + 40 / drive,
-                "t_fall_ps": 60 + 3300 / last.wn_total + 40 / drive,
+                "t_rise_ps": slower * (60 + 9000 / last.wp_total + 40 / drive),
+                "t_fall_ps": slower * (60 + 3300 / last.wn_total + 40 / drive),
                 "t_inner_ps": 300.0,
                 "pulse_high_peak_pct": 101.0, "pulse_low_trough_pct": -1.0,
                 "pulse_high_width_ps": 480.0, "pulse_low_width_ps": 480.0,
@@ -185,8 +258,12 @@ class ModelRunner:
         for chain in chains:
             gates = sum(item.wn_total + item.wp_total for item in chain)
             smallest = min(item.wn_total + item.wp_total for item in chain[:-1])
-            results.append({"energy_pj_bit": 1.0 + 0.012 * gates, "c_in_ff": 1.7 * (chain[0].wn_total + chain[0].wp_total),
-                            "eye_pct": min(99.9, 80 + 3 * smallest)})
+            results.append({
+                "energy_ff_lrlc_pj_bit": 1.0 + 0.012 * self.scale("energy_ff") * gates,
+                "energy_ss_hrhc_pj_bit": 3.3 + 0.006 * self.scale("energy_ss") * gates,
+                "c_in_ff": 1.7 * (chain[0].wn_total + chain[0].wp_total),
+                "eye_pct": min(99.9, 80 + 3 * smallest / self.scale("eye")),
+            })
         return results
 
     def wells(self, chains, folder):
@@ -205,11 +282,21 @@ def test_search_logic_on_a_model(tmp_path):
     best, count, _ = runs[0]
     assert search.violations(best) == [] and wells["holds"]
     assert count <= search.MAX_CANDIDATES
-    # every later round follows both stage counts
-    assert {candidate["shape"]["stage_count"] for candidate in finder.candidates if candidate["round"] > 1} == {4, 6}
+    # every later round follows every stage count, the odd one too
+    later = [candidate for candidate in finder.candidates if candidate["round"] > 1]
+    assert {candidate["shape"]["stage_count"] for candidate in later} == {4, 5, 6}
+    assert all(len(candidate["stages"]) == candidate["shape"]["stage_count"] for candidate in finder.candidates)
+    assert all(candidate["round"] == 1 or candidate["label"].startswith(f"n{candidate['shape']['stage_count']}_r")
+               for candidate in finder.candidates)
     # the search lowers the energy below that of every seed that holds
     seeds = [candidate for candidate in finder.candidates if candidate["round"] == 1 and not candidate["violations"]]
     assert all(best["energy_pj_bit"] < seed["energy_pj_bit"] for seed in seeds)
+    # the objective is the larger energy, and either energy is the larger for some chain
+    run = [candidate for candidate in finder.candidates if candidate["energy_pj_bit"] is not None]
+    assert all(candidate["energy_pj_bit"] == max(candidate["energy_ff_lrlc_pj_bit"], candidate["energy_ss_hrhc_pj_bit"])
+               for candidate in run)
+    assert any(candidate["energy_ff_lrlc_pj_bit"] > candidate["energy_ss_hrhc_pj_bit"] for candidate in run)
+    assert any(candidate["energy_ff_lrlc_pj_bit"] < candidate["energy_ss_hrhc_pj_bit"] for candidate in run)
 
 
 def test_prbs_runs_only_for_chains_whose_edges_hold(tmp_path):
@@ -260,9 +347,10 @@ def test_formula_width_is_optimistic(sized):
 
 
 def test_sizing_file_schema(sized):
-    assert list(sized) == ["generator", "l_um", "finger_max_um", "stages", "source", "calibration", "optimum",
-                           "formula", "search", "confirmed"]
+    assert list(sized) == ["generator", "l_um", "finger_max_um", "stages", "inverting", "source", "calibration",
+                           "optimum", "formula", "search", "confirmed"]
     assert sized["stages"] == sized["search"]["stages"]
+    assert sized["inverting"] is (len(sized["stages"]) % 2 == 1)
     assert len(sized["stages"]) == sized["search"]["stage_count"] in search.SEEDS
     for item in sized["stages"]:
         assert list(item) == ["nf_n", "wn_um", "nf_p", "wp_um"]
@@ -279,29 +367,105 @@ def test_searched_chain_holds_limits(sized):
 
 
 # Listed miss (misses:sizing-energy in signoff/pending): no chain that holds the edges, the eye,
-# the pulse, the input and the n-well bound draws under 3.0 pJ at ff, -40 C, 3.63 V in the model.
+# the pulse, the input and the n-well bound draws under 3.0 pJ at 3.63 V in the model, at ff, -40 C
+# with lrlc wiring and at ss, 100 C with hrhc wiring.
 @pytest.mark.xfail(strict=True, reason="listed miss misses:sizing-energy")
 def test_searched_energy_within_the_specification(sized):
     # the specification's 3.0 pJ per PRBS bit at 3.63 V
     assert 2.0 < sized["search"]["energy_pj_bit"] < 3.0
 
 
-def test_eye_run_adds_ten_percent_to_every_inner_net(tmp_path, monkeypatch):
+# wiring of each bench, with corner constants that differ from the nominal ones so that a swap shows
+CORNER_WIRING = {
+    "nominal": parasitics.LAYOUT,
+    "hrhc": dataclasses.replace(parasitics.LAYOUT, link_ff=2 * parasitics.LAYOUT.link_ff, gate_n_ff=1.0),
+    "lrlc": dataclasses.replace(parasitics.LAYOUT, link_ff=0.5 * parasitics.LAYOUT.link_ff),
+}
+
+
+def test_each_bench_runs_with_its_own_wiring(tmp_path, monkeypatch):
     calibration = {"cd_n_ff_um": 0.4, "cd_p_ff_um": 0.4, "cg_n_ff_um": 1.8, "cg_p_ff_um": 1.5}
     chain = stages(Shape(30.0, (3.0, 2.5, 2.0), (2.0, 2.0, 2.0, 2.5)), finger_max=5.0)
     calls = {}
 
-    def fake(chains, folder, corner, temp, vdd, extra=None, probes=False):
-        calls[Path(folder).name] = (corner, temp, vdd, extra)
-        return [{"energy_pj_bit": 3.0, "c_in_ff": 15.0, "eye_pct": 97.0} for _ in chains]
+    def fake_prbs(chains, folder, corner, temp, vdd, extra=None, probes=False, wiring=None):
+        calls[Path(folder).name] = (corner, temp, vdd, extra, wiring)
+        energy = {"energy_ff": 3.0, "energy_ss": 3.4}.get(Path(folder).name, 9.9)
+        return [{"energy_pj_bit": energy, "c_in_ff": 15.0, "eye_pct": 97.0, "well_share": [0.001]} for _ in chains]
 
-    monkeypatch.setattr(search.benches, "run_prbs", fake)
-    search.Runner(calibration).prbs([chain], tmp_path)
-    assert calls["energy"] == ("ff", -40, 3.63, None)
-    corner, temp, vdd, extra = calls["eye"]
-    assert (corner, temp, vdd) == ("ss", 100, 2.97)
-    assert extra == [pytest.approx([0.1 * value for value in inner_ff(chain, calibration)])]
+    def fake_edges(chains, folder, wiring=None):
+        calls["edges"] = wiring
+        return []
+
+    monkeypatch.setattr(search, "WIRING", CORNER_WIRING)
+    monkeypatch.setattr(search.benches, "run_prbs", fake_prbs)
+    monkeypatch.setattr(search.benches, "run_edges", fake_edges)
+    runner = search.Runner(calibration)
+    figures = runner.prbs([chain], tmp_path)
+    runner.edges([chain], tmp_path / "edges")
+    runner.wells([chain], tmp_path)
+
+    assert figures == [{"energy_ff_lrlc_pj_bit": 3.0, "energy_ss_hrhc_pj_bit": 3.4, "c_in_ff": 15.0, "eye_pct": 97.0}]
+    assert calls["edges"] is CORNER_WIRING["hrhc"]
+    assert calls["energy_ff"] == ("ff", -40, 3.63, None, CORNER_WIRING["lrlc"])
+    assert calls["energy_ss"] == ("ss", 100, 3.63, None, CORNER_WIRING["hrhc"])
+    assert all(calls[f"well_{corner}"][4] is CORNER_WIRING["nominal"] for corner, _ in search.WELL_CORNERS)
+
+    # the eye's inner nets are 5 % heavier than with the hrhc wiring, not the nominal
+    corner, temp, vdd, extra, wiring = calls["eye"]
+    assert (corner, temp, vdd, wiring) == ("ss", 100, 2.97, CORNER_WIRING["hrhc"])
+    heavier = inner_ff(chain, calibration, CORNER_WIRING["hrhc"])
+    assert extra == [pytest.approx([0.05 * value for value in heavier])]
     assert len(extra[0]) == 3
+    assert all(value > 0.05 * nominal * 1.001
+               for value, nominal in zip(extra[0], inner_ff(chain, calibration, CORNER_WIRING["nominal"])))
+
+
+# the parent of the next round
+
+def parent_record(label, **figures):
+    """A chain of four stages as the search keeps it, with figures over HOLDING's."""
+    shape = Shape(36.0, (2.8, 2.6, 2.1), (2.7, 2.0, 1.8, 2.4))
+    chain = stages(shape)
+    return dict(HOLDING, label=label, shape=shape.as_dict(), stages=[item.as_dict() for item in chain],
+                wn_last_total=chain[-1].wn_total, wp_last_total=chain[-1].wp_total, **figures)
+
+
+OVER_WITHOUT_PRBS = dict(t_fall_ps=search.T_OUT_MAX_PS + 0.5, energy_pj_bit=None, energy_ff_lrlc_pj_bit=None,
+                         energy_ss_hrhc_pj_bit=None, c_in_ff=None, eye_pct=None)
+
+
+def test_shortfall_counts_missing_prbs_figures_as_whole_limits():
+    assert search.shortfall(dict(HOLDING, **OVER_WITHOUT_PRBS)) == pytest.approx(0.5 / 194 + 2 * search.PRBS_MISS)
+    assert search.shortfall(dict(HOLDING, eye_pct=93.0)) == pytest.approx(0.02)
+    assert search.shortfall(dict(HOLDING, eye_pct=math.nan)) == pytest.approx(2 * search.PRBS_MISS)
+    assert search.shortfall(dict(HOLDING, energy_ss_hrhc_pj_bit=math.inf)) == pytest.approx(2 * search.PRBS_MISS)
+    assert search.shortfall(dict(HOLDING, t_rise_ps=math.nan)) == math.inf
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_parent_is_the_chain_that_ran_prbs_over_one_just_past_an_edge(tmp_path, order):
+    over = parent_record("over", **OVER_WITHOUT_PRBS)
+    short = parent_record("short", eye_pct=search.EYE_MIN_PCT - 2)
+    pair = [over, short] if order == 0 else [short, over]
+    assert search.nearest(pair)["label"] == "short"
+
+    finder = search.Search({}, tmp_path, runner=ModelRunner())
+    finder.candidates = pair
+    finder.slopes = {4: (3000.0, 9000.0)}
+    label, shape = finder.next_round(2)[0]
+    assert label == "n4_r2" and shape == search.project(short, finder.slopes[4])
+    assert shape != search.project(over, finder.slopes[4])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_parent_of_two_that_ran_prbs_is_the_smaller_relative_miss(order):
+    # C_in 5 % over its limit against an eye 3 points under its own
+    heavy = dict(HOLDING, label="heavy", c_in_ff=search.C_IN_MAX_FF * 1.05)
+    narrow = dict(HOLDING, label="narrow", eye_pct=search.EYE_MIN_PCT - 3)
+    pair = [heavy, narrow] if order == 0 else [narrow, heavy]
+    assert search.nearest(pair)["label"] == "narrow"
+    assert search.shortfall(heavy) == pytest.approx(0.05) and search.shortfall(narrow) == pytest.approx(0.03)
 
 
 @pytest.mark.parametrize("order", [0, 1])

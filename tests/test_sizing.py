@@ -81,10 +81,19 @@ def test_pmos_fingers_against_hand_calculation(total, fingers):
     assert pmos_fingers(total, 5.0) == fingers
 
 
-@pytest.mark.parametrize("count", [0, 3, 5])
-def test_odd_or_no_stage_count_fails(count):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("count", [0, 1])
+def test_fewer_than_two_stages_fail(count):
+    with pytest.raises(ValueError, match="at least two"):
         Shape(32.0, (2.0,) * max(count - 1, 0), (2.5,) * count)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_odd_stage_count_gives_its_chain(count):
+    chain = stages(Shape(32.0, (2.0,) * (count - 1), (2.5,) * count), finger_max=5.0)
+    assert len(chain) == count
+    lines, inner = chain_lines("c0", chain, "in", "out", "vdd", wiring=WIRING)
+    assert inner == [f"c0_n{index}" for index in range(1, count)]
+    assert sum(line.startswith("Xc0_m") for line in lines) == 2 * count
 
 
 # contacts and the chain's parasitics

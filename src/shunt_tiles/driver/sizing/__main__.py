@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from shunt_tiles.params import FINGER_MAX_UM
-from shunt_tiles.driver.sizing import benches, calibrate, effort, fanout, formula, parasitics, search
+from shunt_tiles.driver.sizing import benches, calibrate, effort, fanout, formula, search
 from shunt_tiles.driver.prbs import PRBS_BITS, WARMUP_BITS
 from shunt_tiles.driver.sizing.chain import L_UM, LOAD_FF, Shape, from_dict, shape_from_dict
 from shunt_tiles.spice import REPO_ROOT, SpiceError
@@ -55,6 +55,11 @@ def figures(candidate, calibration):
         **{key: candidate[key] for key in RESULT_KEYS},
         "analytic": effort.analytic_energy_pj(chain, calibration, search.WELL_VDD),
     }
+
+
+def bench(name):
+    corner, temp, vdd, style = search.CORNERS[name]
+    return f"{corner}, {temp} C, {vdd} V, {style} wiring"
 
 
 def size(out, work):
@@ -105,6 +110,7 @@ def size(out, work):
         "l_um": L_UM,
         "finger_max_um": FINGER_MAX_UM,
         "stages": best["stages"],
+        "inverting": len(best["stages"]) % 2 == 1,
         "source": source(),
         "calibration": {"fanout": corners, "devices": devices},
         "optimum": best_chain,
@@ -128,19 +134,20 @@ def size(out, work):
             },
             "best_by_stage_count": rows,
             "benches": {
-                "edges": "{}, {} C, {} V".format(*search.CORNERS["edges"]),
-                "energy": "{}, {} C, {} V".format(*search.CORNERS["energy"]) + (
-                    f", PRBS7 at 2 Gb/s through the source inverter, {WARMUP_BITS} bits of warm-up, then one "
-                    f"{PRBS_BITS}-bit period integrated, with the input's charge"),
-                "eye": "{}, {} C, {} V".format(*search.CORNERS["eye"]) + (
-                    f", every inner net {100 * search.INNER_MARGIN:.0f} % heavier"),
-                "wells": ", ".join(f"{corner} {temp} C" for corner, temp in search.WELL_CORNERS) + f" at {search.WELL_VDD} V",
+                "edges": bench("edges"),
+                "energy_ff": bench("energy_ff"),
+                "energy_ss": bench("energy_ss"),
+                "prbs": (f"PRBS7 at 2 Gb/s through the source inverter, {WARMUP_BITS} bits of warm-up, then one "
+                         f"{PRBS_BITS}-bit period integrated, with the input's charge"),
+                "eye": bench("eye") + f", every inner net {100 * search.INNER_MARGIN:.0f} % heavier",
+                "wells": ", ".join(f"{corner} {temp} C" for corner, temp in search.WELL_CORNERS) + (
+                    f" at {search.WELL_VDD} V, {search.WELL_WIRING} wiring"),
                 "pulse": (
                     "a lone high bit and a lone low bit of 500 ps; each must reach within 5 % of its rail at the "
                     "output, and its width, the output's area over 2.5 ns divided by VDD, must lie within 400 to 600 ps"
                 ),
                 "load_ff": LOAD_FF,
-                "parasitics": parasitics.LAYOUT.as_dict(),
+                "parasitics": {style: wiring.as_dict() for style, wiring in search.WIRING.items()},
                 "max_step_ps": benches.MAX_STEP_PS,
             },
             "notes": runner.notes,
@@ -166,8 +173,11 @@ def committed_report(path):
         shape = shape_from_dict(found["shape"])
         calibration = report["calibration"]["devices"]
         committed_stages = report["stages"]
+        inverting = report["inverting"]
     except (KeyError, TypeError, ValueError) as error:
         raise search.SizingError(f"{path} is no sizes file of the search: {error!r} is missing or garbled") from None
+    if not isinstance(inverting, bool) or inverting != (len(committed_stages) % 2 == 1):
+        raise search.SizingError(f"{path}: inverting is {inverting!r} for a chain of {len(committed_stages)} stages")
     return report, shape, calibration, committed_stages, figures
 
 
@@ -213,23 +223,29 @@ def widths(stages):
 def best_line(row):
     """One line on the best chain of one stage count."""
     verdict = "holds every limit" if row["holds_limits"] else f"nearest miss, breaks {', '.join(row['violations'])}"
-    energy = "no PRBS run" if row["energy_pj_bit"] is None else f"{row['energy_pj_bit']:.3f} pJ/bit at ff"
+    energy = "no PRBS run" if row["energy_pj_bit"] is None else energies(row)
     return (f"best of {row['stage_count']} stages: {row['label']}, {widths(row['stages'])} um, rise {row['t_rise_ps']:.1f} ps, "
             f"fall {row['t_fall_ps']:.1f} ps, {energy}; {verdict}")
+
+
+def energies(figures):
+    return (f"{figures['energy_ff_lrlc_pj_bit']:.3f} pJ/bit at ff with lrlc wiring, "
+            f"{figures['energy_ss_hrhc_pj_bit']:.3f} at ss with hrhc wiring")
 
 
 def summary(report):
     found = report["search"]
     lines = [
         f"searched  {found['stage_count']} stages: rise {found['t_rise_ps']:.1f} ps, fall {found['t_fall_ps']:.1f} ps, "
-        f"eye {found['eye_pct']:.1f} %, C_in {found['c_in_ff']:.2f} fF, {found['energy_pj_bit']:.3f} pJ/bit at ff, "
-        f"{found['energy_tt_pj_bit']:.3f} at tt",
+        f"eye {found['eye_pct']:.1f} %, C_in {found['c_in_ff']:.2f} fF, {energies(found)}, "
+        f"{found['energy_tt_pj_bit']:.3f} at tt with nominal wiring",
         f"{found['candidates']} candidates in {found['runs']} ngspice runs",
     ]
     lines += [best_line(row) for row in found["best_by_stage_count"]]
     for record in found["wells"]:
         lines.append(f"n-well share of {record['label']}: worst {100 * record['well_share_worst']:.2f} %")
-    lines.append(f"stages: {widths(report['stages'])} um")
+    polarity = "inverting" if report["inverting"] else "non-inverting"
+    lines.append(f"stages: {widths(report['stages'])} um, {polarity}")
     return "\n".join(lines)
 
 

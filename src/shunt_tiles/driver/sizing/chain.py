@@ -61,8 +61,8 @@ class Shape:
 
     def __post_init__(self):
         count = len(self.gammas)
-        if count < 2 or count % 2:
-            raise ValueError(f"a chain of {count} stages; the output follows the input only with an even count")
+        if count < 2:
+            raise ValueError(f"a chain of {count} stages; a driver has at least two")
         if len(self.efforts) != count - 1:
             raise ValueError(f"{len(self.efforts)} efforts for {count} stages; a chain has one per interface")
         for name, values in (("efforts", self.efforts), ("gammas", self.gammas), ("wn_last_um", (self.wn_last_um,))):

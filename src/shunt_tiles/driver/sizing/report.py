@@ -76,11 +76,11 @@ def calibration_section(report):
 
 
 def chain_columns(report):
-    """The four chains side by side: optimum, bit-rate-first, the search's best of the other count, and its choice."""
+    """The chains side by side: optimum, bit-rate-first, the search's best of each other count, and its choice."""
     found = need(report, "search", where="the sizes file")
     chosen_count = need(found, "stage_count", where="the search")
     other = [row for row in need(found, "best_by_stage_count", where="the search")
-             if row["stage_count"] != chosen_count and "stages" in row and row["stage_count"] in (4, 6)]
+             if row["stage_count"] != chosen_count and "stages" in row]
     columns = [
         ("2. optimum", need(report, "optimum", where="the sizes file")),
         ("3. bit-rate first", need(report, "formula", where="the sizes file")),
@@ -100,6 +100,7 @@ def stages_of(report, column):
 
 def chain_section(report):
     columns = chain_columns(report)
+    margin = number(100 * need(report, "search", "limits", "inner_margin", where="the sizes file"), 0)
     header = ["Figure", *[label for label, _ in columns]]
     rows = []
 
@@ -114,9 +115,14 @@ def chain_section(report):
     row("slowest inner transition (ps)", lambda column: number(column["t_inner_ps"]))
     row("single-bit pulse, high / low (ps)",
         lambda column: f"{number(column['pulse_high_width_ps'], 0)} / {number(column['pulse_low_width_ps'], 0)}")
-    row("PRBS7 eye, inner nets 10 % heavier (%)", lambda column: optional(column["eye_pct"], 1))
+    row(f"PRBS7 eye, inner nets {margin} % heavier (%)", lambda column: optional(column["eye_pct"], 1))
     row("input capacitance at ff (fF)", lambda column: optional(column["c_in_ff"], 2))
-    row("simulated PRBS7 energy at ff (pJ per bit)", lambda column: optional(column["energy_pj_bit"], 3))
+    row("simulated PRBS7 energy at ff, lrlc wiring (pJ per bit)",
+        lambda column: optional(column["energy_ff_lrlc_pj_bit"], 3))
+    row("simulated PRBS7 energy at ss, hrhc wiring (pJ per bit)",
+        lambda column: optional(column["energy_ss_hrhc_pj_bit"], 3))
+    row("the larger of the two, which the search lowers (pJ per bit)",
+        lambda column: optional(column["energy_pj_bit"], 3))
     row("analytic PRBS7 energy (pJ per bit)", lambda column: number(column["analytic"]["energy_pj_bit"], 3))
     row("run", lambda column: f"round {column['round']}, ``{column['label']}``")
     return table(header, rows)
@@ -193,14 +199,17 @@ def render(report):
         "",
         "The formula ignores the slope of the stage before and the time the NMOS spends in triode, and",
         "the layout adds contact, gate and wiring parasitics, so its chain is far too slow. A short",
-        "ngspice search over chains of four and six stages, with an effort for each interface and a gamma",
-        "for each stage, and the layout's parasitics in its model, holds the edges at",
+        "ngspice search over chains of four, five and six stages, with an effort for each interface and a",
+        "gamma for each stage, and the layout's parasitics in its model, holds the edges at",
         f"{number(found['limits']['t_out_max_ps'], 0)} ps at the slow corner, a single-bit pulse, the input at",
         f"{number(found['limits']['c_in_max_ff'], 0)} fF at ff, and a PRBS7 eye of",
         f"{number(found['limits']['eye_min_pct'], 0)} % at the slow corner with every inner net",
-        f"{number(100 * found['limits']['inner_margin'], 0)} % heavier than the model, and keeps the chain with",
-        f"the lowest PRBS7 energy at ff, -40 C, 3.63 V. It ran {found['candidates']} chains in {found['runs']}",
-        "ngspice runs. The plan's 180 ps before layout stood for the share of the edge that extraction takes,",
+        f"{number(100 * found['limits']['inner_margin'], 0)} % heavier than the model. The edges and the eye are",
+        "taken with the wiring of Magic's ``ngspice(hrhc)`` style, the kit's high wiring corner. Of the chains",
+        "that hold every limit it keeps the one whose larger PRBS7 energy, at ff, -40 C, 3.63 V with",
+        "``ngspice(lrlc)`` wiring or at ss, 100 C, 3.63 V with ``ngspice(hrhc)`` wiring, is lowest. An odd",
+        f"chain inverts, and the sizes file says so. It ran {found['candidates']} chains in {found['runs']} ngspice",
+        "runs. The plan's 180 ps before layout stood for the share of the edge that extraction takes,",
         "and the model carries the layout's parasitics (``doc/layout_parasitics.rst``), so it holds the edge",
         "closer to the limit. PMOS fingers are drawn 1.6 um wide or narrower, or 4.5 um or wider, because",
         "fingers of about 2 to 2.9 um and 3.1 to 4.4 um send a large impact-ionisation current into the",
@@ -209,8 +218,9 @@ def render(report):
         "Results",
         "-------",
         "",
-        f"Edges, inner transitions and pulses are at {benches['edges']}. Energy and input are at",
-        f"{benches['energy']}. The eye is at {benches['eye']}. The analytic energy is",
+        f"Edges, inner transitions and pulses are at {benches['edges']}. The input and one energy are at",
+        f"{benches['energy_ff']}, the other energy at {benches['energy_ss']}, each with {benches['prbs']}.",
+        f"The eye is at {benches['eye']}. The analytic energy is",
         "(C_L + C_wire + sum C_par + sum C_in) VDD^2 / 4 at 3.63 V with the capacitances per um at tt",
         f"({tt['vdd']} V) and the layout's wiring, each stage's input-output coupling counted twice. A dash",
         "marks a figure that the search did not simulate, because the chain's edges failed first.",
@@ -218,7 +228,8 @@ def render(report):
         *chain_section(report),
         "",
         *miss_note(report),
-        f"The chosen chain draws {number(found['energy_tt_pj_bit'], 3)} pJ per PRBS7 bit at tt, 27 C, 3.63 V.",
+        f"The chosen chain draws {number(found['energy_tt_pj_bit'], 3)} pJ per PRBS7 bit at tt, 27 C, 3.63 V with",
+        "nominal wiring.",
         "",
         "The cheapest chains that hold every limit are run once more at every corner at 3.63 V with an",
         "ammeter in each PMOS's n-well, and the first whose well takes at most",

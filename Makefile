@@ -18,7 +18,7 @@ HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3.10 python
 TEST_JOBS ?= $(shell nproc)
 
 SOURCES := $(shell find src -name '*.py')
-SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py
+SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/sizes.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py src/shunt_tiles/driver/edges.py
 
 .PHONY: all test unit rules signoff sizing-search sizing-report crossings clean
 

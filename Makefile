@@ -96,6 +96,14 @@ build/views/driver.osdi: views/driver.va
 	mkdir -p $(@D)
 	openvaf --target_cpu generic $< -o $@
 
+# signoff's own extraction of the driver, then the same flow at the kit's wiring corners, Magic's
+# ngspice(hrhc) and ngspice(lrlc) styles, with the same ports and net names
+build/extracted/driver.spice: build/gds/driver.gds build/spice/driver.spice
+	signoff extract -j 1 signoff/driver.toml driver --out build/extracted/driver.nominal --to build/extracted
+
+build/extracted/driver.%.spice: build/extracted/driver.spice $(VENV)/ready src/shunt_tiles/wiring_styles.py
+	$(PY) -m shunt_tiles.wiring_styles $* signoff/driver.toml driver --out $@ --nominal $<
+
 # doc/sizing.rst is committed; run this after a sizing change and commit the page
 sizing-report: build/driver/sizing.json
 	$(PY) -m shunt_tiles.driver.sizing.report $< doc/sizing.rst

@@ -20,7 +20,7 @@ TEST_JOBS ?= $(shell nproc)
 SOURCES := $(shell find src -name '*.py')
 SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py
 
-.PHONY: all test unit rules signoff sizing-search sizing-report crossings clean
+.PHONY: all test unit rules signoff sizing-search sizing-report crossings wiring-fit clean
 
 # the tile examples' cells, from the fixed list in src/shunt_tiles/examples.py
 EXAMPLES := $(shell PYTHONPATH=src $(PYTHON) -m shunt_tiles.examples)
@@ -103,6 +103,30 @@ build/extracted/driver.spice: build/gds/driver.gds build/spice/driver.spice
 
 build/extracted/driver.%.spice: build/extracted/driver.spice $(VENV)/ready src/shunt_tiles/wiring_styles.py
 	$(PY) -m shunt_tiles.wiring_styles $* signoff/driver.toml driver --out $@ --nominal $<
+
+# outside CI: the three chains that the wiring constants of parasitics.py are fitted to, each extracted
+# in signoff's flow at nominal, hrhc and lrlc into build/wiring_fit, and the fit of each style.
+# After a layout change, copy the netlists to tests/cases and the constants to parasitics.py.
+FIT_CHAINS := sizing_extracted_driver sizing_extraction_mixed_a sizing_extraction_mixed_b
+
+wiring-fit: $(VENV)/ready $(HDL21_VENV)/ready
+	@set -e; for chain in $(FIT_CHAINS); do \
+		work=build/wiring_fit/$$chain; \
+		mkdir -p $$work; \
+		$(PY) -m shunt_tiles.layout --sizing tests/cases/$$chain.json --out $$work; \
+		$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --sizing tests/cases/$$chain.json --out $$work; \
+		printf 'include = "signoff/driver.limits.toml"\n\n[[cell]]\nname = "driver"\nlayout = "%s/driver.gds"\nschematic = "%s/driver.spice"\nports = "in out vdd vss"\nparasitics = "rc"\n' \
+			$$work $$work > $$work/config.toml; \
+		signoff extract -j 1 $$work/config.toml driver --out $$work/nominal --to $$work/nominal/netlist; \
+		cp $$work/nominal/netlist/driver.spice build/wiring_fit/$$chain.spice; \
+		for style in hrhc lrlc; do \
+			$(PY) -m shunt_tiles.wiring_styles $$style $$work/config.toml driver \
+				--out build/wiring_fit/$$chain.$$style.spice --nominal build/wiring_fit/$$chain.spice; \
+		done; \
+	done
+	$(PY) -m shunt_tiles.driver.sizing.extraction $(FIT_CHAINS:%=build/wiring_fit/%.spice)
+	$(PY) -m shunt_tiles.driver.sizing.extraction --style hrhc --name LAYOUT_HRHC $(FIT_CHAINS:%=build/wiring_fit/%.hrhc.spice)
+	$(PY) -m shunt_tiles.driver.sizing.extraction --style lrlc --name LAYOUT_LRLC $(FIT_CHAINS:%=build/wiring_fit/%.lrlc.spice)
 
 # doc/sizing.rst is committed; run this after a sizing change and commit the page
 sizing-report: build/driver/sizing.json

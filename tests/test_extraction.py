@@ -1,13 +1,14 @@
 """Tests of the wiring fit to an extraction, and of the model chain against signoff's extraction."""
 
 import json
+import os
 from pathlib import Path
 
 import pytest
 
-from shunt_tiles import sizes, spice
+from shunt_tiles import sizes, spice, wiring_styles
 from shunt_tiles.driver.sizing import benches, extraction, parasitics
-from shunt_tiles.driver.sizing.chain import Stage
+from shunt_tiles.driver.sizing.chain import Stage, chain_lines
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "sizing_extraction_four_stages.spice"
@@ -327,3 +328,77 @@ def test_model_matches_the_extraction(tmp_path):
         assert model[key] == pytest.approx(edges[key], rel=0.02), key
     (figures,) = benches.run_prbs([chain], tmp_path / "prbs", energy["corner"], energy["temp_c"], energy["vdd"])
     assert figures["energy_pj_bit"] == pytest.approx(energy["energy_pj_bit"], rel=0.02)
+
+
+# the fits at the kit's wiring corners
+
+WIRING_CASE = json.loads((CASES / "sizing_wiring_edges.json").read_text())
+STYLE_LAYOUTS = {"hrhc": parasitics.LAYOUT_HRHC, "lrlc": parasitics.LAYOUT_LRLC}
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.mark.parametrize("style", ["hrhc", "lrlc"])
+def test_style_constants_are_the_fit_of_the_recorded_extractions(style):
+    names = WIRING_CASE["fit"][style]
+    wiring, chains = extraction.fit(*[extraction.read(CASES / name) for name in names],
+                                    cuts=extraction.style_cuts(style, PDK_ROOT))
+    for name, chain in zip(names, chains):
+        recorded = sizes.load(CASES / f"{name.split('.')[0]}.json")
+        assert [(stage.nf_n, stage.wn, stage.nf_p, stage.wp) for stage in chain.stages] == \
+            [tuple(item) for item in recorded.stages], name
+    assert wiring == STYLE_LAYOUTS[style]
+
+
+def test_nominal_contacts_are_the_kits():
+    contacts = wiring_styles.contact_ohms(wiring_styles.read_tech(PDK_ROOT), "")
+    assert (parasitics.LICON_N_OHM, parasitics.LICON_P_OHM, parasitics.MCON_OHM, parasitics.VIA_OHM) == \
+        tuple(contacts[kind] for kind in extraction.CUT_TYPES.values())
+
+
+def test_contacts_follow_the_style():
+    # one 1 um finger: three licon cuts and two mcon cuts in its column, and one via on a drain
+    assert parasitics.contact_ohm(NFET, 1.0, 1, drain=True, wiring=parasitics.LAYOUT_HRHC) == \
+        pytest.approx(280 / 3 + 23 / 2 + 15)
+    assert parasitics.source_ohm(PFET, 1.0, 1, parasitics.LAYOUT_LRLC) == \
+        pytest.approx(345 / 3 + 1.6 / 2 + parasitics.LAYOUT_LRLC.source_p_ohm)
+
+
+def test_unknown_style_is_refused(capsys):
+    with pytest.raises(wiring_styles.StyleError, match="'nokit' is not one of the kit's wiring styles"):
+        extraction.style_cuts("nokit", PDK_ROOT)
+    assert extraction.main(["--style", "nokit", str(SMALL)]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_fit_prints_the_named_constant(capsys):
+    assert extraction.main(["--name", "LAYOUT_HRHC", str(SMALL)]) == 0
+    assert "LAYOUT_HRHC = Wiring(" in capsys.readouterr().out
+
+
+def model_edges(chain, wiring, point, folder):
+    """Signoff's edges deck with the model chain at the given wiring as its driver, at one recorded point."""
+    lines = [line for line in benches.SIGNOFF_EDGES.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    devices, _ = chain_lines("dut", chain, "in", "out", "vdd", "vss", load_ff=0, wiring=wiring)
+    body = "\n".join([f".param vdd={point['vdd']}", ".subckt driver in out vdd vss", *devices, ".ends driver", *lines])
+    deck = spice.compose(f"edges on the model chain, {point['corner']} {point['temp_c']} C {point['vdd']} V",
+                         point["corner"], body, temp=point["temp_c"])
+    return spice.run(deck, folder, benches.SIGNOFF_FIGURES)
+
+
+@pytest.fixture(scope="module")
+def style_edges(tmp_path_factory):
+    chain = [Stage(*item) for item in sizes.load(CASES / WIRING_CASE["sizes"]).stages]
+    return {style: model_edges(chain, wiring, WIRING_CASE[style], tmp_path_factory.mktemp(style))
+            for style, wiring in STYLE_LAYOUTS.items()}
+
+
+@pytest.mark.parametrize("style, edge", [
+    ("hrhc", "t_rise_ps"),
+    pytest.param("hrhc", "t_fall_ps", marks=pytest.mark.xfail(
+        strict=True, reason="the model's fall with LAYOUT_HRHC is 207.5 ps against 212.1 ps extracted at ss, 100 C, "
+                            "2.97 V, 2.2 % short")),
+    ("lrlc", "t_rise_ps"),
+    ("lrlc", "t_fall_ps"),
+])
+def test_model_follows_each_styles_extraction(style_edges, style, edge):
+    assert style_edges[style][edge] == pytest.approx(WIRING_CASE[style][edge], rel=0.02)

@@ -2,14 +2,16 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
+from shunt_tiles import wiring_styles
 from shunt_tiles.params import KIT_PREFIX
 from shunt_tiles.driver.sizing import parasitics
 from shunt_tiles.driver.sizing.parasitics import Wiring
@@ -351,6 +353,9 @@ def solve(rows, values, what, hint=""):
 
 CAPACITANCES = ("gate_n_ff", "gate_p_ff", "output_n_ff", "output_p_ff", "link_ff")
 
+# the Magic contact types of the thick-oxide diffusions and of the cuts above them
+CUT_TYPES = {"licon_n_ohm": "mvndc", "licon_p_ohm": "mvpdc", "mcon_ohm": "mcon", "via_ohm": "m2c"}
+
 
 @dataclass
 class Chain:
@@ -371,8 +376,23 @@ class Chain:
         return list(zip(self.to_rails, [(0, 0)] + counts, counts + [(0, 0)]))
 
 
-def fit(*netlists):
-    """The wiring constants over one or more extractions, and the chain of each that they were fitted to."""
+def style_cuts(style, pdk_root):
+    """The resistance per cut of each contact in CUT_TYPES at one of the kit's wiring styles."""
+    tech = wiring_styles.read_tech(pdk_root)
+    wiring_styles.style_name(style, tech)
+    found = wiring_styles.contact_ohms(tech, style)
+    missing = [kind for kind in CUT_TYPES.values() if kind not in found]
+    if missing:
+        raise ExtractionError(f"ngspice({style}) gives no resistance for {', '.join(missing)}")
+    return {name: found[kind] for name, kind in CUT_TYPES.items()}
+
+
+def fit(*netlists, cuts=None):
+    """The wiring constants over one or more extractions, and the chain of each that they were fitted to.
+
+    cuts gives the contacts' resistance per cut of the extraction style, nominal unless given.
+    """
+    cut_model = replace(parasitics.LAYOUT, **(cuts or {}))
     chains = []
     for netlist in netlists:
         stages = trace(netlist)
@@ -418,7 +438,7 @@ def fit(*netlists):
         for role, drain in (("source", False), ("drain", True)):
             contacts = []
             for stage, figure in zip(stages, resistances):
-                contacts.append(parasitics.contact_ohm(device, stage.w(kind), stage.nf(kind), drain))
+                contacts.append(parasitics.contact_ohm(device, stage.w(kind), stage.nf(kind), drain, cut_model))
                 figure[f"{kind}_{role}_contact"] = contacts[-1]
             excess = np.array([figure[f"{kind}_{role}"] for figure in resistances]) - contacts
             wire = float(np.dot(excess, nfs ** 2) / np.dot(nfs, nfs))
@@ -444,11 +464,12 @@ def fit(*netlists):
         **{key: round(amount, 1) for key, amount in wiring_ohm.items()},
         gate_finger_ohm=round(float(gate_finger_ohm), 1),
         gate_ohm=round(float(gate_ohm), 1),
+        **{name: getattr(cut_model, name) for name in CUT_TYPES},
     )
     return wiring, chains
 
 
-def report(paths, wiring, chains):
+def report(paths, wiring, chains, constant="LAYOUT"):
     lines = []
     for path, chain in zip(paths, chains):
         counts = " ".join(f"{nf_n}/{nf_p}" for nf_n, nf_p in chain.counts)
@@ -470,7 +491,7 @@ def report(paths, wiring, chains):
                     f"({figure[f'{kind}_drain_contact']:6.2f})  {figure[f'{kind}_gate']:8.2f} "
                     f"{parasitics.gate_ohm(stage.nf(kind), wiring):6.2f}")
         lines.append("")
-    lines.append("LAYOUT = Wiring(")
+    lines.append(f"{constant} = Wiring(")
     lines += [f"    {key}={amount}," for key, amount in wiring.as_dict().items()]
     lines.append(")")
     return "\n".join(lines)
@@ -480,13 +501,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m shunt_tiles.driver.sizing.extraction",
                                      description="fit the wiring constants to extractions of the driver, and "
                                                  "print them as LAYOUT = Wiring(...) for parasitics.py")
+    parser.add_argument("--style", help="the kit's wiring style of the extractions, such as hrhc, for its contacts")
+    parser.add_argument("--name", default="LAYOUT", help="the constant to print, such as LAYOUT_HRHC")
     parser.add_argument("netlists", type=Path, nargs="*", default=[Path("build/extracted/driver.spice")],
                         help="flat netlists from signoff extract, fitted together")
     args = parser.parse_args(argv)
     try:
+        cuts = style_cuts(args.style, os.environ.get("PDK_ROOT", "/opt/pdk")) if args.style else None
         netlists = [read(path) for path in args.netlists]
-        print(report(args.netlists, *fit(*netlists)))
-    except ExtractionError as error:
+        print(report(args.netlists, *fit(*netlists, cuts=cuts), constant=args.name))
+    except (ExtractionError, wiring_styles.StyleError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,9 +2,10 @@
 
 Contact resistance follows the cut counts that the tiles draw and Magic's per-cut values. The
 wiring constants are fitted to sign-off extractions (Magic, parasitics "rc") of laid-out drivers,
-kept in tests/cases and listed under "fit" in sizing_extracted_edges.json. When the layout changes,
-extract those chains again, fit with `python -m shunt_tiles.driver.sizing.extraction` on all of them, and
-replace the files and the signoff figures in sizing_extracted_edges.json.
+kept in tests/cases and listed under "fit" in sizing_extracted_edges.json and, for the kit's wiring
+corners, in sizing_wiring_edges.json. When the layout changes, `make wiring-fit` extracts those
+chains again in each style and prints each fit; replace the files, the constants and the recorded
+figures of both json files.
 """
 
 from dataclasses import asdict, dataclass
@@ -31,7 +32,8 @@ VIAS_PER_DRAIN = 1
 class Wiring:
     """Wiring of the layout: capacitance in fF per finger of each device or per net, resistance in ohm.
 
-    Each device has its own gate resistor, with a part per finger in ohm times fingers.
+    Each device has its own gate resistor, with a part per finger in ohm times fingers. The
+    contacts' resistance per cut is the extraction style's own.
     """
 
     gate_n_ff: float
@@ -48,6 +50,10 @@ class Wiring:
     drain_p_ohm: float
     gate_finger_ohm: float
     gate_ohm: float
+    licon_n_ohm: float = LICON_N_OHM
+    licon_p_ohm: float = LICON_P_OHM
+    mcon_ohm: float = MCON_OHM
+    via_ohm: float = VIA_OHM
 
     def as_dict(self):
         return asdict(self)
@@ -80,6 +86,55 @@ LAYOUT = Wiring(
 )
 
 
+# The same three chains extracted in signoff's flow at the kit's wiring corners, Magic's
+# ngspice(hrhc) and ngspice(lrlc) styles (the .hrhc and .lrlc netlists beside them in tests/cases,
+# from make wiring-fit), each style fitted alone with its own contact resistance per cut from the
+# kit's tech file. On the six-stage driver of commit 06fff28 the model's fall at hrhc comes out
+# 2.2 % short of the extraction's and its rise 0.8 %, and a fit that takes that driver in as a
+# fourth chain does no better, so refitting the constants does not close it.
+LAYOUT_HRHC = Wiring(
+    gate_n_ff=0.904,
+    gate_p_ff=1.022,
+    output_n_ff=0.339,
+    output_p_ff=0.414,
+    link_ff=5.164,
+    coupling_n_ff=0.441,
+    coupling_p_ff=0.54,
+    coupling_link_ff=0.602,
+    source_n_ohm=6.8,
+    source_p_ohm=5.4,
+    drain_n_ohm=2.1,
+    drain_p_ohm=1.4,
+    gate_finger_ohm=258.8,
+    gate_ohm=8.4,
+    licon_n_ohm=280.0,
+    licon_p_ohm=840.0,
+    mcon_ohm=23.0,
+    via_ohm=15.0,
+)
+
+LAYOUT_LRLC = Wiring(
+    gate_n_ff=0.556,
+    gate_p_ff=0.547,
+    output_n_ff=0.388,
+    output_p_ff=0.366,
+    link_ff=3.678,
+    coupling_n_ff=0.169,
+    coupling_p_ff=0.188,
+    coupling_link_ff=0.666,
+    source_n_ohm=3.9,
+    source_p_ohm=3.2,
+    drain_n_ohm=1.5,
+    drain_p_ohm=1.0,
+    gate_finger_ohm=118.1,
+    gate_ohm=3.2,
+    licon_n_ohm=95.0,
+    licon_p_ohm=345.0,
+    mcon_ohm=1.6,
+    via_ohm=2.0,
+)
+
+
 def cuts(w, cut, space):
     """Cuts in one column along a finger of width w."""
     count = via.count(w - COLUMN_MARGIN_UM, cut, space)
@@ -88,16 +143,16 @@ def cuts(w, cut, space):
     return count
 
 
-def strip_ohm(device, w, drain):
+def strip_ohm(device, w, drain, wiring=LAYOUT):
     """Contact resistance of one strip: its licon and mcon columns, and a drain strip's via."""
-    licon = LICON_N_OHM if device.startswith("nfet") else LICON_P_OHM
-    ohm = licon / cuts(w, LICON_UM, LICON_SPACE_UM) + MCON_OHM / cuts(w, MCON_UM, MCON_SPACE_UM)
+    licon = wiring.licon_n_ohm if device.startswith("nfet") else wiring.licon_p_ohm
+    ohm = licon / cuts(w, LICON_UM, LICON_SPACE_UM) + wiring.mcon_ohm / cuts(w, MCON_UM, MCON_SPACE_UM)
     if drain:
-        ohm += VIA_OHM / VIAS_PER_DRAIN
+        ohm += wiring.via_ohm / VIAS_PER_DRAIN
     return ohm
 
 
-def contact_ohm(device, w, nf, drain):
+def contact_ohm(device, w, nf, drain, wiring=LAYOUT):
     """Contact resistance of all the drain or source strips of nf fingers, as one resistor.
 
     Every finger carries the same current, so a strip that two fingers share drops twice the
@@ -105,17 +160,17 @@ def contact_ohm(device, w, nf, drain):
     """
     drains, sources = geometry.strips(nf)
     served = [1 if at_end else 2 for _, at_end in (drains if drain else sources)]
-    return strip_ohm(device, w, drain) * sum(count * count for count in served) / nf ** 2
+    return strip_ohm(device, w, drain, wiring) * sum(count * count for count in served) / nf ** 2
 
 
 def source_ohm(device, w, nf, wiring=LAYOUT):
     wire = wiring.source_n_ohm if device.startswith("nfet") else wiring.source_p_ohm
-    return contact_ohm(device, w, nf, drain=False) + wire
+    return contact_ohm(device, w, nf, False, wiring) + wire
 
 
 def drain_ohm(device, w, nf, wiring=LAYOUT):
     wire = wiring.drain_n_ohm if device.startswith("nfet") else wiring.drain_p_ohm
-    return contact_ohm(device, w, nf, drain=True) + wire
+    return contact_ohm(device, w, nf, True, wiring) + wire
 
 
 def gate_ohm(nf, wiring=LAYOUT):

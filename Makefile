@@ -20,7 +20,7 @@ TEST_JOBS ?= $(shell nproc)
 SOURCES := $(shell find src -name '*.py')
 SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py
 
-.PHONY: all test unit rules signoff sizing-search sizing-report crossings wiring-fit clean
+.PHONY: all test unit rules signoff sizing-search sizing-report crossings wiring-corner wiring-fit clean
 
 # the tile examples' cells, from the fixed list in src/shunt_tiles/examples.py
 EXAMPLES := $(shell PYTHONPATH=src $(PYTHON) -m shunt_tiles.examples)
@@ -104,6 +104,13 @@ build/extracted/driver.spice: build/gds/driver.gds build/spice/driver.spice
 build/extracted/driver.%.spice: build/extracted/driver.spice $(VENV)/ready src/shunt_tiles/wiring_styles.py
 	$(PY) -m shunt_tiles.wiring_styles $* signoff/driver.toml driver --out $@ --nominal $<
 
+# The stand-in for the wiring corner that signoff can not extract: the edges deck on the hrhc
+# extraction at ss, 100 C, 2.97 V. It exits 1 over 200 ps and 2 when it can not run, and leaves
+# its figures in build/wiring_corner.txt either way.
+wiring-corner: build/extracted/driver.hrhc.spice
+	$(PY) -m shunt_tiles.stand_in edges $< --corner ss_hot --vdd 2.97 --max t_rise_ps=200 --max t_fall_ps=200 \
+		--show c_in_ff --show t_delay_ps --record build/wiring_corner.txt
+
 # outside CI: the three chains that the wiring constants of parasitics.py are fitted to, each extracted
 # in signoff's flow at nominal, hrhc and lrlc into build/wiring_fit, and the fit of each style.
 # After a layout change, copy the netlists to tests/cases and the constants to parasitics.py.
@@ -132,8 +139,8 @@ wiring-fit: $(VENV)/ready $(HDL21_VENV)/ready
 sizing-report: build/driver/sizing.json
 	$(PY) -m shunt_tiles.driver.sizing.report $< doc/sizing.rst
 
-# outside CI: the corner crossings of the driver's edges bench, and doc/crossings.rst from them
-crossings: all
+# outside CI: the corner crossings of the driver's edges and prbs benches, and doc/crossings.rst from them
+crossings: all build/extracted/driver.hrhc.spice build/extracted/driver.lrlc.spice
 	$(PY) -m shunt_tiles.crossings
 	$(PY) -m shunt_tiles.crossings --report doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
@@ -163,7 +170,11 @@ signoff: all
 	done; \
 	[ -z "$$failed" ] || { echo "make: signoff failed on$$failed"; exit 1; }
 
-test: unit rules signoff
+# our own checks that stand in for what signoff can not run; they come after signoff, so that signoff
+# runs whatever they find
+STAND_INS ?= wiring-corner
+
+test: unit rules signoff $(STAND_INS)
 
 clean:
 	rm -rf build

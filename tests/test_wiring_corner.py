@@ -50,6 +50,7 @@ def test_command_copies_the_run(tmp_path, capsys):
     (run / "run.sp").write_text("* run\n.include cells.spice\n.end\n")
     (run / "cells.spice").write_text(NETLIST)
     assert wiring_corner.main([str(run), str(tmp_path / "copy"), "--cap", "2", "--res", "1"]) == 0
+    assert "an upper bound of the wiring corner" in capsys.readouterr().out
     assert "Cw1 in vss 6e-16" in (tmp_path / "copy" / "cells.spice").read_text()
     assert (tmp_path / "copy" / "run.sp").read_text() == "* run\n.include cells.spice\n.end\n"
     assert wiring_corner.main([str(tmp_path / "none"), str(tmp_path / "other")]) == 1

@@ -1,9 +1,9 @@
-"""Corner crossings of the driver's edges bench, run as python -m shunt_tiles.crossings (make crossings).
+"""Corner crossings of the driver's edges and prbs benches, run as python -m shunt_tiles.crossings (make crossings).
 
-Each crossing starts from one point that `signoff sim` runs on the extracted netlist. Where the
-crossing moves the passives, the run folder is copied, the deck's resistor and capacitor models are
-swapped for the other corner's, and the extracted wiring is scaled by the kit's own factors,
-because signoff's res and cap corners leave the extracted wiring unchanged.
+Each crossing starts from one point that `signoff sim` runs. Signoff extracts in Magic's nominal
+style at every corner, so a crossing at one of the kit's wiring corners copies the run folder,
+puts the cell's extraction at that style in place of signoff's own, and runs ngspice again. A
+passive crossing also swaps the deck's resistor and capacitor models for the other corner's.
 """
 
 import argparse
@@ -15,7 +15,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shunt_tiles import spice, wiring_corner
+from shunt_tiles import spice, wiring_corner, wiring_styles
 from shunt_tiles.driver.sizing.report import table
 
 CONFIG = "signoff/driver.toml"
@@ -27,6 +27,11 @@ WIRING_LAYERS = (1, 2, 3)
 FIGURES = ("t_rise_ps", "t_fall_ps", "t_delay_ps", "c_in_ff")
 LIMITS = {"t_rise_ps": 200.0, "t_fall_ps": 200.0, "c_in_ff": 20.0}
 LABELS = {"t_rise_ps": ("rise", "ps"), "t_fall_ps": ("fall", "ps"), "c_in_ff": ("input", "fF")}
+PRBS_FIGURES = ("eye_height_pct", "energy_pj_bit")
+PRBS_LIMITS = {"eye_height_pct": ("min", 90.0), "energy_pj_bit": ("max", 3.0)}
+PRBS_LABELS = {"eye_height_pct": ("eye", "%"), "energy_pj_bit": ("energy", "pJ")}
+HRHC = "build/extracted/driver.hrhc.spice"
+LRLC = "build/extracted/driver.lrlc.spice"
 TABLE_HEADER = re.compile(r"^Metal (\d+) (RESOVER|OVER|UNDER|DIAGUNDER)\s+(\d+)\s*$")
 
 
@@ -43,17 +48,30 @@ class Crossing:
     temp: float = None
     passives: str = None
     wiring: str = None
+    netlist: str = None
+    bound: bool = False
 
 
+# netlist is the cell's extraction at one of the kit's wiring styles; wiring scales signoff's own by
+# the OpenRCX factors, which only bounds the corner from above
 CROSSINGS = (
     Crossing("ss_cold", "ss, -40 C, 2.97 V, high R and C models", "ss_hot", 2.97, temp=-40),
     Crossing("ff_hot", "ff, 100 C, 2.97 V, low R and C models", "ff_cold", 2.97, temp=100),
-    Crossing("ss_low_passives", "ss, 100 C, 2.97 V, low R and C models and wiring", "ss_hot", 2.97,
-             passives="low", wiring="low"),
-    Crossing("ff_high_passives", "ff, -40 C, 2.97 V, high R and C models and wiring", "ff_cold", 2.97,
-             passives="high", wiring="high"),
-    Crossing("ss_hot_high_wiring", "ss, 100 C, 2.97 V, high R and C models and wiring", "ss_hot", 2.97,
-             wiring="high"),
+    Crossing("ss_low_passives", "ss, 100 C, 2.97 V, low R and C models, lrlc wiring", "ss_hot", 2.97,
+             passives="low", netlist=LRLC),
+    Crossing("ff_high_passives", "ff, -40 C, 2.97 V, high R and C models, hrhc wiring", "ff_cold", 2.97,
+             passives="high", netlist=HRHC),
+    Crossing("ss_hot_hrhc", "ss, 100 C, 2.97 V, high R and C models, hrhc wiring", "ss_hot", 2.97, netlist=HRHC),
+    Crossing("ss_hot_high_wiring", "ss, 100 C, 2.97 V, high R and C models, wiring scaled (upper bound)", "ss_hot",
+             2.97, wiring="high", bound=True),
+)
+
+
+# the prbs bench where the wiring corner sets the eye and the energy
+PRBS_CROSSINGS = (
+    Crossing("prbs_ss_hot_hrhc", "ss, 100 C, 2.97 V, hrhc wiring", "ss_hot", 2.97, netlist=HRHC),
+    Crossing("prbs_ss_hot_hrhc_high_supply", "ss, 100 C, 3.63 V, hrhc wiring", "ss_hot", 3.63, netlist=HRHC),
+    Crossing("prbs_ff_cold_lrlc", "ff, -40 C, 3.63 V, lrlc wiring", "ff_cold", 3.63, netlist=LRLC),
 )
 
 
@@ -66,14 +84,48 @@ PUMP_FIGURES = ("mismatch_pct", "i_up_ua", "i_dn_ua")
 PUMP_LIMIT = 2.0
 
 
-def pump_layout_drawn(config=CONFIG):
-    """Whether signoff/driver.toml gives the charge pump a layout; without one it is run on its schematic."""
+def configuration(config):
     import tomllib
 
-    cells = {cell["name"]: cell for cell in tomllib.loads(Path(config).read_text()).get("cell", [])}
+    try:
+        return tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"{config} can not be read: {error}") from None
+
+
+def pump_layout_drawn(config=CONFIG):
+    """Whether signoff/driver.toml gives the charge pump a layout; without one it is run on its schematic."""
+    cells = {cell["name"]: cell for cell in configuration(config).get("cell", [])}
     if "chargepump" not in cells:
         raise CrossingError(f"{config} lists no chargepump cell")
     return bool(cells["chargepump"].get("layout"))
+
+
+def bench_settings(bench, config=CONFIG):
+    """The cell that a bench runs, that cell's ports in order, and the bench's post command or None."""
+    settings = configuration(config)
+    benches = {entry.get("name"): entry for entry in settings.get("bench", [])}
+    if bench not in benches:
+        raise CrossingError(f"{config} has no bench {bench}")
+    cell = benches[bench].get("cell")
+    if not isinstance(cell, str):
+        raise CrossingError(f"bench {bench} of {config} does not name one cell")
+    cells = {entry.get("name"): entry for entry in settings.get("cell", [])}
+    if cell not in cells or not cells[cell].get("ports"):
+        raise CrossingError(f"{config} gives the cell {cell} of bench {bench} no ports")
+    return cell, cells[cell]["ports"].split(), benches[bench].get("post")
+
+
+def place_netlist(folder, netlist, bench, config=CONFIG):
+    """Write the run folder's cells.spice from an extraction of the bench's cell, which must have the cell's ports."""
+    cell, ports, _ = bench_settings(bench, config)
+    try:
+        found, _ = wiring_styles.read_netlist(netlist, cell)
+    except wiring_styles.StyleError as error:
+        raise CrossingError(str(error)) from None
+    if found != ports:
+        raise CrossingError(f"{netlist}: the ports of {cell} are {' '.join(found)}, not {' '.join(ports)} as in {config}")
+    (Path(folder) / "cells.spice").write_text(f"* The cells of bench {bench}, from {netlist}\n" + Path(netlist).read_text())
 
 
 def read_rules(path):
@@ -145,7 +197,7 @@ def swap_passives(deck, corner):
 
 def signoff_sim(bench, crossing, schematic=False):
     """Run signoff sim at the crossing's base corner, supply and temperature, and return its run folder."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing.base, "--at", f"vdd={crossing.vdd}"]
+    command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", crossing.base, "--at", f"vdd={crossing.vdd}"]
     if crossing.temp is not None:
         command += ["--at", f"temp={crossing.temp}"]
     if schematic:
@@ -163,17 +215,29 @@ def signoff_sim(bench, crossing, schematic=False):
     return folders[0], done.stdout
 
 
-def rerun(folder):
-    """Run a copied deck with ngspice and read its figures."""
+def rerun(folder, names=FIGURES, post=None, vdd=None):
+    """Run a copied deck with ngspice, and its bench's post command after it, and read the named figures.
+
+    The post command gets the run folder and the supply as signoff hands them over.
+    """
+    folder = Path(folder).resolve()
     env = dict(os.environ, SPICE_USERINIT_DIR=str(spice.REPO_ROOT), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
                           timeout=1800)
     log = done.stdout + done.stderr
-    (Path(folder) / "run.log").write_text(log)
+    (folder / "run.log").write_text(log)
     errors = spice.error_lines(log)
     if done.returncode != 0 or errors:
         raise CrossingError(f"ngspice in {folder} failed: {'; '.join(errors[:3]) or done.returncode}")
-    return spice.parse_measures(log, FIGURES)
+    if post:
+        told = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post], cwd=spice.REPO_ROOT,
+                              env=dict(os.environ, **told), capture_output=True, text=True, timeout=1800)
+        (folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise CrossingError(f"the post command in {folder} failed: {done.stderr.strip()[-500:] or done.returncode}")
+        log += "\n" + done.stdout
+    return spice.parse_measures(log, names)
 
 
 def figures_from(text, names=FIGURES):
@@ -187,25 +251,43 @@ def figures_from(text, names=FIGURES):
     return found
 
 
-def run(crossing, factors):
-    folder, printed = signoff_sim("edges", crossing)
-    if crossing.passives is None and crossing.wiring is None:
-        return figures_from(printed)
-    copy = WORK / crossing.name
+def run(crossing, factors=None, bench="edges", names=FIGURES, work=WORK):
+    """The figures of one crossing. A crossing on an extraction of its own runs signoff sim on the
+    schematic, whose deck is the same, so that no time goes on a run of the nominal extraction."""
+    if crossing.netlist and crossing.wiring:
+        raise CrossingError(f"crossing {crossing.name} takes either an extraction or scaled wiring, not both")
+    _, _, post = bench_settings(bench)
+    folder, printed = signoff_sim(bench, crossing, schematic=bool(crossing.netlist))
+    if crossing.passives is None and crossing.wiring is None and crossing.netlist is None:
+        return figures_from(printed, names)
+    copy = Path(work) / crossing.name
     if copy.exists():
         shutil.rmtree(copy)
-    cap, res = factors[crossing.wiring] if crossing.wiring else (1.0, 1.0)
-    if wiring_corner.main([str(folder), str(copy), "--cap", str(cap), "--res", str(res)]) != 0:
-        raise CrossingError(f"the wiring of {folder} could not be scaled")
+    if crossing.netlist:
+        copy.mkdir(parents=True)
+        shutil.copy(folder / "run.sp", copy / "run.sp")
+        place_netlist(copy, crossing.netlist, bench)
+    else:
+        cap, res = factors[crossing.wiring]
+        if wiring_corner.main([str(folder), str(copy), "--cap", str(cap), "--res", str(res)]) != 0:
+            raise CrossingError(f"the wiring of {folder} could not be scaled")
     if crossing.passives:
         deck = copy / "run.sp"
         deck.write_text(swap_passives(deck.read_text(), crossing.passives))
-    return rerun(copy)
+    return rerun(copy, names, post, crossing.vdd)
+
+
+def prbs_margins(item, limits):
+    """Each limited figure's margin, positive where it holds, for a row of the prbs table."""
+    margins = {}
+    for name, (kind, limit) in limits.items():
+        margins[name] = item[name] - limit if kind == "min" else limit - item[name]
+    return margins
 
 
 def render(record, run):
     """doc/crossings.rst from the figures of one run."""
-    high, low = record["factors"]["high"], record["factors"]["low"]
+    high = record["factors"]["high"]
     lines = [
         "..",
         "   Generated by `make crossings` (python -m shunt_tiles.crossings); edit the generator, not",
@@ -216,24 +298,27 @@ def render(record, run):
         "",
         "Signoff holds the driver at five corners, each with its transistors, temperature and passive",
         "models moved together. The ranges of the specification also allow the crossings below, so we",
-        "ran the ``edges`` bench once at each of them, on the extracted netlist, outside CI. The",
-        "temperature crossings are ``signoff sim`` with ``--at temp=...``. For the passive crossings the",
-        "run folder of ``signoff sim`` is copied, its resistor and capacitor models are swapped for the",
-        "other corner's, and the extracted wiring is scaled by the kit's own factors, because signoff's",
-        "res and cap corners leave the extracted wiring unchanged.",
+        "ran the ``edges`` bench once at each of them outside CI. The temperature crossings are",
+        "``signoff sim`` with ``--at temp=...`` on signoff's own extraction.",
         "",
-        "The factors come from the kit's OpenRCX rules for Magic, max and min against nom, over li,",
-        f"met1 and met2. The high corner multiplies every extracted capacitor by {high[0]} and every",
-        f"resistor by {high[1]}, the largest ratios of the max rules. The low corner multiplies the",
-        f"resistors by {low[1]}, the smallest ratio of the min rules, and leaves the capacitors as they",
-        f"are ({low[0]}), because the kit's min rules give more capacitance than its nom rules, not less.",
-        "Scaling every capacitor alike also doubles the coupling inside the devices' own wiring, so the",
-        "high corner is an upper bound.",
+        "Signoff extracts in Magic's nominal style at every corner, so its res and cap corners move only",
+        "the kit's resistor and capacitor models and leave the extracted wiring nominal. The kit's own",
+        "wiring corners are the Magic styles ``ngspice(hrhc)`` and ``ngspice(lrlc)``, and the driver is",
+        "extracted in each of them in signoff's own flow (``build/extracted/driver.hrhc.spice`` and",
+        "``driver.lrlc.spice``). A crossing on one of them copies the run folder of ``signoff sim``, puts",
+        "that extraction in place of the driver and runs ngspice again. The passive crossings also swap",
+        "the resistor and capacitor models for the other corner's.",
+        "",
+        f"The upper bound scales every capacitor of signoff's own extraction by {high[0]} and every",
+        f"resistor by {high[1]}, the largest ratios of the kit's OpenRCX max rules against nom over li,",
+        "met1 and met2. Those rules' nom lies outside the span of their own min and max for coupling,",
+        "and scaling every capacitor alike also doubles the coupling inside the devices' own wiring, so",
+        "that row is no corner of the kit, and a miss there is no miss of a row.",
         "",
         f"Every figure is from {run}.",
         "",
     ]
-    rows, misses = [], []
+    rows, misses, bound_over = [], [], False
     for item in record["crossings"]:
         margins = {name: record["limits"][name] - item[name] for name in record["limits"]}
         worst = min(margins, key=lambda name: margins[name] / record["limits"][name])
@@ -242,22 +327,55 @@ def render(record, run):
                      f"{item['t_delay_ps']:.0f}",
                      f"{margins[worst]:+.1f} {unit} ({label}, limit {record['limits'][worst]:g} {unit})"])
         if margins[worst] < 0:
-            misses.append(item)
+            if item.get("bound"):
+                bound_over = True
+            else:
+                misses.append(item)
     lines += table(["Crossing", "Rise (ps)", "Fall (ps)", "Input (fF)", "Delay (ps)", "Margin to the worst limit"], rows)
     lines += ["", "The limits are 200 ps for both edges and our own 20 fF for the input.", ""]
     if misses:
-        names = ", ".join(item["about"] for item in misses)
         lines += [
-            f"The driver misses a binding row at {names}. Signoff can not run that point, because its",
-            "corners do not scale the extracted wiring, so the miss stands on ``signoff/pending`` under a",
-            "``tool:`` row with its figures, and ``make crossings`` is the check that stands in for it.",
-            "The same point takes the PRBS7 eye under 90 % at 1.3 times the extracted capacitance",
-            "(``doc/energy.rst``). Mending it needs a stronger output stage and faster early stages,",
-            "which costs energy that the energy row does not have.",
+            "The driver misses a binding row at these crossings, which signoff can not run because it",
+            "extracts only in the nominal style:",
+            "",
+            *[f"- {item['about']}" for item in misses],
+            "",
+            "The misses stand on ``signoff/pending`` under a ``tool:`` row with their figures.",
+            "``make wiring-corner``, part of ``make test``, runs the edges at ss, 100 C, 2.97 V with",
+            "``hrhc`` wiring and fails over 200 ps.",
             "",
         ]
     else:
-        lines += ["Every crossing holds every row.", ""]
+        lines += ["Every crossing on a corner of the kit holds every row.", ""]
+    if bound_over:
+        lines += ["The upper bound is over a limit.", ""]
+
+    prbs = record.get("prbs")
+    if prbs:
+        limits = {name: tuple(limit) for name, limit in prbs["limits"].items()}
+        rows, missed = [], []
+        for item in prbs["crossings"]:
+            margins = prbs_margins(item, limits)
+            worst = min(margins, key=lambda name: margins[name] / limits[name][1])
+            label, unit = PRBS_LABELS[worst]
+            rows.append([item["about"], f"{item['eye_height_pct']:.2f}", f"{item['energy_pj_bit']:.3f}",
+                         f"{margins[worst]:+.3g} {unit} ({label}, limit {limits[worst][1]:g} {unit})"])
+            missed += [f"the {PRBS_LABELS[name][0]} row at {item['about']}" for name in margins if margins[name] < 0]
+        lines += [
+            "The ``prbs`` bench ran on the same extractions at the points where the wiring corner sets the",
+            "eye and the energy: ss, 100 C with ``hrhc`` wiring at both ends of the supply, and ff, -40 C,",
+            "3.63 V with ``lrlc`` wiring. Signoff runs these points only with nominal wiring.",
+            "",
+            *table(["Crossing", "Eye (%)", "Energy (pJ per bit)", "Margin to the worst limit"], rows),
+            "",
+            "The limits are an eye of at least 90 % and at most 3.0 pJ per bit.",
+            "",
+        ]
+        if missed:
+            lines += ["The driver misses these rows:", "", *[f"- {item}" for item in missed], ""]
+        else:
+            lines += ["Every prbs run holds both rows.", ""]
+
     pump = record.get("pump")
     if pump:
         lines += [
@@ -297,8 +415,13 @@ def main(argv=None):
         results = []
         for crossing in CROSSINGS:
             figures = run(crossing, factors)
-            results.append({"name": crossing.name, "about": crossing.about, **figures})
+            results.append({"name": crossing.name, "about": crossing.about, "bound": crossing.bound, **figures})
             print(f"{crossing.name}: " + ", ".join(f"{name} {figures[name]:.2f}" for name in FIGURES))
+        prbs = []
+        for crossing in PRBS_CROSSINGS:
+            figures = run(crossing, bench="prbs", names=PRBS_FIGURES)
+            prbs.append({"name": crossing.name, "about": crossing.about, **figures})
+            print(f"{crossing.name}: " + ", ".join(f"{name} {figures[name]:.3f}" for name in PRBS_FIGURES))
         schematic = not pump_layout_drawn()
         pump = []
         for crossing in PUMP_CROSSINGS:
@@ -311,6 +434,7 @@ def main(argv=None):
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     record = {"factors": factors, "limits": LIMITS, "crossings": results,
+              "prbs": {"limits": PRBS_LIMITS, "crossings": prbs},
               "pump": {"netlist": "schematic" if schematic else "extracted", "limit_pct": PUMP_LIMIT, "crossings": pump}}
     args.out.write_text(json.dumps(record, indent=1) + "\n")
     return 0

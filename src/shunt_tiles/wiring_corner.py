@@ -1,9 +1,9 @@
-"""Scales the wiring of an extracted netlist to a corner, run as python -m shunt_tiles.wiring_corner RUN COPY.
+"""Scales the wiring of an extracted netlist, run as python -m shunt_tiles.wiring_corner RUN COPY.
 
-Signoff's res and cap corners swap only the kit's resistor and capacitor models and leave the
-extracted wiring as it is. This copies one of signoff's run folders (run.sp and cells.spice) and
-multiplies every extracted capacitor and resistor of cells.spice by the given factors, so the same
-deck can be run again by hand with the wiring at the kit's high or low corner.
+This copies one of signoff's run folders (run.sp and cells.spice) and multiplies every extracted
+capacitor and resistor of cells.spice by the given factors. With the kit's OpenRCX ratios it is an
+upper bound of the high wiring corner and no corner of the kit, which is the Magic style
+ngspice(hrhc) (shunt_tiles.wiring_styles).
 """
 
 import argparse
@@ -14,7 +14,9 @@ import sys
 from pathlib import Path
 
 # The largest max over nom ratios of the kit's OpenRCX rules for Magic, li to met2: coupling
-# capacitance 2.03 and resistance 1.33 (li; met1 and met2 1.16).
+# capacitance 2.03 and resistance 1.33 (li; met1 and met2 1.16). Those rules' nom lies outside the
+# span of their own min and max for coupling, and one factor for every capacitor also doubles the
+# coupling inside the devices' own wiring, so the result only bounds the corner from above.
 HIGH_CAP = 2.03
 HIGH_RES = 1.33
 
@@ -65,7 +67,8 @@ def main(argv=None):
     args.copy.mkdir(parents=True, exist_ok=True)
     shutil.copy(args.run / "run.sp", args.copy / "run.sp")
     (args.copy / "cells.spice").write_text(text)
-    print(f"scaled {counts['C']} capacitors by {args.cap} and {counts['R']} resistors by {args.res} into {args.copy}")
+    print(f"scaled {counts['C']} capacitors by {args.cap} and {counts['R']} resistors by {args.res} into {args.copy}, "
+          "an upper bound of the wiring corner")
     return 0
 
 

@@ -54,7 +54,7 @@ failed items that are all listed on `signoff/pending`, which CI prints on every 
 | `src/shunt_tiles/chargepump/` | the charge pump: its schematic netlist and device groups (`schematic.py`), its layout from the tiles, wired on met3 and met4 (`layout.py`), and the post scripts of its benches (`cp_dc.py`, `cp_step.py`, `cp_loop.py`; `doc/chargepump.rst`) |
 | `src/shunt_tiles/tiles/` | `mos`, `inverter`, `mirror`, `pair`, `guard`, `urail` and `via`, drawn with klayout.db |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
-| `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`) and the wiring scaler (`wiring_corner.py`) |
+| `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`), the extraction at the kit's wiring corners (`wiring_styles.py`), the stand-in check on such an extraction (`stand_in.py`) and the wiring scaler, an upper bound (`wiring_corner.py`) |
 | `benches/driver/`, `benches/chargepump/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs` |
 | `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/driver/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
@@ -192,6 +192,56 @@ with a line break in it, stops the check with exit 2. Three planted faults in `t
 whose command is the rule check. The first two are planted in the tiles. The third is planted in
 the driver's layout, which runs the wider device of every stage on to one grid step over the
 maximum, so it trips whatever the sizes file says.
+
+## Wiring corners
+
+The kit's wiring corners are Magic extraction styles in its tech file, `ngspice(hrhc)` (high
+resistance and capacitance) and `ngspice(lrlc)`. Signoff extracts in the nominal style at every
+corner, so its res and cap corners move only the kit's resistor and capacitor models and leave the
+extracted wiring nominal. We therefore extract the driver again at each style in signoff's own
+flow. `python -m shunt_tiles.wiring_styles` builds a copy of the kit under `build/` that links to
+the real one except for Magic's start-up file, which loads the kit's own and then selects the
+style, and runs `signoff extract` with `PDK_ROOT` on that copy. Both of signoff's Magic passes
+(capacitance, then resistance) take the style, and signoff writes the netlist with its own port
+order and net names, so every deck takes it in place of signoff's extraction. The script refuses a
+style that is not one of the kit's four, and it fails unless every `.ext` file records the style
+and the capacitance rises at `hrhc` and falls at `lrlc` against the nominal extraction.
+
+| Target | Contents |
+|---|---|
+| `build/extracted/driver.spice` | signoff's own extraction (`signoff extract`) |
+| `build/extracted/driver.hrhc.spice`, `build/extracted/driver.lrlc.spice` | the same flow at each wiring style |
+| `make wiring-corner` | the stand-in below, run by `make test` after signoff |
+| `make wiring-fit` | outside CI: the three fit chains of the sizing model extracted at each style, and the fit of each |
+
+`make wiring-corner` stands in for the point that signoff can not run. It takes signoff's own
+`edges` deck at ss, 100 C, 2.97 V from `signoff sim --schematic` (the deck is the same as on the
+extraction), puts the `hrhc` extraction in place of the driver, runs ngspice again and holds both
+edges to 200 ps. It prints both edges and the input capacitance into `build/wiring_corner.txt`,
+exits 1 over a limit and 2 when it can not run, and takes about 5 s (12 s with both extractions). `make test` runs the checks
+listed in `STAND_INS`, which holds `wiring-corner`. `make crossings` runs the `prbs` bench on the
+same extractions too (`doc/crossings.rst`).
+
+The sizing model takes the wiring at each style from `LAYOUT_HRHC` and `LAYOUT_LRLC` in
+`src/shunt_tiles/driver/sizing/parasitics.py`. Each is fitted to the same three chains as the
+nominal `LAYOUT`, extracted at its style, with the style's own contact resistance per cut from the
+tech file. For the driver of commit 06fff28 the figures are these.
+
+| Wiring | Point | Wiring capacitance (fF) | Extracted rise / fall (ps) | Model rise / fall (ps) | Extracted / model input (fF) |
+|---|---|---|---|---|---|
+| nominal | ss, 100 C, 2.97 V | 142.4 | 192.6 / 194.7 | 191.8 / 191.6 | 12.5 / 16.1 |
+| `hrhc` | ss, 100 C, 2.97 V | 175.5 | 208.1 / 212.1 | 206.4 / 207.5 | 14.3 / 19.2 |
+| `lrlc` | ff, -40 C, 3.63 V | 127.2 | 103.4 / 107.9 | 103.0 / 106.2 | 12.0 / 15.1 |
+
+The model's fall at `hrhc` is 2.2 % short of the extraction's, just outside the 2 % that
+`tests/test_extraction.py` asks, so that case is a listed miss. The model's input capacitance lies
+3 to 5 fF over the extraction's on this six-stage chain, which leaves the search's bound on it
+conservative.
+
+`python -m shunt_tiles.wiring_corner`, which scales every extracted resistor and capacitor by the
+kit's OpenRCX max over nom ratios, stays in `make crossings` only as an upper bound. Those rules'
+nom lies outside the span of their own min and max for coupling, and one factor for every
+capacitor also doubles the coupling inside the devices' own wiring.
 
 ## CI
 

@@ -20,7 +20,7 @@ TEST_JOBS ?= $(shell nproc)
 SOURCES := $(shell find src -name '*.py')
 SIZING_SOURCES := $(filter-out %/report.py,$(wildcard src/shunt_tiles/driver/sizing/*.py)) src/shunt_tiles/spice.py src/shunt_tiles/params.py src/shunt_tiles/sizes.py src/shunt_tiles/driver/prbs.py src/shunt_tiles/driver/eye.py src/shunt_tiles/driver/edges.py
 
-.PHONY: all test unit rules signoff sizing-search sizing-report crossings clean
+.PHONY: all test unit rules signoff sizing-search sizing-report crossings wiring-corner wiring-fit clean
 
 # the tile examples' cells, from the fixed list in src/shunt_tiles/examples.py
 EXAMPLES := $(shell PYTHONPATH=src $(PYTHON) -m shunt_tiles.examples)
@@ -100,12 +100,51 @@ build/views/driver.osdi: views/driver.va
 	mkdir -p $(@D)
 	openvaf --target_cpu generic $< -o $@
 
+# signoff's own extraction of the driver, then the same flow at the kit's wiring corners, Magic's
+# ngspice(hrhc) and ngspice(lrlc) styles, with the same ports and net names
+build/extracted/driver.spice: build/gds/driver.gds build/spice/driver.spice
+	signoff extract -j 1 signoff/driver.toml driver --out build/extracted/driver.nominal --to build/extracted
+
+build/extracted/driver.%.spice: build/extracted/driver.spice $(VENV)/ready src/shunt_tiles/wiring_styles.py
+	$(PY) -m shunt_tiles.wiring_styles $* signoff/driver.toml driver --out $@ --nominal $<
+
+# The stand-in for the wiring corner that signoff can not extract: the edges deck on the hrhc
+# extraction at ss, 100 C, 2.97 V. It exits 1 over 200 ps and 2 when it can not run, and leaves
+# its figures in build/wiring_corner.txt either way.
+wiring-corner: build/extracted/driver.hrhc.spice
+	$(PY) -m shunt_tiles.stand_in edges $< --corner ss_hot --vdd 2.97 --max t_rise_ps=200 --max t_fall_ps=200 \
+		--show c_in_ff --show t_delay_ps --record build/wiring_corner.txt
+
+# outside CI: the three chains that the wiring constants of parasitics.py are fitted to, each extracted
+# in signoff's flow at nominal, hrhc and lrlc into build/wiring_fit, and the fit of each style.
+# After a layout change, copy the netlists to tests/cases and the constants to parasitics.py.
+FIT_CHAINS := sizing_extracted_driver sizing_extraction_mixed_a sizing_extraction_mixed_b
+
+wiring-fit: $(VENV)/ready $(HDL21_VENV)/ready
+	@set -e; for chain in $(FIT_CHAINS); do \
+		work=build/wiring_fit/$$chain; \
+		mkdir -p $$work; \
+		$(PY) -m shunt_tiles.layout --sizing tests/cases/$$chain.json --out $$work; \
+		$(HDL21_VENV)/bin/python -m shunt_tiles.netlist --sizing tests/cases/$$chain.json --out $$work; \
+		printf 'include = "signoff/driver.limits.toml"\n\n[[cell]]\nname = "driver"\nlayout = "%s/driver.gds"\nschematic = "%s/driver.spice"\nports = "in out vdd vss"\nparasitics = "rc"\n' \
+			$$work $$work > $$work/config.toml; \
+		signoff extract -j 1 $$work/config.toml driver --out $$work/nominal --to $$work/nominal/netlist; \
+		cp $$work/nominal/netlist/driver.spice build/wiring_fit/$$chain.spice; \
+		for style in hrhc lrlc; do \
+			$(PY) -m shunt_tiles.wiring_styles $$style $$work/config.toml driver \
+				--out build/wiring_fit/$$chain.$$style.spice --nominal build/wiring_fit/$$chain.spice; \
+		done; \
+	done
+	$(PY) -m shunt_tiles.driver.sizing.extraction $(FIT_CHAINS:%=build/wiring_fit/%.spice)
+	$(PY) -m shunt_tiles.driver.sizing.extraction --style hrhc --name LAYOUT_HRHC $(FIT_CHAINS:%=build/wiring_fit/%.hrhc.spice)
+	$(PY) -m shunt_tiles.driver.sizing.extraction --style lrlc --name LAYOUT_LRLC $(FIT_CHAINS:%=build/wiring_fit/%.lrlc.spice)
+
 # doc/sizing.rst is committed; run this after a sizing change and commit the page
 sizing-report: build/driver/sizing.json
 	$(PY) -m shunt_tiles.driver.sizing.report $< doc/sizing.rst
 
-# outside CI: the corner crossings of the driver's edges bench, and doc/crossings.rst from them
-crossings: all
+# outside CI: the corner crossings of the driver's edges and prbs benches, and doc/crossings.rst from them
+crossings: all build/extracted/driver.hrhc.spice build/extracted/driver.lrlc.spice
 	$(PY) -m shunt_tiles.crossings
 	$(PY) -m shunt_tiles.crossings --report doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
@@ -135,7 +174,11 @@ signoff: all
 	done; \
 	[ -z "$$failed" ] || { echo "make: signoff failed on$$failed"; exit 1; }
 
-test: unit rules signoff
+# our own checks that stand in for what signoff can not run; they come after signoff, so that signoff
+# runs whatever they find
+STAND_INS ?= wiring-corner
+
+test: unit rules signoff $(STAND_INS)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""The search's edge and PRBS benches on an inverting model chain beside the committed one."""
+"""The search's edge and PRBS benches on an inverting model chain beside the six-stage chain it was made from."""
 
 from pathlib import Path
 
@@ -9,7 +9,8 @@ from shunt_tiles.driver.sizing import benches
 from shunt_tiles.driver.sizing.chain import Stage
 
 ROOT = Path(__file__).resolve().parents[1]
-SIX = [Stage(*stage) for stage in sizes.load(ROOT / "src" / "shunt_tiles" / "driver" / "sizing.json").stages]
+# the five-stage case is this chain of attempt 2 with its second and third stages merged
+SIX = [Stage(*stage) for stage in sizes.load(ROOT / "tests" / "cases" / "sizing_wiring_driver.json").stages]
 FIVE = [Stage(*stage) for stage in sizes.load(ROOT / "tests" / "cases" / "driver_five_stages.json").stages]
 BIT_PS = 500.0
 
@@ -25,7 +26,7 @@ def runs(tmp_path_factory):
     return edges, energy, columns
 
 
-def test_committed_chain_is_six_stages_that_follow_and_the_case_five_that_invert():
+def test_six_stage_case_follows_and_the_five_stage_case_inverts():
     assert (len(SIX), sizes.inverting(len(SIX))) == (6, False)
     assert (len(FIVE), sizes.inverting(len(FIVE))) == (5, True)
 

@@ -201,3 +201,29 @@ def test_command_with_a_bad_stage_fails(tmp_path, capsys):
     code = breakdown.main(["--corner", "tt", "--temp", "27", "--vdd", "3.63", "--folder", str(tmp_path),
                            "--stage", "1", "1.0", "1", "2.5"])
     assert code == 1 and "two or more" in capsys.readouterr().err
+
+
+def test_command_refuses_a_wiring_style_the_model_has_no_constants_for(tmp_path):
+    with pytest.raises(SystemExit):
+        breakdown.main(["--corner", "tt", "--temp", "27", "--vdd", "3.63", "--folder", str(tmp_path),
+                        "--stage", "1", "1.0", "1", "2.5", "--stage", "2", "1.0", "2", "5.0", "--wiring", "nokit"])
+
+
+def test_wiring_style_reaches_the_model(monkeypatch, tmp_path):
+    taken = {}
+
+    def fake_run(chain, folder, corner, temp, vdd, wiring):
+        taken["run"] = wiring
+        return {"total": 1.0}
+
+    def fake_energy(chain, calibration, vdd, wiring):
+        taken["capacitance"] = wiring
+        return 1.0
+
+    monkeypatch.setattr(breakdown, "run", fake_run)
+    monkeypatch.setattr(breakdown, "capacitance_energy", fake_energy)
+    monkeypatch.setattr(breakdown.calibrate, "calibrate", lambda *args: {})
+    assert breakdown.main(["--corner", "ss", "--temp", "100", "--vdd", "3.63", "--folder", str(tmp_path),
+                           "--stage", "1", "1.0", "1", "2.5", "--stage", "2", "1.0", "2", "5.0",
+                           "--wiring", "hrhc"]) == 0
+    assert taken == {"run": breakdown.search.WIRING["hrhc"], "capacitance": breakdown.search.WIRING["hrhc"]}

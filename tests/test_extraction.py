@@ -377,9 +377,7 @@ def test_fit_prints_the_named_constant(capsys):
 
 def model_edges(chain, wiring, point, folder):
     """Signoff's edges deck with the model chain at the given wiring as its driver, at one recorded point."""
-    lines = [line for line in benches.SIGNOFF_EDGES.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
-    devices, _ = chain_lines("dut", chain, "in", "out", "vdd", "vss", load_ff=0, wiring=wiring)
-    body = "\n".join([f".param vdd={point['vdd']}", ".subckt driver in out vdd vss", *devices, ".ends driver", *lines])
+    body = benches.signoff_edges_body(chain, point["vdd"], wiring=wiring)
     deck = spice.compose(f"edges on the model chain, {point['corner']} {point['temp_c']} C {point['vdd']} V",
                          point["corner"], body, temp=point["temp_c"])
     return spice.run(deck, folder, benches.SIGNOFF_FIGURES)
@@ -395,8 +393,8 @@ def style_edges(tmp_path_factory):
 @pytest.mark.parametrize("style, edge", [
     ("hrhc", "t_rise_ps"),
     pytest.param("hrhc", "t_fall_ps", marks=pytest.mark.xfail(
-        strict=True, reason="the model's fall with LAYOUT_HRHC is 207.5 ps against 212.1 ps extracted at ss, 100 C, "
-                            "2.97 V, 2.2 % short")),
+        strict=True, reason="listed miss misses:wiring-fit-hrhc-fall: the model's fall with LAYOUT_HRHC is 207.5 ps "
+                            "against 212.1 ps extracted at ss, 100 C, 2.97 V, 2.2 % short")),
     ("lrlc", "t_rise_ps"),
     ("lrlc", "t_fall_ps"),
 ])

@@ -219,7 +219,7 @@ def run_prbs(chains, folder, corner, temp, vdd, extra=None, probes=False, wiring
     return prbs_figures(read_columns(Path(folder) / PRBS_WAVE), [len(chain) for chain in chains], vdd, probes)
 
 
-def signoff_edges_body(chain, vdd=EDGE_VDD, deck=None):
+def signoff_edges_body(chain, vdd=EDGE_VDD, deck=None, wiring=parasitics.LAYOUT):
     """Signoff's edges deck with vdd set and the model chain as its subcircuit driver.
 
     The deck feeds the driver through its own source inverter and loads it itself, so the
@@ -237,7 +237,7 @@ def signoff_edges_body(chain, vdd=EDGE_VDD, deck=None):
     lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
     if not any(line.split()[1:] == DUT_PORTS for line in lines if line.lower().startswith("x")):
         raise spice.SpiceError(f"{path} has no instance of driver on {' '.join(DUT_PORTS[:-1])}")
-    devices, _ = chain_lines("dut", chain, "in", "out", "vdd", "vss", load_ff=0)
+    devices, _ = chain_lines("dut", chain, "in", "out", "vdd", "vss", load_ff=0, wiring=wiring)
     subckt = [".subckt driver in out vdd vss", *devices, ".ends driver"]
     return "\n".join([f".param vdd={vdd}", *subckt, *lines])
 

@@ -20,7 +20,7 @@ import numpy as np
 from shunt_tiles import spice
 from shunt_tiles.driver import eye, prbs
 from shunt_tiles.driver.prbs import BIT_PS, PRBS_BITS
-from shunt_tiles.driver.sizing import benches, calibrate, parasitics
+from shunt_tiles.driver.sizing import benches, calibrate, parasitics, search
 from shunt_tiles.driver.sizing.chain import LOAD_FF, Stage, chain_lines, counts
 
 TAG = "c0"
@@ -270,15 +270,18 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--folder", type=Path, required=True)
+    parser.add_argument("--wiring", choices=sorted(search.WIRING), default="nominal",
+                        help="the model's wiring constants of one of Magic's extraction styles")
     args = parser.parse_args(argv)
+    wiring = search.WIRING[args.wiring]
 
     try:
         chain = chain_from(args.stage)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            split = pool.submit(run, chain, args.folder / "breakdown", args.corner, args.temp, args.vdd)
+            split = pool.submit(run, chain, args.folder / "breakdown", args.corner, args.temp, args.vdd, wiring)
             figures = pool.submit(calibrate.calibrate, args.folder / "calibration", args.corner, args.temp, args.vdd)
             result, calibration = split.result(), figures.result()
-        result["capacitance"] = capacitance_energy(chain, calibration, args.vdd)
+        result["capacitance"] = capacitance_energy(chain, calibration, args.vdd, wiring)
     except spice.SpiceError as error:
         print(f"shunt_tiles.driver.sizing.breakdown: {error}", file=sys.stderr)
         return 1

@@ -38,12 +38,11 @@ WELL_MAX_SHARE = 0.01
 # Aim a little under the limit, so that the width grid and the fit's error stay inside it.
 TARGET_PS = 192.0
 
-# The model's wiring in each of Magic's extraction styles. The hrhc and lrlc entries hold the
-# nominal constants as placeholders until the constants fitted to those extractions land.
+# the model's wiring in each of Magic's extraction styles
 WIRING = {
     "nominal": parasitics.LAYOUT,
-    "hrhc": parasitics.LAYOUT,
-    "lrlc": parasitics.LAYOUT,
+    "hrhc": parasitics.LAYOUT_HRHC,
+    "lrlc": parasitics.LAYOUT_LRLC,
 }
 
 # corner, temperature, supply and wiring of each bench

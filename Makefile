@@ -148,7 +148,7 @@ crossings: all build/extracted/driver.hrhc.spice build/extracted/driver.lrlc.spi
 	$(PY) -m shunt_tiles.crossings
 	$(PY) -m shunt_tiles.crossings --report doc/crossings.rst --run "make crossings on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
-unit: all
+unit: all build/extracted/driver.hrhc.spice
 	$(PY) -m pytest -q -n $(TEST_JOBS) --dist loadfile
 
 # the project's rule check; each example takes its supplies and any allowed guard ring from src/shunt_tiles/examples.py
@@ -174,11 +174,8 @@ signoff: all
 	done; \
 	[ -z "$$failed" ] || { echo "make: signoff failed on$$failed"; exit 1; }
 
-# our own checks that stand in for what signoff can not run; they come after signoff, so that signoff
-# runs whatever they find
-STAND_INS ?= wiring-corner
-
-test: unit rules signoff $(STAND_INS)
+# the stand-in for what signoff can not run comes after signoff, so that signoff runs whatever it finds
+test: unit rules signoff wiring-corner
 
 clean:
 	rm -rf build

@@ -211,3 +211,53 @@ pump was laid out, every finding has its test or run.
        unit test made to fail it ended with exit 1 after 191 s (no signoff verdict), and with an
        unreadable configuration sorted before ``driver.toml`` it ended with exit 1 after 530 s,
        that configuration in SIGNOFF ERROR and ``driver.toml`` still run to SIGNOFF OPEN.
+   * - W1
+     - Scaling the extracted wiring by ratios of the OpenRCX rule files overstates the kit's high
+       corner, whose real form is Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` extraction styles,
+       each of which scales every kind of capacitance by its own factor.
+     - serious
+     - The driver is extracted in signoff's own flow with each style
+       (``src/shunt_tiles/wiring_styles.py``, ``make build/extracted/driver.hrhc.spice``), the
+       model's wiring constants are fitted to each style on its own, and the scaler stays only as
+       a labelled upper bound.
+     - ``make wiring-corner`` in every ``make test``: the edges deck on the ``hrhc`` extraction at
+       ss, 100 C, 2.97 V, failing over 200 ps (195.8 / 195.3 ps for attempt 3).
+       ``tests/test_wiring_styles.py`` holds each style's total capacitance inside the tech file's
+       per-kind factors, and ``tests/test_extraction.py`` the model against each style's
+       extraction within 2 % on the edges, where the ``hrhc`` fall misses by 2.2 %
+       (``misses:wiring-fit-hrhc-fall``).
+   * - W2
+     - An odd chain breaks every reader that pairs an input edge with an output edge: the static
+       ``edges`` deck, the Verilog-A characteriser and the eye of the post script and the search.
+     - serious
+     - The sizes file carries the polarity (``inverting``), ``sizes.load`` checks it against the
+       stage count, and the ``edges`` deck, the eye post script, the search's benches, the
+       Verilog-A model, the symbol and the datasheet follow it.
+     - ``tests/test_edges.py`` (a five-stage chain on the schematic gives both edges and a positive
+       delay), ``tests/test_eye.py`` (an inverted waveform gives the eye of the plain one, and a
+       polarity that disagrees with the sizes file is refused), ``tests/test_veriloga.py``,
+       ``tests/test_sizes.py``, ``tests/test_benches.py`` and ``tests/test_symbol.py``; the ``edges``
+       deck is a ``[[rebuilt]]`` entry of signoff.
+   * - W3
+     - With high wiring the worst energy point is ss, 100 C, 3.63 V, not ff, -40 C with nominal
+       wiring.
+     - minor
+     - The search minimises the larger of the energy at ff, -40 C, 3.63 V with ``lrlc`` wiring and
+       at ss, 100 C, 3.63 V with ``hrhc`` wiring, and reports both.
+     - ``tests/test_search.py`` (the larger of the two in both orders), ``doc/sizing.rst``, and the
+       ``prbs`` runs on both extractions in ``doc/crossings.rst``.
+   * - W4
+     - The expectation for the third attempt was low, and the best figure reached would belong to
+       a chain that is not released.
+     - minor
+     - The energy row's pending reason names the best figure reached (attempt 2) and the released
+       chain's figure (attempt 3).
+     - ``signoff/pending`` and ``doc/energy.rst``, which records all three attempts and the
+       analysis of why the row is out of reach.
+   * - W5
+     - The chain's delay is 2.1 bits with nominal wiring and about 2.3 bits at the wiring corner, so
+       the eye's 4-bit latency window has less room than the plan said.
+     - minor
+     - The eye post script prints the latency it chose (``eye_latency_bits``) and the chain's delay
+       (``chain_delay_bits``), and a line when the delay comes within one bit of the window's end.
+     - ``tests/test_eye.py``: a delay of 3.5 bits is flagged and one of 2.4 bits is not.

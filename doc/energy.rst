@@ -374,3 +374,186 @@ The eye falls off the cliff that the 10 % margin of the search stands in front o
 wiring corner lies past it. ``doc/crossings.rst`` finds the edges over their limit at the same
 point, and the case stands on ``signoff/pending`` as ``open:crossings:high-wiring`` until the chain
 is mended for it.
+
+Attempt 3
+---------
+
+The third attempt sizes the chain for the kit's wiring corners, which are Magic's
+``ngspice(hrhc)`` and ``ngspice(lrlc)`` extraction styles. The model's wiring constants are fitted
+to each style on its own (``LAYOUT_HRHC`` and ``LAYOUT_LRLC`` in
+``src/shunt_tiles/driver/sizing/parasitics.py``). The search holds the edges at 194 ps and the eye
+at 95 % with every inner net 5 % heavier at ss, 100 C, 2.97 V with ``hrhc`` wiring, holds C_in at
+18 fF at ff, -40 C, 3.63 V with ``lrlc`` wiring, may take five stages, and minimises the larger of
+the energy at ff, -40 C, 3.63 V with ``lrlc`` wiring and at ss, 100 C, 3.63 V with ``hrhc`` wiring.
+A chain that ran no PRBS now counts as missing the input and the eye by one whole limit each, so
+the search follows chains that ran PRBS.
+
+``make sizing-search`` on commit 55e025b with the fitted constants ran 216 candidates in 25 ngspice
+runs (610 s on 8 cores) and kept six stages. No chain of four or five stages held the input and
+the eye together (``doc/sizing.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - NMOS fingers x width (um)
+     - 1 x 1.91
+     - 1 x 4.13
+     - 2 x 3.715
+     - 4 x 3.345
+     - 6 x 3.73
+     - 8 x 4.395
+   * - PMOS fingers x width (um)
+     - 1 x 4.97
+     - 2 x 5.0
+     - 4 x 4.83
+     - 7 x 4.97
+     - 12 x 4.85
+     - 20 x 4.95
+
+Against attempt 2 the early stages are much larger, because the ``hrhc`` wiring slows them and
+the eye at the slow corner is what they must hold. In the model the energy splits as below at
+3.63 V, each column from ``python -m shunt_tiles.driver.sizing.breakdown`` with the stages above,
+``--vdd 3.63`` and the corner, temperature and ``--wiring`` of its heading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (pJ per bit)
+     - ff, -40 C, ``lrlc``
+     - ss, 100 C, ``hrhc``
+     - tt, 27 C, nominal
+     - ff, -40 C, nominal
+   * - load, 300 fF
+     - 1.008
+     - 1.001
+     - 1.005
+     - 1.004
+   * - gates of the output stage
+     - 1.260
+     - 1.204
+     - 1.248
+     - 1.269
+   * - gates of the earlier stages
+     - 1.607
+     - 1.461
+     - 1.569
+     - 1.607
+   * - drains of every stage
+     - 0.427
+     - 0.398
+     - 0.414
+     - 0.417
+   * - wiring
+     - 0.283
+     - 0.398
+     - 0.322
+     - 0.324
+   * - input-output coupling
+     - 0.207
+     - 0.464
+     - 0.286
+     - 0.289
+   * - crowbar
+     - 0.028
+     - 0.066
+     - 0.029
+     - 0.030
+   * - Miller part
+     - -0.799
+     - -0.628
+     - -0.743
+     - -0.797
+   * - supply
+     - 4.021
+     - 4.365
+     - 4.130
+     - 4.142
+   * - input
+     - 0.061
+     - 0.069
+     - 0.064
+     - 0.065
+   * - total
+     - 4.082
+     - 4.433
+     - 4.193
+     - 4.207
+
+After extraction, ``signoff run signoff/driver.toml`` on the layout of this chain (commit 55e025b
+with the sizes above) gave the figures below with nominal wiring, and ``make crossings`` and
+``make wiring-corner`` those with the kit's wiring corners. The model lies within 0.7 % of the
+extracted energy at ff_cold, 3.63 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Attempt 3
+   * - energy per PRBS7 bit (pJ)
+     - tt, 3.63 V
+     - 4.221
+   * - energy per PRBS7 bit (pJ)
+     - ff_cold, 3.63 V, the worst of the 15 signoff points
+     - 4.234
+   * - energy per PRBS7 bit (pJ)
+     - ss, 100 C, 3.63 V, ``hrhc``
+     - 4.458
+   * - energy per PRBS7 bit (pJ)
+     - ff, -40 C, 3.63 V, ``lrlc``
+     - 4.105
+   * - rise / fall (ps)
+     - ss_hot, 2.97 V
+     - 180.1 / 179.5
+   * - rise / fall (ps)
+     - ss, 100 C, 2.97 V, ``hrhc``
+     - 195.8 / 195.3
+   * - eye height (% of VDD)
+     - ss_hot, 2.97 V
+     - 99.11
+   * - eye height (% of VDD)
+     - ss, 100 C, 2.97 V, ``hrhc``
+     - 20.1
+   * - input (fF)
+     - worst of the 15 signoff points (ff_cold, 3.63 V)
+     - 19.70
+
+The chain holds its edges at the wiring corner, which attempt 2 did not (208.1 / 212.1 ps there),
+but it misses the eye there. The model reads the eye at 97.7 % at that point with no margin, and
+its delay through the chain is 1076 ps against 1116 / 1142 ps for the extraction's rise and fall,
+so it runs about 4 to 6 % fast in the inner stages at ``hrhc``. The search held the eye with 5 %
+more inner capacitance, and the eye falls off its cliff just past that: with the model's inner nets
+10 % heavier the eye is 75.8 %, and 15 % heavier -28.6 %. A second search with the eye held with
+15 % more inner capacitance (the same command with ``INNER_MARGIN = 0.15``, 217 candidates) found
+no chain that holds the input and the eye together: the best six-stage chain reached 51.4 % with
+18.5 fF of input. A third, with two more rounds at the 5 % margin (303 candidates), found no
+cheaper chain than the one above. The miss stands on ``signoff/pending`` as
+``misses:wiring-corner-eye``.
+
+Why the row is out of reach
+---------------------------
+
+Three attempts are recorded above: 3.852, 3.586 and 4.234 pJ at ff_cold, 3.63 V. The best figure
+reached is attempt 2's 3.586 pJ, and its chain misses the edges (208.1 / 212.1 ps) and the eye
+(72.9 %) at the kit's high wiring corner. The released chain is attempt 3.
+
+The load and the output stage alone take most of the 3.0 pJ. The load takes 32/127 of
+300 fF times VDD^2, 1.00 pJ at 3.63 V at every corner. An output stage that makes the edges at
+ss, 100 C, 2.97 V with ``hrhc`` wiring (attempt 3's makes 195.8 / 195.3 ps there) takes 1.20 to
+1.27 pJ in its gates at 3.63 V (the table above), so the two together take 2.21 to 2.27 pJ, and
+0.73 to 0.79 pJ is left for the five stages that drive its gate, their drains, the wiring and the
+couplings. That gate is 214 fF by the sizing's device calibration at ss, 100 C, 2.97 V. Attempt 3's earlier stages take 1.46 to 1.61 pJ in their gates alone.
+
+The lowest energy of any chain that held the edges in any search run was 3.259 pJ at ff, -40 C,
+3.63 V with nominal wiring (a four-stage chain of the attempt 2 search, rerun as ``make
+sizing-search`` at commit 9f9878c, which broke the input and the eye), and 3.801 pJ as the larger
+of the two wiring-corner energies in the attempt 3 search (a four-stage chain, ``n4_r5_e3+``,
+which broke the input and the eye). No chain that also held the input and the eye came under
+3.5 pJ in any run.

@@ -243,3 +243,21 @@ def test_crossing_takes_an_extraction_or_scaled_wiring_not_both():
 def test_only_the_scaled_crossing_is_an_upper_bound():
     assert [crossing.name for crossing in crossings.CROSSINGS if crossing.bound] == ["ss_hot_high_wiring"]
     assert all(crossing.netlist for crossing in crossings.PRBS_CROSSINGS)
+
+
+MISSED = """prbs ss_hot vdd=3.63: eye_height_pct=99.999, energy_pj_bit=3.455
+row eye_height, met on the schematic: 99.9985 % (at least 90) at ss_hot vdd=3.63
+row energy_prbs, missed on the schematic: 3.45498 pJ (at most 3) at ss_hot vdd=3.63
+Not a sign-off. Schematic of driver; runs in build/signoff/driver.sim.prbs/spec
+"""
+
+
+@pytest.mark.parametrize("status, printed, taken", [
+    (1, MISSED, True),
+    (1, MISSED.replace("missed on", "met on"), False),
+    (2, MISSED, False),
+    (1, "Error: the deck did not parse\\n", False),
+    (1, MISSED.replace("row energy_prbs, missed on the schematic", "row energy_prbs, failed to run"), False),
+])
+def test_sim_that_only_missed_a_row_is_taken(status, printed, taken):
+    assert crossings.only_rows_missed(status, printed) is taken

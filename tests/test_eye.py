@@ -360,6 +360,18 @@ def test_slower_edge_sets_the_delay_in_either_order(tmp_path, rise_bits, fall_bi
     assert eye.latency_note(results["chain_delay_bits"], 4) is not None
 
 
+def test_chain_that_drops_a_single_bit_still_gives_its_delay(tmp_path):
+    # the first lone one of the period never reaches the output, as at a slow corner past the eye's cliff
+    delay = 2.0 * BIT
+    columns = switch_run(delay=delay)
+    start = (4 + ISOLATED_ONES[0]) * BIT + delay
+    gone = (columns["time"] > start - 1) & (columns["time"] < start + BIT + RAMP + 1)
+    columns["v(out)"] = np.where(gone, 0.0, columns["v(out)"])
+    results = run_figures(tmp_path, columns)
+    assert results["chain_delay_bits"] == pytest.approx(2.0, abs=1e-6)
+    assert results["eye_height_pct"] < 0
+
+
 def test_output_that_never_switches_fails(tmp_path):
     columns = switch_run()
     columns["v(out)"] = np.full_like(columns["time"], VDD)

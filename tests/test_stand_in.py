@@ -65,7 +65,7 @@ def test_either_edge_just_over_fails(tmp_path, bench, capsys, rise, fall, over):
     netlist = bench(measures(rise, fall))
     assert check(tmp_path, netlist) == 1
     printed = capsys.readouterr().out
-    assert f"{over} = 200.01 (limit 200, over by 0.01)" in printed and "stand_in: over a limit" in printed
+    assert f"{over} = 200.01 (limit 200, over by 0.01)" in printed and "stand_in: past a limit" in printed
 
 
 def test_missing_netlist_can_not_run(tmp_path, bench, capsys):
@@ -98,3 +98,22 @@ def test_missing_or_unfinished_figure_is_not_judged(figures):
 def test_garbled_limit_is_refused(text):
     with pytest.raises(SystemExit):
         stand_in.main(["edges", "x.spice", "--corner", "ss_hot", "--vdd", "2.97", "--max", text])
+
+
+@pytest.mark.parametrize("eye, past", [(89.99, True), (90.01, False)])
+def test_figure_either_side_of_a_lower_limit(eye, past):
+    lines, found = stand_in.judge({"eye_height_pct": eye}, [], [("eye_height_pct", 90.0)])
+    assert found is past
+    assert lines == [f"eye_height_pct = {eye:.2f} (least 90, {'under' if past else 'over'} by 0.01)"]
+
+
+@pytest.mark.parametrize("rise, eye", [(200.01, 95.0), (150.0, 89.99)])
+def test_either_kind_of_limit_alone_fails_the_run(rise, eye):
+    lines, found = stand_in.judge({"t_rise_ps": rise, "eye_height_pct": eye}, [("t_rise_ps", 200.0)],
+                                  [("eye_height_pct", 90.0)])
+    assert found and len(lines) == 2
+
+
+def test_run_without_any_limit_is_refused():
+    with pytest.raises(SystemExit):
+        stand_in.main(["edges", "x.spice", "--corner", "ss_hot", "--vdd", "2.97", "--show", "c_in_ff"])

@@ -195,6 +195,16 @@ def swap_passives(deck, corner):
     return swapped
 
 
+def only_rows_missed(status, printed):
+    """Whether signoff sim ran the bench and exited 1 only because a row missed its limit.
+
+    A crossing is run to find such misses, so one is a figure, not a failure to run.
+    """
+    rows = [line for line in printed.splitlines() if line.startswith("row ")]
+    return (status == 1 and bool(rows) and any(" missed " in line for line in rows)
+            and all(" met " in line or " missed " in line for line in rows))
+
+
 def signoff_sim(bench, crossing, schematic=False):
     """Run signoff sim at the crossing's base corner, supply and temperature, and return its run folder."""
     command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", crossing.base, "--at", f"vdd={crossing.vdd}"]
@@ -207,7 +217,7 @@ def signoff_sim(bench, crossing, schematic=False):
     if shutil.which("signoff") is None:
         raise CrossingError("signoff is not on PATH")
     done = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-    if done.returncode != 0:
+    if done.returncode != 0 and not only_rows_missed(done.returncode, done.stdout):
         raise CrossingError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     folders = [path for path in Path(str(SIM_FOLDER).format(bench=bench)).iterdir() if path.is_dir()]
     if len(folders) != 1:

@@ -26,6 +26,8 @@ SUPPLY_TOLERANCE = 0.05
 # ngspice prints time to nine digits, so the last time read back can fall short of a
 # window's end by a fraction of a femtosecond
 SLACK_PS = 0.01
+# the input edges that the chain's delay is taken from lie between runs of at least this many equal bits
+SETTLED_BITS = 3
 
 
 class EyeError(ValueError):
@@ -195,32 +197,33 @@ def crossings(time, values, level):
     return times, above[index + 1]
 
 
-def chain_delays(wave, inverting, vdd, start, stop):
-    """Delay in ps from each crossing of VDD/2 on the input between start and stop to the output's crossing.
+def chain_delays(wave, inverting, vdd, start, stop, bit):
+    """Delay in ps from each settled crossing of VDD/2 on the input between start and stop to the output's crossing.
 
-    The crossings are paired in order from the start of the run, where both nets sit at their
-    DC levels, because a chain slower than a bit has several edges in flight at once.
+    A settled crossing lies between two runs of at least SETTLED_BITS equal bits, so the chain has
+    no other edge of the same sense in flight and the output's next crossing of that sense is its
+    own. A chain that narrows or drops single bits at a slow corner still gives its delay this way.
     """
     path = wave.path
     src_times, src_rising = crossings(wave.time, wave.src, vdd / 2)
     out_times, out_rising = crossings(wave.time, wave.out, vdd / 2)
-    inside = np.flatnonzero((src_times >= start) & (src_times < stop))
-    if not inside.size:
-        raise EyeError(f"{path}: v(src) does not cross VDD/2 between {start:g} and {stop:g} ps")
-    if out_times.size <= inside[-1]:
-        raise EyeError(
-            f"{path}: v(out) crosses VDD/2 {out_times.size} times, fewer than the {inside[-1] + 1} crossings "
-            f"of v(src) up to {stop:g} ps, so the delay can not be paired edge for edge"
-        )
-    wrong = np.flatnonzero(out_rising[inside] != (src_rising[inside] != bool(inverting)))
-    if wrong.size:
-        at = src_times[inside[wrong[0]]]
-        raise EyeError(f"{path}: v(out) does not follow v(src) edge for edge; the edge of v(src) at {at:g} ps "
-                       "meets an output edge of the wrong sense")
-    delays = out_times[inside] - src_times[inside]
-    if (delays <= 0).any():
-        raise EyeError(f"{path}: an output edge comes before the input edge it is paired with")
-    return delays
+    before = np.diff(np.concatenate(([-np.inf], src_times)))
+    after = np.diff(np.concatenate((src_times, [np.inf])))
+    long_runs = (before >= (SETTLED_BITS - 0.5) * bit) & (after >= (SETTLED_BITS - 0.5) * bit)
+    settled = np.flatnonzero((src_times >= start) & (src_times < stop) & long_runs)
+    if not settled.size:
+        raise EyeError(f"{path}: v(src) has no settled crossing of VDD/2 between {start:g} and {stop:g} ps")
+    delays = []
+    for index in settled:
+        sense = src_rising[index] != bool(inverting)
+        following = np.flatnonzero((out_times > src_times[index]) & (out_rising == sense))
+        if not following.size:
+            raise EyeError(
+                f"{path}: v(out) does not cross VDD/2 after the edge of v(src) at {src_times[index]:g} ps, "
+                "so the delay can not be paired edge for edge"
+            )
+        delays.append(out_times[following[0]] - src_times[index])
+    return np.array(delays)
 
 
 def latency_note(delay_bits, max_latency):
@@ -342,7 +345,7 @@ def figures(wave, windows, vdd, sizes=SIZES):
                 f"(the eye is {other:.1f} % taken the other way and {height:.1f} % as the sizes file says)"
             )
 
-    delay = chain_delays(wave, inverting, vdd, windows.prbs_from, windows.prbs_to).max() / bit
+    delay = chain_delays(wave, inverting, vdd, windows.prbs_from, windows.prbs_to, bit).max() / bit
     supply, drawn = energies(wave, prbs, vdd, windows.prbs_from, bit)
     periodic_supply, periodic_drawn = energies(wave, periodic, vdd, windows.periodic_from, bit)
     energy = supply + drawn

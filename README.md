@@ -232,9 +232,12 @@ and the capacitance rises at `hrhc` and falls at `lrlc` against the nominal extr
 `edges` deck at ss, 100 C, 2.97 V from `signoff sim --schematic` (the deck is the same as on the
 extraction), puts the `hrhc` extraction in place of the driver, runs ngspice again and holds both
 edges to 200 ps. It prints both edges and the input capacitance into `build/wiring_corner.txt`,
-exits 1 over a limit and 2 when it can not run, and takes about 5 s (12 s with both extractions). `make test` runs the checks
-listed in `STAND_INS`, which holds `wiring-corner`. `make crossings` runs the `prbs` bench on the
-same extractions too (`doc/crossings.rst`).
+exits 1 over a limit and 2 when it can not run, and takes about 5 s (12 s with both extractions).
+`make test` runs it after signoff. The eye row is set at the same point, and
+`tests/test_wiring_corner_eye.py` runs the `prbs` bench there on the `hrhc` extraction in the
+same way, with its eye held to 90 %. That test is a listed miss today (20.1 % for attempt 3,
+`doc/energy.rst`). `make crossings` runs the `prbs` bench on the same extractions at the other
+points too (`doc/crossings.rst`).
 
 The sizing model takes the wiring at each style from `LAYOUT_HRHC` and `LAYOUT_LRLC` in
 `src/shunt_tiles/driver/sizing/parasitics.py`. Each is fitted to the same three chains as the
@@ -249,8 +252,9 @@ tech file. For the driver of commit 06fff28 the figures are these.
 
 The model's fall at `hrhc` is 2.2 % short of the extraction's, just outside the 2 % that
 `tests/test_extraction.py` asks, so that case is a listed miss. The model's input capacitance lies
-3 to 5 fF over the extraction's on this six-stage chain, which leaves the search's bound on it
-conservative.
+3 to 5 fF over the extraction's on this six-stage chain, but on the chain of attempt 3 the two
+agree (21.12 fF each at ss, 100 C, 2.97 V with `hrhc` wiring), so the search's bound on it is not
+conservative in general.
 
 `python -m shunt_tiles.wiring_corner`, which scales every extracted resistor and capacitor by the
 kit's OpenRCX max over nom ratios, stays in `make crossings` only as an upper bound. Those rules'

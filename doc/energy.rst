@@ -388,8 +388,9 @@ the energy at ff, -40 C, 3.63 V with ``lrlc`` wiring and at ss, 100 C, 3.63 V wi
 A chain that ran no PRBS now counts as missing the input and the eye by one whole limit each, so
 the search follows chains that ran PRBS.
 
-``make sizing-search`` on commit 55e025b with the fitted constants ran 216 candidates in 25 ngspice
-runs (610 s on 8 cores) and kept six stages. No chain of four or five stages held the input and
+``make sizing-search`` on the tree of commit 55e025b with the fitted constants joined into the
+search (committed as c1003ba) ran 216 candidates in 25 ngspice runs (610 s on 8 cores) and kept six
+stages. No chain of four or five stages held the input and
 the eye together (``doc/sizing.rst``).
 
 .. list-table::
@@ -486,8 +487,8 @@ the eye at the slow corner is what they must hold. In the model the energy split
      - 4.193
      - 4.207
 
-After extraction, ``signoff run signoff/driver.toml`` on the layout of this chain (commit 55e025b
-with the sizes above) gave the figures below with nominal wiring, and ``make crossings`` and
+After extraction, ``signoff run signoff/driver.toml`` at commit 758f049 gave the figures below
+with nominal wiring, and ``make crossings`` and
 ``make wiring-corner`` those with the kit's wiring corners. The model lies within 0.7 % of the
 extracted energy at ff_cold, 3.63 V.
 

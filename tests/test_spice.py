@@ -107,3 +107,14 @@ def test_garbled_measure_line_is_not_read():
     log = "t_rc = 2.2e-09\nq_in = nan-ish\n"
     with pytest.raises(spice.SpiceError, match="q_in printed nothing"):
         spice.parse_measures(log, ["t_rc", "q_in"])
+
+
+@pytest.mark.parametrize("text, amount", [("4.5f", 4.5e-15), ("1meg", 1e6), ("2.2K", 2.2e3), ("-3e-2u", -3e-8), ("7a", 7e-18)])
+def test_spice_numbers_take_their_suffix(text, amount):
+    assert spice.number(text) == pytest.approx(amount)
+
+
+@pytest.mark.parametrize("text", ["", "1x", "f", "1e400", "nan", "1..2"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        spice.number(text)

@@ -160,7 +160,7 @@ def test_lrlc_extraction_is_lighter_by_a_factor_of_the_kit(chain):
 
 @pytest.mark.parametrize("text, message", [
     ("* nothing\n", "holds no .subckt driver"),
-    (".subckt driver in out vdd vss\nCw0 in vss 1x\n.ends\n", "is not a value"),
+    (".subckt driver in out vdd vss\nCw0 in vss 1x\n.ends\n", "is not a number"),
     (".subckt driver in out vdd vss\nCw0 in vss\n.ends\n", "expected NAME NODE NODE VALUE"),
     (".subckt driver in out vdd vss\nRw0 in vss 1\n.ends\n", "holds no wiring capacitance"),
 ])

@@ -7,6 +7,7 @@ every `set` line of the committed `.spiceinit`, has no error line and prints eve
 measure that the caller asked for.
 """
 
+import math
 import os
 import re
 import shutil
@@ -27,12 +28,27 @@ ERROR_PATTERNS = (
     re.compile(r"unknown subckt", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
 )
+# a SPICE number with its scale suffix, as extracted netlists write them
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?$", re.IGNORECASE)
+SUFFIXES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+            "g": 1e9}
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 FAILED_LINES = (
     re.compile(r"^\s*\.meas\w*\s+\w+\s+([A-Za-z_][\w.]*)\b.*\bfailed", re.IGNORECASE),
     re.compile(r"^\s*error:\s*measure\s+([A-Za-z_][\w.]*)", re.IGNORECASE),
 )
 
+
+
+def number(text):
+    """A SPICE number such as 4.5f or 1meg in SI units; ValueError when it is none or not finite."""
+    match = VALUE.match(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    amount = float(match.group(1)) * SUFFIXES[(match.group(2) or "").lower()]
+    if not math.isfinite(amount):
+        raise ValueError(f"{text!r} is not finite")
+    return amount
 
 class SpiceError(RuntimeError):
     pass

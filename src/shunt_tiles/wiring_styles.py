@@ -1,7 +1,6 @@
 """The kit's wiring corners, which are Magic extraction styles, extracted in signoff's own flow."""
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -9,6 +8,8 @@ import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from shunt_tiles import spice
 
 TECH = Path("sky130A/libs.tech/magic/sky130A.tech")
 MAGICRC = Path("sky130A/libs.tech/magic/sky130A.magicrc")
@@ -28,9 +29,6 @@ CAPACITANCE_KINDS = {
 PLANES = ("well", "active", "locali", "metal1", "metal2")
 
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?$", re.IGNORECASE)
-SUFFIXES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-            "g": 1e9}
 
 
 class StyleError(RuntimeError):
@@ -146,13 +144,10 @@ def kind_factors(tech, style, planes=PLANES):
 
 
 def value(text, where):
-    match = VALUE.match(text)
-    if not match:
-        raise StyleError(f"{where}: {text!r} is not a value")
-    amount = float(match.group(1)) * SUFFIXES[(match.group(2) or "").lower()]
-    if not math.isfinite(amount):
-        raise StyleError(f"{where}: {text!r} is not finite")
-    return amount
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise StyleError(f"{where}: {error}") from None
 
 
 def read_netlist(path, cell):

@@ -1,9 +1,7 @@
 """Fits the wiring constants of parasitics.py to the flat netlist that `signoff extract` writes."""
 
 import argparse
-import math
 import os
-import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field, replace
@@ -11,15 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from shunt_tiles import wiring_styles
+from shunt_tiles import spice, wiring_styles
 from shunt_tiles.params import KIT_PREFIX
 from shunt_tiles.driver.sizing import parasitics
 from shunt_tiles.driver.sizing.parasitics import Wiring
 
 PORTS = ("in", "out", "vdd", "vss")
 RAIL = {"nfet_g5v0d10v5": "vss", "pfet_g5v0d10v5": "vdd"}
-SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
 class ExtractionError(ValueError):
@@ -66,13 +62,10 @@ def net(node):
 
 
 def value(text, where):
-    match = VALUE.match(text)
-    if not match:
-        raise ExtractionError(f"{where}: {text!r} is not a number")
-    number = float(match.group(1)) * SUFFIXES[(match.group(2) or "").lower()]
-    if not math.isfinite(number):
-        raise ExtractionError(f"{where}: {text!r} is not finite")
-    return number
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise ExtractionError(f"{where}: {error}") from None
 
 
 def logical_lines(text):

@@ -71,10 +71,10 @@ def style_name(style, tech):
     return f"ngspice({style})"
 
 
-def capacitances(tech):
-    """Every capacitance line of the extract section, by variant: {variant: {(keyword, layers...): aF}}."""
+def styled_lines(tech):
+    """Each line of the extract section that is not a variants line, as (number, line, words, variants it holds for)."""
     every = variants(tech)
-    chosen, tables = set(every), defaultdict(dict)
+    chosen = set(every)
     for number, line in enumerate(extract_section(tech), start=1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -82,6 +82,13 @@ def capacitances(tech):
         if words[0] == "variants":
             chosen = set(every) if words[1] == "*" else {word.strip("()") for word in words[1].split(",")}
             continue
+        yield number, line, words, chosen
+
+
+def capacitances(tech):
+    """Every capacitance line of the extract section, by variant: {variant: {(keyword, layers...): aF}}."""
+    tables = defaultdict(dict)
+    for number, line, words, chosen in styled_lines(tech):
         if words[0] not in CAPACITANCE_KINDS:
             continue
 
@@ -97,17 +104,11 @@ def capacitances(tech):
 
 def contact_ohms(tech, variant):
     """Each contact type's resistance per cut in ohm at one variant ('' for ngspice()); the tech file gives milliohm."""
-    every = variants(tech)
-    if variant not in every:
+    if variant not in variants(tech):
         raise StyleError(f"the tech file lists no ngspice({variant}) style")
-    chosen, found = set(every), {}
-    for number, line in enumerate(extract_section(tech), start=1):
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if words[0] == "variants":
-            chosen = set(every) if words[1] == "*" else {word.strip("()") for word in words[1].split(",")}
-        elif words[0] == "contact" and variant in chosen:
+    found = {}
+    for number, line, words, chosen in styled_lines(tech):
+        if words[0] == "contact" and variant in chosen:
             if len(words) != 3 or not NUMBER.match(words[2]):
                 raise StyleError(f"extract section line {number}: {line.strip()!r} is not 'contact TYPES VALUE'")
             for kind in words[1].split(","):

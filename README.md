@@ -269,13 +269,16 @@ capacitor also doubles the coupling inside the devices' own wiring.
 `build/signoff-NAME.out`. CI fails when `make test` exits non-zero, and when any configuration has
 no verdict or a last line other than SIGNOFF PASS or SIGNOFF OPEN.
 
-Whole runs of `.ci/run` on clean clones of commit a09450a with an empty HOME:
+Whole runs of `.ci/run` on clean clones with an empty HOME, after the driver's third energy
+attempt:
 
-| Cores | Time | Sizing confirmation | Unit tests | signoff spec | signoff faults |
-|---|---|---|---|---|---|
-| 8 | 8 min 43 s | 39 s | 1 min 31 s | 4 min 0 s | 1 min 4 s |
-| 4 (`taskset -c 0-3`) | 11 min 49 s | 35 s | 1 min 49 s | 7 min 7 s | 56 s |
+| Cores | Commit | Time | Sizing confirmation | Unit tests | signoff spec | signoff faults |
+|---|---|---|---|---|---|---|
+| 8 | 4bf7e72 | 8 min 44 s | 29 s | 1 min 35 s | 3 min 45 s | 1 min 37 s |
+| 4 (`taskset -c 0-3`) | fbec672 | 11 min 57 s | 29 s | 1 min 47 s | 6 min 42 s | 1 min 46 s |
 
-Both ended in SIGNOFF OPEN. The spec check runs `edges` and `prbs` at 15 points each and `cp_dc`
-at 31 (15 points and 16 mismatch samples) on the RC extractions. The 4-core run is at most 48
+Both ended in SIGNOFF OPEN, and `make wiring-corner` passed in both. The two commits differ only in
+how an extracted netlist's numbers are read. The spec check runs `edges` and `prbs` at 15 points
+each and `cp_dc` at 31 (15 points and 16 mismatch samples) on the RC extractions, and the unit
+tests include one `prbs` run on the `hrhc` extraction (about 100 s). The 4-core run is at most 48
 core-minutes of the 240 that the plan allows.

@@ -1,0 +1,124 @@
+"""Schematic netlist of the PLL's 50 uA reference, as plain SPICE."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from shunt_tiles.chargepump.schematic import NFET, PFET, Device, Group
+
+CELL = "bias"
+PORTS = ("vdd", "vss", "iref_cp", "iref_vco")
+
+# sky130-hdl21 binds this resistor, but the project's generators do not, so the cell is plain SPICE
+RESISTOR = "sky130_fd_pr__res_xhigh_po_1p41"
+RESISTOR_W = 1.41
+RESISTOR_L_MIN = 0.5
+TILES = ("mirror", "mos", "pair")
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    l: float
+
+    def check(self):
+        if not self.l >= RESISTOR_L_MIN:
+            raise ValueError(f"resistor {self.name}: l = {self.l} um is below {RESISTOR_L_MIN} um")
+
+    def line(self):
+        return f"X{self.name} {self.plus} {self.minus} {self.bulk} {RESISTOR} l={self.l:g}"
+
+
+# fingers in um
+MIRROR_P = (5.0, 4.0)
+MIRROR_FINGERS = 16
+PAIR_N = (5.0, 2.0)
+PAIR_FINGERS = 1
+RATIO = 8
+START_LOAD_P = (0.42, 20.0)
+START_N = (1.0, 1.0)
+START_WEAK_N = (0.42, 8.0)
+RESISTOR_LENGTH = 4.4
+
+
+def nmos(name, drain, gate, source, nf, size):
+    return Device(name, drain, gate, source, "vss", NFET, size[0], size[1], nf)
+
+
+def pmos(name, drain, gate, source, nf, size):
+    return Device(name, drain, gate, source, "vdd", PFET, size[0], size[1], nf)
+
+
+def groups(start_up=True):
+    listed = [
+        # PMOS mirror: the loop's diode and load, then the two outputs
+        Group("mirror_p", "mirror", (
+            pmos("diode", "vbp", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
+            pmos("load", "vn", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
+            pmos("out_cp", "iref_cp", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
+            pmos("out_vco", "iref_vco", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
+        )),
+
+        # beta multiplier
+        Group("pair_n", "mos", (
+            nmos("unit", "vn", "vn", "vss", PAIR_FINGERS, PAIR_N),
+            nmos("wide", "vbp", "vn", "vr", PAIR_FINGERS * RATIO, PAIR_N),
+        )),
+    ]
+    if start_up:
+        listed.append(Group("start", "mos", (
+            pmos("start_load", "vstart", "vss", "vdd", 1, START_LOAD_P),
+            nmos("start_sense", "vstart", "vn", "vss", 2, START_N),
+            nmos("start", "vbp", "vstart", "vss", 1, START_WEAK_N),
+        )))
+    return listed
+
+
+def resistors():
+    return (Resistor("reference", "vr", "vss", "vss", RESISTOR_LENGTH),)
+
+
+def devices(start_up=True):
+    for group in groups(start_up):
+        if group.tile not in TILES:
+            raise ValueError(f"group {group.name}: tile {group.tile!r} is not one of {', '.join(TILES)}")
+    listed = [device for group in groups(start_up) for device in group.devices]
+    names = [device.name for device in listed] + [resistor.name for resistor in resistors()]
+    for name in names:
+        if names.count(name) > 1:
+            raise ValueError(f"device name {name} is used twice")
+    for device in listed:
+        device.check()
+    for resistor in resistors():
+        resistor.check()
+    return listed
+
+
+def netlist(start_up=True):
+    devices(start_up)
+    lines = [f"* {CELL}: self-biased 50 uA reference, thick-oxide devices and xhigh poly", "", f".subckt {CELL} {' '.join(PORTS)}"]
+    for group in groups(start_up):
+        lines.append(f"* {group.name} ({group.tile})")
+        lines += [device.line() for device in group.devices]
+    lines.append("* resistor")
+    lines += [resistor.line() for resistor in resistors()]
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.pll.bias", description="Write the bias cell's schematic netlist.")
+    parser.add_argument("out", type=Path, help="such as build/spice/bias.spice")
+    args = parser.parse_args(argv)
+    text = netlist()
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -37,11 +37,10 @@ def test_thick_oxide_devices_and_the_kit_resistor_only():
             assert model in ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", bias.RESISTOR), line
 
 
-def test_start_up_branch_can_be_left_out():
-    with_start = bias.netlist()
-    without = bias.netlist(start_up=False)
-    assert "Xstart " in with_start and "Xstart_sense " in with_start
-    assert "Xstart" not in without
+def test_start_up_branch_is_in_the_netlist():
+    text = bias.netlist()
+    for name in ("start_load", "start_sense", "start"):
+        assert f"X{name} " in text
 
 
 def test_short_resistor_is_refused():

@@ -53,7 +53,7 @@ def pmos(name, drain, gate, source, nf, size):
     return Device(name, drain, gate, source, "vdd", PFET, size[0], size[1], nf)
 
 
-def groups(start_up=True):
+def groups():
     listed = [
         # PMOS mirror: the loop's diode and load, then the two outputs
         Group("mirror_p", "mirror", (
@@ -63,18 +63,22 @@ def groups(start_up=True):
             pmos("out_vco", "iref_vco", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
         )),
 
-        # beta multiplier
+        # The beta multiplier's current rises with temperature, which we want: signoff pairs the hot
+        # corner with high poly resistance and the cold one with low, and the two nearly cancel.
         Group("pair_n", "mos", (
             nmos("unit", "vn", "vn", "vss", PAIR_FINGERS, PAIR_N),
             nmos("wide", "vbp", "vn", "vr", PAIR_FINGERS * RATIO, PAIR_N),
         )),
-    ]
-    if start_up:
-        listed.append(Group("start", "mos", (
+
+        # Start-up: while vn is low, vstart is high and the pull-down draws current from the diode.
+        # The pull-down is kept weak (0.42 x 8 um) so that it can never hold the loop away from its own
+        # operating point, as a strong one did in an earlier version of this cell.
+        Group("start", "mos", (
             pmos("start_load", "vstart", "vss", "vdd", 1, START_LOAD_P),
             nmos("start_sense", "vstart", "vn", "vss", 2, START_N),
             nmos("start", "vbp", "vstart", "vss", 1, START_WEAK_N),
-        )))
+        )),
+    ]
     return listed
 
 
@@ -82,11 +86,11 @@ def resistors():
     return (Resistor("reference", "vr", "vss", "vss", RESISTOR_LENGTH),)
 
 
-def devices(start_up=True):
-    for group in groups(start_up):
+def devices():
+    for group in groups():
         if group.tile not in TILES:
             raise ValueError(f"group {group.name}: tile {group.tile!r} is not one of {', '.join(TILES)}")
-    listed = [device for group in groups(start_up) for device in group.devices]
+    listed = [device for group in groups() for device in group.devices]
     names = [device.name for device in listed] + [resistor.name for resistor in resistors()]
     for name in names:
         if names.count(name) > 1:
@@ -98,10 +102,10 @@ def devices(start_up=True):
     return listed
 
 
-def netlist(start_up=True):
-    devices(start_up)
+def netlist():
+    devices()
     lines = [f"* {CELL}: self-biased 50 uA reference, thick-oxide devices and xhigh poly", "", f".subckt {CELL} {' '.join(PORTS)}"]
-    for group in groups(start_up):
+    for group in groups():
         lines.append(f"* {group.name} ({group.tile})")
         lines += [device.line() for device in group.devices]
     lines.append("* resistor")

@@ -55,8 +55,9 @@ def pmos(name, drain, gate, source, nf, size):
 
 def groups():
     listed = [
-        # PMOS mirror: the loop's diode and load, then the two outputs
-        Group("mirror_p", "mirror", (
+        # PMOS mirror: the loop's diode and load, then the two outputs. The mirror tile holds one
+        # output only, so the four are drawn as mos tiles side by side.
+        Group("mirror_p", "mos", (
             pmos("diode", "vbp", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
             pmos("load", "vn", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),
             pmos("out_cp", "iref_cp", "vbp", "vdd", MIRROR_FINGERS, MIRROR_P),

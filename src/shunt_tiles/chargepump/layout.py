@@ -405,33 +405,28 @@ def draw_access(cell, access, row_y, track_y, track_width):
     return column
 
 
-def build(layout, groups=None):
-    """The charge pump as one flat cell named chargepump, its ports labelled on met4."""
-    groups = schematic.groups() if groups is None else groups
-    for group in groups:
-        for device in group.devices:
-            params.check_mos(device.device, device.w, device.l, device.nf)
-    tiles = tiles_of(layout, groups)
-    rows = lift(place(tiles))
+def assemble(layout, rows, name, ports):
+    """A flat cell of the placed rows, each net on a met3 track in its channels and a met4 trunk where it
+    spans channels or is a port, the ports labelled on the trunks."""
     nets = channel_nets(rows)
     track_y = stack(rows, nets)
-    cell = layout.create_cell(CELL)
+    cell = layout.create_cell(name)
 
     # tiles, flattened, with their own labels and pins taken off
     for row in rows:
         for tile in row.tiles:
             cell.insert(db.DCellInstArray(tile.cell.cell_index(), db.DTrans(tile.x, tile.y + row.y)))
     cell.flatten(-1, True)
-    for name in tech.LAYERS:
-        if name.endswith(("_label", "_pin")):
-            cell.shapes(tech.layer(layout, name)).clear()
+    for layer_name in tech.LAYERS:
+        if layer_name.endswith(("_label", "_pin")):
+            cell.shapes(tech.layer(layout, layer_name)).clear()
     right = cell.dbbox().right
 
     # a trunk for each net in more than one channel, and for each port
-    missing = [net for net in PORTS if not any(key[1] == net for key in track_y)]
+    missing = [net for net in ports if not any(key[1] == net for key in track_y)]
     if missing:
         raise LayoutError(f"port {', '.join(missing)} reaches no pin")
-    spread = sorted({net for _, net in track_y if sum(1 for key in track_y if key[1] == net) > 1} | set(PORTS))
+    spread = sorted({net for _, net in track_y if sum(1 for key in track_y if key[1] == net) > 1} | set(ports))
     trunk_x, x = {}, tech.snap(right + TRUNK_GAP)
     for net in spread:
         trunk_x[net] = tech.snap(x + width_of(net) / 2)
@@ -465,10 +460,20 @@ def build(layout, groups=None):
         trunk = draw_box(cell, "met4", tech.box(x - width / 2, low, x + width / 2, high))
         for box in boxes:
             join(cell, trunk, box)
-        if net in PORTS:
+        if net in ports:
             draw_box(cell, "met4_pin", trunk)
             centre = trunk.center()
             cell.shapes(tech.layer(layout, "met4_label")).insert(db.DText(net, db.DTrans(centre.x, centre.y)))
+    return cell
+
+
+def build(layout, groups=None):
+    """The charge pump as one flat cell named chargepump, its ports labelled on met4."""
+    groups = schematic.groups() if groups is None else groups
+    for group in groups:
+        for device in group.devices:
+            params.check_mos(device.device, device.w, device.l, device.nf)
+    cell = assemble(layout, lift(place(tiles_of(layout, groups))), CELL, PORTS)
 
     # one thick-oxide marker over all the tiles' own
     draw_box(cell, "hvi", cell.dbbox(tech.layer(layout, "hvi")))

@@ -104,62 +104,7 @@ def build(layout, groups=None, resistors=None):
     transistor_rows = rows_and_channels.place(rows_and_channels.tiles_of(layout, groups))
     resistor_rows = rows_and_channels.place([resistor_tile(layout, resistor) for resistor in resistors])
     rows = rows_and_channels.lift(transistor_rows + resistor_rows)
-    nets = rows_and_channels.channel_nets(rows)
-    track_y = rows_and_channels.stack(rows, nets)
-    cell = layout.create_cell(CELL)
-
-    # tiles, flattened, with their own labels and pins taken off
-    for row in rows:
-        for tile in row.tiles:
-            cell.insert(db.DCellInstArray(tile.cell.cell_index(), db.DTrans(tile.x, tile.y + row.y)))
-    cell.flatten(-1, True)
-    for name in tech.LAYERS:
-        if name.endswith(("_label", "_pin")):
-            cell.shapes(tech.layer(layout, name)).clear()
-    right = cell.dbbox().right
-
-    # a trunk for each net in more than one channel, and for each port
-    missing = [net for net in PORTS if not any(key[1] == net for key in track_y)]
-    if missing:
-        raise LayoutError(f"port {', '.join(missing)} reaches no pin")
-    width_of = rows_and_channels.width_of
-    spread = sorted({net for _, net in track_y if sum(1 for key in track_y if key[1] == net) > 1} | set(PORTS))
-    trunk_x, x = {}, tech.snap(right + rows_and_channels.TRUNK_GAP)
-    for net in spread:
-        trunk_x[net] = tech.snap(x + width_of(net) / 2)
-        x = tech.snap(x + width_of(net) + rows_and_channels.TRUNK_SPACE)
-
-    # columns to their tracks, tracks to their trunks
-    reached = {}
-    for index, row in enumerate(rows):
-        for access in row.accesses:
-            key = (index + 1 if access.up else index, access.net)
-            column = rows_and_channels.draw_access(cell, access, row.y, track_y[key], width_of(access.net))
-            reached.setdefault(key, []).append(column)
-    tracks = {}
-    for key, columns in reached.items():
-        channel, net = key
-        y, width = track_y[key], width_of(net)
-        left = min(column.left for column in columns)
-        end = max(column.right for column in columns)
-        if net in trunk_x:
-            end = max(end, trunk_x[net] + width / 2)
-        track = rows_and_channels.draw_box(cell, "met3", tech.box(left, y - width / 2, end, y + width / 2))
-        tracks[key] = track
-        for column in columns:
-            rows_and_channels.join(cell, column, track)
-    for net, x in trunk_x.items():
-        width = width_of(net)
-        boxes = [track for (_, name), track in tracks.items() if name == net]
-        low = min(box.bottom for box in boxes)
-        high = max(max(box.top for box in boxes), low + rows_and_channels.PORT_TRUNK)
-        trunk = rows_and_channels.draw_box(cell, "met4", tech.box(x - width / 2, low, x + width / 2, high))
-        for box in boxes:
-            rows_and_channels.join(cell, trunk, box)
-        if net in PORTS:
-            rows_and_channels.draw_box(cell, "met4_pin", trunk)
-            centre = trunk.center()
-            cell.shapes(tech.layer(layout, "met4_label")).insert(db.DText(net, db.DTrans(centre.x, centre.y)))
+    cell = rows_and_channels.assemble(layout, rows, CELL, PORTS)
 
     # one thick-oxide marker over the transistor rows only
     marker = cell.dbbox(tech.layer(layout, "hvi"))

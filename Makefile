@@ -36,7 +36,7 @@ ifeq ($(FINGER_MAX_UM),)
 $(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
 endif
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/benches/driver/edges.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/benches/driver/edges.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds build/spice/bias.spice build/gds/bias.gds
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -78,6 +78,13 @@ build/spice/chargepump.spice: $(VENV)/ready $(SOURCES)
 
 build/gds/chargepump.gds: $(VENV)/ready $(SOURCES)
 	$(PY) -m shunt_tiles.layout --chargepump --out build/gds
+
+# the PLL's bias reference, its schematic in plain SPICE because the kit's poly resistor has no Hdl21 binding here
+build/spice/bias.spice: $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.pll.bias $@
+
+build/gds/bias.gds: $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.pll.layout_bias --out build/gds
 
 # benches/driver/prbs.sp is committed too, and signoff compares it with this one
 build/benches/driver/prbs.sp: $(VENV)/ready src/shunt_tiles/driver/prbs.py
@@ -157,6 +164,7 @@ rules: all
 	$(PY) -m shunt_tiles.rules --examples build/gds --finger-max $(FINGER_MAX_UM)
 	$(PY) -m shunt_tiles.rules build/gds/chargepump.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss \
 		--guard-rings-allowed "the guard rings of its pair tiles close round them on vdd and vss"
+	$(PY) -m shunt_tiles.rules build/gds/bias.gds --finger-max $(FINGER_MAX_UM) --supply vdd --supply vss
 
 # every configuration runs, even after one has failed; each must exit 0 and end in SIGNOFF PASS or OPEN
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -124,12 +124,13 @@ def test_current_that_keeps_rising_fails(tmp_path):
     assert "not settled" in message
 
 
-def test_reference_that_never_starts_fails(tmp_path):
+def test_reference_that_never_starts_reads_the_end_of_the_run(tmp_path):
     time = np.arange(0, 10.0025, 0.005) * 1e-6
     write_waveform(tmp_path, time, np.full(time.size, 1e-10))
     code, values, message = run_post(tmp_path)
-    assert code == 1 and not values
-    assert "never started" in message
+    assert code == 0
+    assert float(values["start_us"]) == pytest.approx(10.0, abs=1e-3) and float(values["start_us"]) > 5.0
+    assert float(values["iref_ua"]) < 1e-3
 
 
 def test_missing_column_fails(tmp_path):

@@ -58,5 +58,6 @@ def test_patched_layout_is_smaller(patched):
 
 def test_bias_start_fails_without_start_up(tmp_path, patched):
     output = run_bench(tmp_path, (patched / "bias.spice").read_text(), "no_start_up", corner="ss_hot", vdd="2.97")
-    assert figure(output, "start_us") is None, output
-    assert "never started" in output
+    # the specification's 5 us, and a reference that never starts reads the end of the 10 us run
+    assert figure(output, "start_us") == pytest.approx(10.0, abs=0.01), output
+    assert figure(output, "iref_ua") < 1.0, output

@@ -28,11 +28,15 @@ class StartError(ValueError):
 
 
 def settle_time(time, current, label):
-    """Final current in uA and the time in s after which it stays within BAND of it."""
+    """Final current in uA and the time in s after which it stays within BAND of it.
+
+    A reference that never starts gives the end of the run as its start, a lower bound that fails
+    the row, because signoff counts a run that prints no figure as an error and not as a miss.
+    """
     final_rows = time >= time[-1] - FINAL_WINDOW
     final = float(np.mean(current[final_rows]))
     if final < RUNNING_UA:
-        raise StartError(f"{label} ends at {final:.4g} uA, under {RUNNING_UA:g} uA, so the reference never started")
+        return final, float(time[-1])
     drift = np.max(np.abs(current[final_rows] - final)) / final
     if drift > STEADY:
         raise StartError(f"{label} still moves by {drift * 100:.2g} % of {final:.4g} uA over the last "

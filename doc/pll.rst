@@ -89,7 +89,7 @@ the loop of part 2 must take the pump's current as it comes, within these figure
 
 The fault ``bias_without_start_up`` (``tests/faults/remove_bias_start_up.patch``) removes the
 start-up branch from both views. In the same signoff run its ``bias_start`` row failed. Without the
-start-up branch the extracted layout still starts by itself at some points, because the wiring
-capacitance on the PMOS gate couples it up during the ramp: when the fault was tried on that layout
-before this run, three points never started and three started after 5 us, while the other nine
-started in time.
+start-up branch the extracted layout still starts by itself at some points. When the fault was
+tried on that layout before this run, three points never started and three started after 5 us,
+while the other nine started in time. We think the wiring capacitance on the PMOS gate couples
+the loop up during the ramp, but that has not been checked.

@@ -199,6 +199,36 @@ pump was laid out, every finding has its test or run.
      - minor
      - Corrected in the plan.
      - None needed.
+   * - V1
+     - The first release's pump makes the complements of ``up`` and ``dn`` with small inverters of its
+       own, so at lock a 200 ps pulse leaves about 16 fC from their skew, and the loop would cancel it
+       with a phase offset of 0.3 to 1.8 ns.
+     - serious
+     - The PFD gives ``up``, ``up_b``, ``dn`` and ``dn_b`` with matched delays, and the pump drives
+       all four switches from them through matched paths. A ``cp_pulse`` bench holds the net charge
+       per cycle to 2.5 fC (row ``cp_charge``).
+     - Not built yet: the ``cp_charge`` row stands on ``signoff/pending``.
+   * - V2
+     - The plan's starting loop values were off by 2 pi, which gave 36 degrees of phase margin.
+     - serious
+     - R = 14.5 kohm, C1 = 4.9 pF, C2 = 0.41 pF, and the ``kvco`` row holds the VCO gain to 0.25 to
+       1.5 GHz/V.
+     - Not built yet: the ``kvco`` row stands on ``signoff/pending``, and the phase margin table of
+       ``doc/pll.rst`` waits for the VCO and the loop filter.
+   * - V3
+     - The pump as built is over four times the area that the plan gave the whole PLL.
+     - serious
+     - The area row is 160,000 um2, with the pump as built.
+     - Not built yet: the ``area`` row stands on ``signoff/pending``. The bias cell alone is
+       21,580 um2 (``doc/pll.rst``), which leaves little of the 20,000 um2 planned for the other five
+       cells and the wiring.
+   * - V4
+     - An RC-extracted lock run of a microsecond would take over an hour.
+     - serious
+     - The ``pll`` top cell is extracted with capacitance only for the lock bench, which merges the
+       extracted netlist's exactly parallel devices before it runs, and each part is judged with
+       wire resistance by its own bench.
+     - Not built yet: the merge and the timed lock-length run come with the VCO.
    * - V5
      - A failing unit test stops ``make test`` before any signoff run, and an unreadable
        configuration ends in SIGNOFF ERROR, so neither prints SIGNOFF FAIL, and a second
@@ -211,6 +241,32 @@ pump was laid out, every finding has its test or run.
        unit test made to fail it ended with exit 1 after 191 s (no signoff verdict), and with an
        unreadable configuration sorted before ``driver.toml`` it ended with exit 1 after 530 s,
        that configuration in SIGNOFF ERROR and ``driver.toml`` still run to SIGNOFF OPEN.
+   * - V6
+     - The level shifter's worst case is sf with ``vdd_in`` at 2.97 V and ``vdd`` at 5.5 V, not ss.
+     - minor
+     - The shifter is sized and checked at sf, and the crossing study adds sf at -40 C and 100 C.
+     - Not built yet: the rows of ``driver5v`` stand on ``signoff/pending``.
+   * - V7
+     - At 5.5 V the gate oxide is at its rating, and nothing looked at the stress.
+     - minor
+     - A stretch row ``v_stress`` prints the largest voltage across any gate oxide in the ``prbs``
+       run at 5.5 V.
+     - Not built yet, with ``driver5v``.
+   * - V8
+     - A three-stage pseudo-differential ring can not reach 1.3 GHz at ss, 100 C, 2.97 V.
+     - minor
+     - Two pseudo-differential stages or a single-ended ring with a duty-cycle corrector.
+     - Not built yet: the ``vco_f_high`` row stands on ``signoff/pending``.
+   * - V9
+     - Holding ``vctrl`` only at 0.6 and 2.7 V gives a chord and not the gain near 1 GHz.
+     - minor
+     - The ``vco`` bench searches the ``vctrl`` that gives 1 GHz and measures 50 mV either side.
+     - Not built yet: the ``kvco`` row stands on ``signoff/pending``.
+   * - V10
+     - The 5 V energy limit was rounded up, and the budget left out the level shifter.
+     - minor
+     - 6.86 pJ, and 0.2 pJ for the shifter in the budget.
+     - The locked ``energy_prbs`` row of ``driver5v``; the option is not built yet.
    * - W1
      - Scaling the extracted wiring by ratios of the OpenRCX rule files overstates the kit's high
        corner, whose real form is Magic's ``ngspice(hrhc)`` and ``ngspice(lrlc)`` extraction styles,

@@ -52,10 +52,11 @@ failed items that are all listed on `signoff/pending`, which CI prints on every 
 |---|---|
 | `src/shunt_tiles/driver/` | the driver: its layout (`layout.py`), the sizing (`sizing/`: calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report), the `edges` and `prbs` deck generators (`edges.py`, `prbs.py`), the eye and energy post script (`eye.py`) and the generators of its views (`views/`) |
 | `src/shunt_tiles/chargepump/` | the charge pump: its schematic netlist and device groups (`schematic.py`), its layout from the tiles, wired on met3 and met4 (`layout.py`), and the post scripts of its benches (`cp_dc.py`, `cp_step.py`, `cp_loop.py`; `doc/chargepump.rst`) |
+| `src/shunt_tiles/pll/` | the charge-pump PLL, built so far only in part: the bias cell's schematic (`bias.py`), layout (`layout_bias.py`) and the post script of its `bias_start` bench (`doc/pll.rst`) |
 | `src/shunt_tiles/tiles/` | `mos`, `inverter`, `mirror`, `pair`, `guard`, `urail` and `via`, drawn with klayout.db |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
 | `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`), the extraction at the kit's wiring corners (`wiring_styles.py`), the stand-in check on such an extraction (`stand_in.py`) and the wiring scaler, an upper bound (`wiring_corner.py`) |
-| `benches/driver/`, `benches/chargepump/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs`, and `benches/driver/edges.sp` by `python -m shunt_tiles.driver.edges` from the sizes file |
+| `benches/driver/`, `benches/chargepump/`, `benches/pll/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs`, and `benches/driver/edges.sp` by `python -m shunt_tiles.driver.edges` from the sizes file |
 | `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/driver/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design notes, the sizing report (`sizing.rst`), the energy attempts (`energy.rst`) and the design review table |
@@ -260,6 +261,16 @@ conservative in general.
 kit's OpenRCX max over nom ratios, stays in `make crossings` only as an upper bound. Those rules'
 nom lies outside the span of their own min and max for coupling, and one factor for every
 capacitor also doubles the coupling inside the devices' own wiring.
+
+## PLL
+
+`signoff/pll.toml` judges the charge-pump PLL of the next release against the locked
+`signoff/pll.limits.toml`. It lists the cells as they are built, so far `bias`, the 50 uA
+reference with its start-up branch, with the `bias_start` bench and the fault that removes the
+start-up branch. Every other row of the limits file stands on `signoff/pending` under `pll:` until
+its cell and bench exist. One `bias_start` run takes about 1 s on the schematic and about 8 s on
+the RC extraction, and the whole configuration about 2 minutes on 8 cores. `doc/pll.rst` gives the
+design and the figures.
 
 ## CI
 

@@ -56,7 +56,7 @@ def ring_ghz(folder, vctrl):
     log = ngspice(folder, "\n".join([
         "vdd vdd 0 {vdd}", "vss vss 0 0", "iref vdd iref 50u", f"vctrl vctrl 0 {vctrl}",
         "xdut vdd vss vctrl iref clk vco", "cload clk 0 50f",
-        ".tran 5p 60n 15n",
+        ".tran 5p 45n 15n",
         ".meas tran first when v(xdut.r1)=v(xdut.r2) rise=5",
         ".meas tran last when v(xdut.r1)=v(xdut.r2) rise=25",
         ".end",

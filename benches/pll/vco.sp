@@ -11,8 +11,9 @@ vctrl vctrl 0 {vc}
 xdut vdd vss vctrl iref clk vco
 cload clk 0 50f
 
-* Every run starts from the operating point, where the ring sits at its unstable balance and the
-* slicer's mean takes about 10 ns to settle, so only 15 to 30 ns is written.
+* Each run starts from the operating point and leaves out its first 15 ns, while the ring starts
+* and the slicer's mean settles. On the schematic the two halves of the written 15 ns gave the
+* same frequency and duty cycle to within 0.1 % at ss_hot, ff_cold and fs.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,20 +15,20 @@ CAP = "cap_mim_m3_1"
 L = 0.5
 
 # ring inverter, w in um
-RING_N = 2.0
-RING_P = 4.0
+RING_N = 4.0
+RING_P = 8.0
 
 # rail devices: the diodes that set vp and vn, and the header and footer fingers of the same width
 DIODE_P = 4.0
 DIODE_N = 2.0
-RAIL_FINGERS = 6
+RAIL_FINGERS = 12
 
-# V-to-I device, and the floor that iref sets (one fifth of it, 10 uA)
+# V-to-I device, and the floor that iref sets (one sixth of it, 8.3 uA)
 VTOI_W = 2.0
-VTOI_L = 3.0
+VTOI_L = 4.0
 REF_W = 2.0
 REF_L = 1.0
-REF_FINGERS = 5
+REF_FINGERS = 6
 
 # slicer and output buffer, NMOS widths in um, PMOS 2.5 times wider
 SLICER_N = 1.5

@@ -82,25 +82,28 @@ def groups():
 
     # V-to-I and the rail biases
     listed.append(Group("vtoi", "mos", (nmos("vtoi", "vp", "vctrl", "vss", VTOI_W, l=VTOI_L),)))
-    listed.append(Group("floor", "mirror", (
+    # The floor takes a sixth of iref, which the mirror tile can not draw, because it
+    # only multiplies.
+    listed.append(Group("floor", "mos", (
         nmos("ref_diode", "iref", "iref", "vss", REF_W, l=REF_L, nf=REF_FINGERS),
         nmos("floor", "vp", "iref", "vss", REF_W, l=REF_L),
     )))
     listed.append(Group("rail_p", "mirror", (
         pmos("p_diode", "vp", "vp", "vdd", DIODE_P),
         pmos("header", "vr", "vp", "vdd", DIODE_P, nf=RAIL_FINGERS),
-        pmos("p_to_n", "vn", "vp", "vdd", DIODE_P),
     )))
+    listed.append(Group("p_to_n", "mos", (pmos("p_to_n", "vn", "vp", "vdd", DIODE_P),)))
     listed.append(Group("rail_n", "mirror", (
         nmos("n_diode", "vn", "vn", "vss", DIODE_N),
         nmos("footer", "vb", "vn", "vss", DIODE_N, nf=RAIL_FINGERS),
     )))
 
-    # ring on the starved rails, and a replica stage that isolates it from the coupling capacitor
+    # Ring on the starved rails, and a replica stage that isolates it from the coupling capacitor.
+    # These are mos tiles, because the inverter tile ties each body to its source rail.
     ring = []
     for tag, a, y in (("ring1", "r3", "r1"), ("ring2", "r1", "r2"), ("ring3", "r2", "r3"), ("replica", "r3", "r4")):
         ring += inverter(tag, a, y, RING_N, RING_P, top="vr", bottom="vb")
-    listed.append(Group("ring", "inverter", tuple(ring)))
+    listed.append(Group("ring", "mos", tuple(ring)))
 
     # The slicer is AC coupled, and a transmission gate from clk holds the mean of x at the mean
     # of clk, which pulls the duty cycle towards 50 %. The gate's PMOS is wider than its NMOS to

@@ -36,7 +36,7 @@ ifeq ($(FINGER_MAX_UM),)
 $(error the set maximum finger width could not be read from src/shunt_tiles/params.py)
 endif
 
-all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/benches/driver/edges.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds build/spice/bias.spice build/gds/bias.gds
+all: build/gds/driver.gds build/spice/driver.spice $(EXAMPLE_GDS) $(EXAMPLE_SPICE) build/benches/driver/prbs.sp build/benches/driver/edges.sp build/views/driver.lef build/views/driver.sym build/views/driver.osdi build/spice/chargepump.spice build/gds/chargepump.gds build/spice/bias.spice build/gds/bias.gds build/spice/vco.spice
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
@@ -85,6 +85,10 @@ build/spice/bias.spice: $(VENV)/ready $(SOURCES)
 
 build/gds/bias.gds: $(VENV)/ready $(SOURCES)
 	$(PY) -m shunt_tiles.pll.layout_bias --out build/gds
+
+# the PLL's ring oscillator, plain SPICE for the kit's MIM capacitor
+build/spice/vco.spice: $(VENV)/ready $(SOURCES)
+	$(PY) -m shunt_tiles.pll.vco $@
 
 # benches/driver/prbs.sp is committed too, and signoff compares it with this one
 build/benches/driver/prbs.sp: $(VENV)/ready src/shunt_tiles/driver/prbs.py

@@ -5,8 +5,9 @@ The PLL makes the 1 GHz clock of a half-rate 2 Gb/s data path from a 125 MHz ref
 divides by 8. It closes a loop around the charge pump of the first release (``doc/chargepump.rst``),
 and every cell runs from the driver's supply of 2.97 to 3.63 V with thick-oxide devices only.
 The limits are in ``signoff/pll.limits.toml`` and the cells are judged by ``signoff run
-signoff/pll.toml``. So far the bias cell is built. The VCO, the PFD, the divider, the loop filter
-and the top cell follow, and their rows stand on ``signoff/pending``.
+signoff/pll.toml``. So far the bias cell is built and the VCO is drawn as a schematic. The VCO's
+layout, the PFD, the divider, the loop filter and the top cell follow, and their rows stand on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +94,89 @@ start-up branch the extracted layout still starts by itself at some points. When
 tried on that layout before this run, three points never started and three started after 5 us,
 while the other nine started in time. We think the wiring capacitance on the PMOS gate couples
 the loop up during the ramp, but that has not been checked.
+
+VCO
+---
+
+``vco`` turns ``vctrl`` into a current with an NMOS of 2 um by 4 um, adds a floor of 8.3 uA that it
+mirrors from the bias cell's ``iref_vco``, and feeds that current through a PMOS diode and an NMOS
+diode whose mirrors (12 fingers each) make the starved supply rails of a single-ended three-stage
+ring (4 um NMOS, 8 um PMOS). A replica stage drives a 50 fF coupling capacitor (the kit's
+``cap_mim_m3_1``) into a slicer, whose input a transmission gate from ``clk`` holds at the
+slicer's own switching point, and a tapered buffer gives ``clk`` rail to rail into 50 fF. The
+coupling capacitor and the self-biased slicer are the duty-cycle corrector: a starved ring rises and
+falls at different rates, and without them the duty cycle at 1 GHz is 57 to 67 %, and ``clk``
+does not reach the rails at 0.6 V at ff and fs, 3.63 V. The cell is plain SPICE
+(``src/shunt_tiles/pll/vco.py``), because it uses the kit's MIM capacitor.
+
+The ring was chosen by a short study on the schematic, at the slow end (ss, 100 C, 2.97 V with
+``vctrl`` at 2.7 V, aiming at 1.3 GHz before layout) and at the fast end (ff, -40 C, 3.63 V with
+``vctrl`` at 0.6 V, at most 0.9 GHz and still oscillating).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Slow end (GHz)
+     - Fast end (GHz)
+   * - two pseudo-differential stages, cross-coupled latches 0.25 to 0.5 of the inverters
+     - stops
+     - stops
+   * - the same with latches 0.7 of the inverters
+     - 1.158
+     - stops
+   * - three single-ended stages, each inverter starved on its own
+     - 1.45
+     - 1.54
+   * - three single-ended stages on starved rails (chosen, as finally sized)
+     - 1.403
+     - 0.668
+
+The two-stage pseudo-differential ring either stops or does not reach 1.3 GHz, and a ring whose
+inverters are starved one by one stays over 0.9 GHz at the fast end, so the three-stage ring runs
+between two starved rails that all its stages share. With 3 fF more on each ring node at the slow
+end, a first sizing lost 16 % of its frequency, so the ring and the rail mirrors were made twice as
+wide, and the chosen ring gives 1.278 GHz with those 3 fF. The layout must still show that.
+
+The ``vco`` bench (``benches/pll/vco.sp``) runs ``vctrl`` at 0.6 V and at 2.7 V, then bisects for
+the ``vctrl`` that gives 1 GHz in a fixed number of steps and runs 50 mV either side of it. Its post
+script (``src/shunt_tiles/pll/vco_post.py``) takes each frequency from the crossings of ``clk``
+at VDD/2 over the settled part of each run and prints ``f_low_ghz``, ``f_high_ghz``,
+``vctrl_1ghz_v``, ``kvco_ghz_v`` and ``duty_pct``. One run takes 12.5 s on the schematic.
+
+The figures below are from ``signoff run signoff/pll.toml`` on commit da8b630, on the schematic,
+because the VCO is not laid out yet. Each cell gives the figure at 2.97 / 3.3 / 3.63 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_low_ghz`` (at most 0.9)
+     - ``f_high_ghz`` (at least 1.1)
+     - ``kvco_ghz_v`` (0.25 to 1.5)
+   * - tt
+     - 0.599 / 0.633 / 0.663
+     - 1.745 / 1.930 / 2.075
+     - 0.856 / 0.843 / 0.828
+   * - ss_hot
+     - 0.578 / 0.609 / 0.638
+     - 1.403 / 1.548 / 1.662
+     - 0.621 / 0.652 / 0.653
+   * - ff_cold
+     - 0.599 / 0.633 / 0.668
+     - 2.206 / 2.440 / 2.625
+     - 1.147 / 1.192 / 1.256
+   * - sf
+     - 0.596 / 0.628 / 0.656
+     - 1.769 / 1.966 / 2.121
+     - 0.868 / 0.857 / 0.859
+   * - fs
+     - 0.594 / 0.629 / 0.661
+     - 1.713 / 1.888 / 2.025
+     - 0.846 / 0.834 / 0.816
+
+Every row is met on the schematic. The duty cycle at 1 GHz lay between 49.4 and 50.8 % at every
+point. The rows themselves stay on ``signoff/pending`` until the VCO is laid out, which waits for a
+tile of the MIM capacitor, and the ring needs ``mos`` tiles rather than ``inverter`` tiles,
+because the ring's sources sit on the starved rails and the inverter tile ties each body to its
+source. The plot of frequency against ``vctrl`` is not made yet.

@@ -1,0 +1,122 @@
+"""Tests of the merge of parallel devices, on small cases and on the charge pump's extraction."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from shunt_tiles import merge, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def devices(text):
+    found = []
+    for line, _, joined in merge.logical_lines(text):
+        if joined and joined[0].lower() in "mx":
+            found.append(merge.parse_device(joined, line))
+    return found
+
+
+def merged(name):
+    text, before, after = merge.merge((CASES / name).read_text())
+    return text, devices(text), before, after
+
+
+def numbers(device):
+    return {key: spice.number(device.value(key)) for key in ("ad", "as", "pd", "ps", "m") if device.value(key)}
+
+
+# what merges and what does not
+
+def test_parallel_devices_merge():
+    _, found, before, after = merged("merge_parallel.spice")
+    assert (before, after) == (2, 1)
+    assert numbers(found[0]) == {"ad": 0.7, "as": 0.7, "pd": 5.28, "ps": 5.28, "m": 2}
+
+
+@pytest.mark.parametrize("field", ["drain", "gate", "source", "bulk", "model", "width", "length"])
+def test_devices_that_differ_in_one_field_stay_apart(field):
+    case = CASES / f"merge_differ_{field}.spice"
+    text, _, before, after = merged(case.name)
+    assert (before, after) == (2, 2)
+    assert text == case.read_text()
+
+
+def test_drain_and_source_exchanged_merge_with_their_junctions():
+    _, found, before, after = merged("merge_swapped.spice")
+    assert (before, after) == (2, 1)
+    assert found[0].nodes == ["a", "b", "c", "d"]
+    assert numbers(found[0]) == pytest.approx({"ad": 1.1, "pd": 5.5, "as": 0.45, "ps": 3.25, "m": 2})
+
+
+def test_three_unequal_devices_give_the_averages():
+    text, found, before, after = merged("merge_averages.spice")
+    assert (before, after) == (3, 1)
+    assert numbers(found[0]) == pytest.approx({"ad": 1.0, "pd": 6.0, "as": 10.3, "ps": 232.36 / 3, "m": 3})
+    assert found[0].name == "X0"
+    assert [line for line in text.splitlines() if not line.startswith("X")] == [
+        "* three parallel devices with unequal junctions, between other elements", ".subckt cell a b c d",
+        "C0 a d 1.5f", "R0 a b 10", "* a comment between them", "C1 b d 2.5f", ".ends cell"]
+
+
+def test_the_averages_do_not_depend_on_the_order():
+    lines = (CASES / "merge_averages.spice").read_text().splitlines()
+    reversed_devices = lines[:2] + [lines[7] + " " + lines[8][1:], lines[5], lines[3]] + lines[9:]
+    text, before, after = merge.merge("\n".join(reversed_devices) + "\n")
+    assert (before, after) == (3, 1)
+    assert devices(text)[0].name == "X2"
+    assert numbers(devices(text)[0]) == pytest.approx({"ad": 1.0, "pd": 6.0, "as": 10.3, "ps": 232.36 / 3, "m": 3})
+
+
+def test_an_instance_of_two_counts_as_two():
+    _, found, before, after = merged("merge_counts.spice")
+    assert (before, after) == (2, 1)
+    assert numbers(found[0])["m"] == 3
+    assert numbers(found[0])["ad"] == pytest.approx(0.7)
+
+
+def test_devices_of_different_subcircuits_stay_apart():
+    text = (CASES / "merge_parallel.spice").read_text()
+    second = text.replace(".subckt cell", ".subckt other").replace(".ends cell", ".ends other")
+    _, before, after = merge.merge(text + second)
+    assert (before, after) == (4, 2)
+
+
+# what can not be read fails
+
+def test_a_garbled_width_fails():
+    with pytest.raises(merge.MergeError, match="line 3: w of X0"):
+        merge.merge((CASES / "merge_garbled.spice").read_text())
+
+
+@pytest.mark.parametrize("line, says", [
+    (f"X0 a b c {NFET} w=5 l=1", "has 3 nodes"),
+    ("X0 a b c d w=5 l=1", "no MOS model"),
+    (f"X0 a b c d {NFET} w=5", "no l"),
+    (f"X0 a b c d {NFET} w=5 l=1 m=1.5", "not a whole count"),
+    (f"X0 a b c d {NFET} w=5 l=1 ad", "no parameter"),
+    (f"X0 a b c d {NFET} w=5 l=1 w=6", "twice"),
+    ("+ w=5 l=1", "continuation"),
+    ("5 a b c", "no element"),
+])
+def test_garbled_lines_fail(line, says):
+    with pytest.raises(merge.MergeError, match=says):
+        merge.merge(f"* garbled\n.subckt cell a b c d\n{line}\n.ends cell\n".replace("\n+", "\n\n+"))
+
+
+def test_the_command_line_counts_and_refuses(tmp_path):
+    command = [sys.executable, "-m", "shunt_tiles.merge"]
+    done = subprocess.run(command + [str(CASES / "merge_averages.spice"), str(tmp_path / "out.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "3 MOS instances before the merge, 1 after"
+
+    for bad in (CASES / "merge_garbled.spice", tmp_path / "missing.spice"):
+        done = subprocess.run(command + [str(bad), str(tmp_path / "bad.spice")], capture_output=True, text=True,
+                              cwd=ROOT)
+        assert done.returncode == 1
+        assert not (tmp_path / "bad.spice").exists()

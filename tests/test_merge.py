@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -120,3 +121,77 @@ def test_the_command_line_counts_and_refuses(tmp_path):
                               cwd=ROOT)
         assert done.returncode == 1
         assert not (tmp_path / "bad.spice").exists()
+
+
+# the charge pump's capacitance-only extraction, merged and not
+
+CONFIG = """include = "signoff/pll.limits.toml"
+
+[[cell]]
+name = "chargepump"
+layout = "{root}/build/gds/chargepump.gds"
+schematic = "{root}/build/spice/chargepump.spice"
+ports = "vdd vss iref up dn out"
+parasitics = "c"
+"""
+PUMP = """vdd vdd 0 3.3
+vss vss 0 0
+iref vdd iref 50u
+xdut vdd vss iref up dn out chargepump
+.include {netlist}
+"""
+# UP alone with the output held at VDD/2
+HELD = """vup up 0 3.3
+vdn dn 0 0
+vout out 0 1.65
+.options reltol=1e-6
+"""
+# five 10 ns UP pulses into 2 pF that a 1 Mohm resistor holds at VDD/2 before them
+PULSED = """vup up 0 pulse(0 3.3 5n 0.2n 0.2n 9.8n 20n)
+vdn dn 0 0
+vset set 0 1.65
+rset set out 1meg
+cout out 0 2p
+.options klu
+"""
+
+
+@pytest.fixture(scope="module")
+def pump_netlists(tmp_path_factory):
+    work = tmp_path_factory.mktemp("pump")
+    (work / "config.toml").write_text(CONFIG.format(root=ROOT))
+    done = subprocess.run(["signoff", "extract", "-j", "1", str(work / "config.toml"), "chargepump",
+                           "--out", str(work / "logs"), "--to", str(work / "net")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    unmerged = work / "net" / "chargepump.spice"
+    text, before, after = merge.merge(unmerged.read_text())
+    assert after < before / 3
+    (work / "merged.spice").write_text(text)
+    return work, unmerged, work / "merged.spice"
+
+
+def run_pump(netlist, stimulus, control, names, folder):
+    body = PUMP.format(netlist=netlist) + stimulus
+    return spice.run(spice.compose("charge pump, merge check", "tt", body, temp=27, control=control), folder, names)
+
+
+def both(pump_netlists, stimulus, control, names):
+    work, unmerged, merged_netlist = pump_netlists
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(run_pump, netlist, stimulus, control, names, work / f"{netlist.stem}_{names[0]}")
+                for netlist in (unmerged, merged_netlist)]
+        return [run.result()[names[0]] for run in runs]
+
+
+def test_merged_pump_keeps_its_output_current(pump_netlists):
+    unmerged, merged_current = both(pump_netlists, HELD, ["op", "let iout = i(vout)", "print iout"], ["iout"])
+    assert abs(unmerged) == pytest.approx(50e-6, rel=0.05)
+    assert merged_current == pytest.approx(unmerged, rel=1e-3)
+
+
+def test_merged_pump_keeps_its_output_voltage_over_pulses(pump_netlists):
+    unmerged, merged_voltage = both(pump_netlists, PULSED, ["tran 0.1n 50n", "meas tran vend find v(out) at=50n"],
+                                    ["vend"])
+    assert unmerged > 1.65 + 0.2
+    assert merged_voltage == pytest.approx(unmerged, rel=5e-3)

@@ -80,6 +80,20 @@ def test_an_instance_of_two_counts_as_two():
     assert numbers(found[0])["ad"] == pytest.approx(0.7)
 
 
+def test_quoted_values_over_continuation_lines_merge():
+    text, found, before, after = merged("merge_quoted.spice")
+    assert (before, after) == (2, 1)
+    assert numbers(found[0]) == {"m": 3}
+    assert "+ in out vdd vss " in text.splitlines()
+
+
+def test_m_lines_merge_whatever_their_model():
+    text = "* m lines\nM1 a b c d nhv w=5 l=1\nM2 c b a d nhv w=5 l=1\nM3 a b c d nhv w=5 l=2\n"
+    merged_text, before, after = merge.merge(text)
+    assert (before, after) == (3, 2)
+    assert merged_text.splitlines()[1] == "M1 a b c d nhv w=5 l=1 m=2"
+
+
 def test_devices_of_different_subcircuits_stay_apart():
     text = (CASES / "merge_parallel.spice").read_text()
     second = text.replace(".subckt cell", ".subckt other").replace(".ends cell", ".ends other")

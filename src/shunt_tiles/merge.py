@@ -68,9 +68,9 @@ def parse_device(text, line, subcircuits=()):
         positional.append(words[len(positional) + 1])
     if len(positional) < 2:
         raise MergeError(f"line {line}: {words[0]} names no nodes and model")
-    if not MOS_MODEL.search(positional[-1]):
+    if letter == "x" and not MOS_MODEL.search(positional[-1]):
         model = positional[-1].lower()
-        if letter == "x" and (model.startswith(KIT_PREFIX) or model in subcircuits):
+        if model.startswith(KIT_PREFIX) or model in subcircuits:
             return None
         raise MergeError(f"line {line}: {words[0]} names {positional[-1]!r}, which is no MOS model, "
                          "device of the kit or subcircuit of the netlist")
@@ -95,12 +95,12 @@ def parse_device(text, line, subcircuits=()):
     for key in ("w", "l", *JUNCTION):
         if device.value(key) is not None:
             try:
-                number(device.value(key))
+                number(plain(device.value(key)))
             except ValueError as error:
                 raise MergeError(f"line {line}: {key} of {words[0]}: {error}") from None
     if device.value("m") is not None:
         try:
-            count = number(device.value("m"))
+            count = number(plain(device.value("m")))
         except ValueError as error:
             raise MergeError(f"line {line}: m of {words[0]}: {error}") from None
         if count != int(count) or count < 1:
@@ -109,9 +109,16 @@ def parse_device(text, line, subcircuits=()):
     return device
 
 
+def plain(text):
+    """A value without the quotes or braces that netlisters put round plain numbers."""
+    if len(text) > 2 and (text[0], text[-1]) in (("'", "'"), ("{", "}"), ('"', '"')):
+        return text[1:-1].strip()
+    return text
+
+
 def settled(text):
     try:
-        return number(text)
+        return number(plain(text))
     except ValueError:
         return text.lower()
 
@@ -143,7 +150,7 @@ def merged_line(devices):
     averages = {}
     for key in JUNCTION:
         if any(device.value(key) is not None for device in devices):
-            summed = sum(device.count * number(device.value(key) or "0") for device in devices)
+            summed = sum(device.count * number(plain(device.value(key) or "0")) for device in devices)
             averages[key] = format_number(summed / total)
 
     params = []

@@ -124,7 +124,11 @@ def settled(text):
 
 
 def oriented(device):
-    """The device with drain and source in name order, its end parameters swapped with them."""
+    """The device with drain and source in name order, its end parameters swapped with them.
+
+    Devices with drain and source exchanged are merged, because the kit's thick-oxide models set no
+    asymmod and so are symmetric. On the charge pump this takes 461 instances to 63 instead of 97.
+    """
     drain, gate, source, bulk = device.nodes
     if drain <= source:
         return device
@@ -144,6 +148,11 @@ def format_number(value):
     return f"{value:.10g}"
 
 
+# Averaging keeps the junction areas exact. With permod = 1, as in the kit's thick-oxide models,
+# BSIM4 takes the gate width off every non-zero perimeter and leaves a zero one at zero, so where
+# the extractor put a shared diffusion on one finger and zero on the others, the merged device has
+# up to (count - 1) * W less sidewall at that end. In the charge pump that comes to about 15 um of
+# 165 um on each of amp_tn and buf_tn, taking W for the junction width.
 def merged_line(devices):
     first = devices[0]
     total = sum(device.count for device in devices)

@@ -180,3 +180,53 @@ point. The rows themselves stay on ``signoff/pending`` until the VCO is laid out
 tile of the MIM capacitor, and the ring needs ``mos`` tiles rather than ``inverter`` tiles,
 because the ring's sources sit on the starved rails and the inverter tile ties each body to its
 source. The plot of frequency against ``vctrl`` is not made yet.
+
+Run time of a lock-length run
+-----------------------------
+
+The lock bench of part 3 must stay under 15 minutes a run, so one run of its length was timed
+before the bench is fixed. ``src/shunt_tiles/pll/lock_timing.py`` runs the charge pump's
+capacitance-only extraction beside a five-stage ring of unit inverters that stands in for the VCO
+and takes a step on its control voltage, at tt, 3.3 V, for 1.3 us with a 5 ps maximum step and KLU.
+The extracted VCO and bias cell were not in it, because the VCO is not laid out yet.
+
+``python -m shunt_tiles.merge IN OUT`` merges the extraction's exactly parallel MOS devices: the
+same model, W and L on the same four nodes, with drain and source allowed to exchange because the
+kit's thick-oxide models are symmetric, into one instance whose m is the sum and whose junction
+areas and perimeters are the averages. It took the pump's capacitance-only extraction from 461
+devices to 63 (97 without the exchange of drain and source). On an RC extraction it merges nothing,
+because every terminal lands on its own piece of net. ``tests/test_merge.py`` holds merged and
+unmerged netlists to one another on the pump's output current at 1.65 V (equal to 1e-9) and on its
+output after 50 ns of UP pulses (0.024 % apart).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Wall time
+   * - merged, 100 ns
+     - 28.1 s
+     - 62.9 s
+   * - unmerged, 100 ns
+     - 135.1 s
+     - 218.1 s
+   * - merged, 1.3 us
+     - 203.1 s
+     - 283.0 s
+   * - unmerged, 1.3 us
+     - 1378.8 s
+     - 1452.1 s
+
+The runs shared their cores with other work, so the CPU times are the better guide. Merged, the
+lock-length run takes under 4 minutes, well inside the 15 minutes of the bench, and merged and
+unmerged runs agree on the ring's period (1.11796 against 1.11798 ns) and on the filter's voltage
+at the end (1.28361 V both).
+
+Averaging the perimeters is not exact in every case. The kit's BSIM4 model takes the gate width off
+every perimeter that is not zero, so where Magic gives a shared diffusion's perimeter to one
+finger and zero to the others, the merge loses some sidewall (about 15 of 165 um on two devices
+of the pump's amplifiers). The agreement above includes that loss. The timing run also showed the
+filter falling from 1.65 to 1.28 V over 1.3 us with UP and DOWN pulses of 1 ns every 8 ns, about
+46 fC a period. That has not been looked into yet, and it belongs to the ``cp_charge`` row of
+part 2.

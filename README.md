@@ -52,10 +52,10 @@ failed items that are all listed on `signoff/pending`, which CI prints on every 
 |---|---|
 | `src/shunt_tiles/driver/` | the driver: its layout (`layout.py`), the sizing (`sizing/`: calibration, logical-effort optimum, bit-rate-first sizing, the short ngspice search and the sizing report), the `edges` and `prbs` deck generators (`edges.py`, `prbs.py`), the eye and energy post script (`eye.py`) and the generators of its views (`views/`) |
 | `src/shunt_tiles/chargepump/` | the charge pump: its schematic netlist and device groups (`schematic.py`), its layout from the tiles, wired on met3 and met4 (`layout.py`), and the post scripts of its benches (`cp_dc.py`, `cp_step.py`, `cp_loop.py`; `doc/chargepump.rst`) |
-| `src/shunt_tiles/pll/` | the charge-pump PLL, built so far only in part: the bias cell's schematic (`bias.py`), layout (`layout_bias.py`) and the post script of its `bias_start` bench (`doc/pll.rst`) |
+| `src/shunt_tiles/pll/` | the charge-pump PLL, built so far only in part: the bias cell's schematic (`bias.py`), layout (`layout_bias.py`) and the post script of its `bias_start` bench, the VCO's schematic (`vco.py`) and the post script of its `vco` bench (`vco_post.py`), the lock bench's command (`lock_command.py`) and the timed lock-length run (`lock_timing.py`) (`doc/pll.rst`) |
 | `src/shunt_tiles/tiles/` | `mos`, `inverter`, `mirror`, `pair`, `guard`, `urail` and `via`, drawn with klayout.db |
 | `src/shunt_tiles/netlist/` | Hdl21 generators of the schematic netlists |
-| `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`), the extraction at the kit's wiring corners (`wiring_styles.py`), the stand-in check on such an extraction (`stand_in.py`) and the wiring scaler, an upper bound (`wiring_corner.py`) |
+| `src/shunt_tiles/` | what every block uses: the kit's layers and rules (`tech.py`), the parameter checks (`params.py`), the sizes reader (`sizes.py`), the ngspice runner (`spice.py`), the post scripts' reader and printer (`post.py`), the rule check (`rules.py`), the crossing study (`crossings.py`), the extraction at the kit's wiring corners (`wiring_styles.py`), the stand-in check on such an extraction (`stand_in.py`), the wiring scaler, an upper bound (`wiring_corner.py`), and the merge of parallel devices in an extracted netlist (`merge.py`) |
 | `benches/driver/`, `benches/chargepump/`, `benches/pll/` | the ngspice decks that signoff runs on the extracted netlists, one folder a block; `benches/driver/prbs.sp` is written by `python -m shunt_tiles.driver.prbs`, and `benches/driver/edges.sp` by `python -m shunt_tiles.driver.edges` from the sizes file |
 | `views/` | the driver's xschem symbol, LEF and Verilog-A model, each written by a generator in `src/shunt_tiles/driver/views/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
@@ -267,9 +267,13 @@ capacitor also doubles the coupling inside the devices' own wiring.
 `signoff/pll.toml` judges the charge-pump PLL of the next release against the locked
 `signoff/pll.limits.toml`. It lists the cells as they are built, so far `bias`, the 50 uA
 reference with its start-up branch, with the `bias_start` bench and the fault that removes the
-start-up branch. Every other row of the limits file stands on `signoff/pending` under `pll:` until
-its cell and bench exist. One `bias_start` run takes about 1 s on the schematic and about 8 s on
-the RC extraction, and the whole configuration about 2 minutes on 8 cores. `doc/pll.rst` gives the
+start-up branch, and `vco`, judged on its schematic by the `vco` bench until it is laid out. Every
+other row of the limits file stands on `signoff/pending` under `pll:` until its cell and bench exist.
+`python -m shunt_tiles.merge IN OUT` merges an extracted netlist's exactly parallel MOS devices and
+prints the instance counts before and after, for the lock bench of a later part
+(`src/shunt_tiles/pll/lock_command.py`). One `bias_start` run takes about 1 s on the schematic and about 8 s on
+the RC extraction, one `vco` run 12.5 s on the schematic, and the whole configuration about
+1.5 minutes on 8 cores. `doc/pll.rst` gives the
 design and the figures.
 
 ## CI

@@ -1,57 +1,12 @@
 """Schematic netlist of the charge pump, as plain SPICE."""
 
-import argparse
 import sys
-from dataclasses import dataclass
-from pathlib import Path
 
-from shunt_tiles.params import KIT_PREFIX, check_mos
-from shunt_tiles.driver.sizing import geometry
+from shunt_tiles.schematic import NFET, PFET, Device, Group, subckt, write
 
 CELL = "chargepump"
 PORTS = ("vdd", "vss", "iref", "up", "dn", "out")
-NFET = "nfet_g5v0d10v5"
-PFET = "pfet_g5v0d10v5"
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    device: str
-    w: float
-    l: float
-    nf: int
-
-    def check(self):
-        check_mos(self.device, self.w, self.l, self.nf)
-
-    def line(self):
-        # The kit draws one mismatch per instance, and m repeats that draw on every finger, so
-        # mult carries the finger count too and the mismatch falls with the root of the area.
-        # The models take the gate edge off pd and ps themselves (permod = 1), so it goes back in.
-        junction = geometry.junctions(self.w, self.nf)
-        return (
-            f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {KIT_PREFIX}{self.device} "
-            f"w={self.w:g} l={self.l:g} m={self.nf} mult={self.nf} "
-            f"ad={junction['ad']:.4f} as={junction['as']:.4f} "
-            f"pd={junction['pd'] + self.w:.4f} ps={junction['ps'] + self.w:.4f}"
-        )
-
-
 TILES = ("mirror", "pair", "mos", "inverter")
-
-
-@dataclass(frozen=True)
-class Group:
-    """Devices drawn with one kind of tile: a mirror (diode, then its output), pairs, mos tiles or inverters."""
-
-    name: str
-    tile: str
-    devices: tuple
 
 
 # unit fingers of the NMOS and PMOS mirrors, w and l in um
@@ -197,22 +152,12 @@ def devices():
 
 def netlist():
     devices()
-    lines = [f"* {CELL}: replica-trimmed charge pump, thick-oxide devices only", "", f".subckt {CELL} {' '.join(PORTS)}"]
-    for group in groups():
-        lines.append(f"* {group.name} ({group.tile})")
-        lines += [device.line() for device in group.devices]
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    return subckt(CELL, "replica-trimmed charge pump, thick-oxide devices only", PORTS, groups())
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.chargepump.schematic", description="Write the charge pump's schematic netlist.")
-    parser.add_argument("out", type=Path, help="such as build/spice/chargepump.spice")
-    args = parser.parse_args(argv)
-    text = netlist()
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    return 0
+    return write(argv, "python -m shunt_tiles.chargepump.schematic", "Write the charge pump's schematic netlist.",
+                 "build/spice/chargepump.spice", netlist)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Schematic netlist of the PLL's 50 uA reference, as plain SPICE."""
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from shunt_tiles.chargepump.schematic import NFET, PFET, Device, Group
+from shunt_tiles.schematic import NFET, PFET, Device, Group, subckt, write
 
 CELL = "bias"
 PORTS = ("vdd", "vss", "iref_cp", "iref_vco")
@@ -105,24 +103,13 @@ def devices():
 
 def netlist():
     devices()
-    lines = [f"* {CELL}: self-biased 50 uA reference, thick-oxide devices and xhigh poly", "", f".subckt {CELL} {' '.join(PORTS)}"]
-    for group in groups():
-        lines.append(f"* {group.name} ({group.tile})")
-        lines += [device.line() for device in group.devices]
-    lines.append("* resistor")
-    lines += [resistor.line() for resistor in resistors()]
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    tail = ["* resistor", *[resistor.line() for resistor in resistors()]]
+    return subckt(CELL, "self-biased 50 uA reference, thick-oxide devices and xhigh poly", PORTS, groups(), tail)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.pll.bias", description="Write the bias cell's schematic netlist.")
-    parser.add_argument("out", type=Path, help="such as build/spice/bias.spice")
-    args = parser.parse_args(argv)
-    text = netlist()
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    return 0
+    return write(argv, "python -m shunt_tiles.pll.bias", "Write the bias cell's schematic netlist.",
+                 "build/spice/bias.spice", netlist)
 
 
 if __name__ == "__main__":

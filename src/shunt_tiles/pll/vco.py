@@ -1,11 +1,9 @@
 """Schematic netlist of the VCO, as plain SPICE."""
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from shunt_tiles.chargepump.schematic import NFET, PFET, Device, Group
+from shunt_tiles.schematic import NFET, PFET, Device, Group, subckt, write
 from shunt_tiles.driver.sizing.geometry import fingers, snap
 from shunt_tiles.params import FINGER_MAX_UM
 
@@ -136,23 +134,13 @@ def devices():
 
 def netlist():
     devices()
-    lines = [f"* {CELL}: three-stage ring on starved rails with an AC-coupled slicer, thick-oxide devices only", "",
-             f".subckt {CELL} {' '.join(PORTS)}"]
-    for group in groups():
-        lines.append(f"* {group.name} ({group.tile})")
-        lines += [device.line() for device in group.devices]
-    lines += [".ends", ""]
-    return "\n".join(lines)
+    return subckt(CELL, "three-stage ring on starved rails with an AC-coupled slicer, thick-oxide devices only", PORTS,
+                  groups())
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shunt_tiles.pll.vco", description="Write the VCO's schematic netlist.")
-    parser.add_argument("out", type=Path, help="such as build/spice/vco.spice")
-    args = parser.parse_args(argv)
-    text = netlist()
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    return 0
+    return write(argv, "python -m shunt_tiles.pll.vco", "Write the VCO's schematic netlist.", "build/spice/vco.spice",
+                 netlist)
 
 
 if __name__ == "__main__":

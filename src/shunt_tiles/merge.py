@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from shunt_tiles.params import KIT_PREFIX
 from shunt_tiles.spice import number
 
 # models that are merged, the kit's MOS devices under their subcircuit or model names
@@ -13,7 +14,6 @@ MOS_MODEL = re.compile(r"(^|_)[np]fet(_|$)", re.IGNORECASE)
 JUNCTION = ("ad", "as", "pd", "ps")
 # parameters tied to one end of the channel, which change places when drain and source do
 ENDS = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"), ("sa", "sb"))
-KIT_PREFIX = "sky130_fd_pr__"
 NAME = re.compile(r"^[A-Za-z_][\w.]*$")
 
 

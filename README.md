@@ -284,16 +284,16 @@ design and the figures.
 `build/signoff-NAME.out`. CI fails when `make test` exits non-zero, and when any configuration has
 no verdict or a last line other than SIGNOFF PASS or SIGNOFF OPEN.
 
-Whole runs of `.ci/run` on clean clones with an empty HOME, after the driver's third energy
-attempt:
+Whole runs of `.ci/run` on clean clones of commit a743ca7 with an empty HOME:
 
-| Cores | Commit | Time | Sizing confirmation | Unit tests | signoff spec | signoff faults |
-|---|---|---|---|---|---|---|
-| 8 | 4bf7e72 | 8 min 44 s | 29 s | 1 min 35 s | 3 min 45 s | 1 min 37 s |
-| 4 (`taskset -c 0-3`) | fbec672 | 11 min 57 s | 29 s | 1 min 47 s | 6 min 42 s | 1 min 46 s |
+| Cores | Time | Sizing confirmation | Unit tests | driver spec | driver faults | pll spec | pll faults |
+|---|---|---|---|---|---|---|---|
+| 8 | 12 min 0 s | 42 s | 2 min 10 s | 3 min 38 s | 2 min 7 s | 44 s | 54 s |
+| 4 (`taskset -c 0-3`) | 16 min 23 s | 38 s | 2 min 50 s | 7 min 27 s | 1 min 52 s | 1 min 12 s | 51 s |
 
-Both ended in SIGNOFF OPEN, and `make wiring-corner` passed in both. The two commits differ only in
-how an extracted netlist's numbers are read. The spec check runs `edges` and `prbs` at 15 points
-each and `cp_dc` at 31 (15 points and 16 mismatch samples) on the RC extractions, and the unit
-tests include one `prbs` run on the `hrhc` extraction (about 100 s). The 4-core run is at most 48
-core-minutes of the 240 that the plan allows.
+Both ended in SIGNOFF OPEN for each configuration, and `make wiring-corner` passed in both. The
+driver's spec check runs `edges` and `prbs` at 15 points each and `cp_dc` at 31 (15 points and 16
+mismatch samples) on the RC extractions, and the PLL's runs `bias_start` on the bias cell's RC
+extraction and `vco` on its schematic at 15 points each. The unit tests include one `prbs` run on
+the `hrhc` extraction (about 100 s) and the charge pump's extraction merged and unmerged. The
+4-core run is at most 66 core-minutes of the 240 that the plan allows.

@@ -67,3 +67,20 @@ def write(argv, prog, description, example, netlist):
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
     return 0
+
+
+def checked(groups, tiles=None, others=()):
+    """Every device of the groups, each checked, once each group's tile and every name, the others' too, are."""
+    groups = list(groups)
+    if tiles is not None:
+        for group in groups:
+            if group.tile not in tiles:
+                raise ValueError(f"group {group.name}: tile {group.tile!r} is not one of {', '.join(tiles)}")
+    listed = [device for group in groups for device in group.devices]
+    names = [device.name for device in listed] + [other.name for other in others]
+    for name in names:
+        if names.count(name) > 1:
+            raise ValueError(f"device name {name} is used twice")
+    for item in [*listed, *others]:
+        item.check()
+    return listed

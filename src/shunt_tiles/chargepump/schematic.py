@@ -2,7 +2,7 @@
 
 import sys
 
-from shunt_tiles.schematic import NFET, PFET, Device, Group, subckt, write
+from shunt_tiles.schematic import NFET, PFET, Device, Group, checked, subckt, write
 
 CELL = "chargepump"
 PORTS = ("vdd", "vss", "iref", "up", "dn", "out")
@@ -137,17 +137,7 @@ def groups():
 
 
 def devices():
-    for group in groups():
-        if group.tile not in TILES:
-            raise ValueError(f"group {group.name}: tile {group.tile!r} is not one of {', '.join(TILES)}")
-    listed = [device for group in groups() for device in group.devices]
-    names = [device.name for device in listed]
-    for name in names:
-        if names.count(name) > 1:
-            raise ValueError(f"device name {name} is used twice")
-    for device in listed:
-        device.check()
-    return listed
+    return checked(groups(), TILES)
 
 
 def netlist():

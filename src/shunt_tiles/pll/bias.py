@@ -3,7 +3,7 @@
 import sys
 from dataclasses import dataclass
 
-from shunt_tiles.schematic import NFET, PFET, Device, Group, subckt, write
+from shunt_tiles.schematic import NFET, PFET, Device, Group, checked, subckt, write
 
 CELL = "bias"
 PORTS = ("vdd", "vss", "iref_cp", "iref_vco")
@@ -86,19 +86,7 @@ def resistors():
 
 
 def devices():
-    for group in groups():
-        if group.tile not in TILES:
-            raise ValueError(f"group {group.name}: tile {group.tile!r} is not one of {', '.join(TILES)}")
-    listed = [device for group in groups() for device in group.devices]
-    names = [device.name for device in listed] + [resistor.name for resistor in resistors()]
-    for name in names:
-        if names.count(name) > 1:
-            raise ValueError(f"device name {name} is used twice")
-    for device in listed:
-        device.check()
-    for resistor in resistors():
-        resistor.check()
-    return listed
+    return checked(groups(), TILES, resistors())
 
 
 def netlist():

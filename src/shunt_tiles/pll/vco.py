@@ -3,7 +3,7 @@
 import sys
 from dataclasses import dataclass
 
-from shunt_tiles.schematic import NFET, PFET, Device, Group, subckt, write
+from shunt_tiles.schematic import NFET, PFET, Device, Group, checked, subckt, write
 from shunt_tiles.driver.sizing.geometry import fingers, snap
 from shunt_tiles.params import FINGER_MAX_UM
 
@@ -122,14 +122,7 @@ def groups():
 
 
 def devices():
-    listed = [device for group in groups() for device in group.devices]
-    names = [device.name for device in listed]
-    for name in names:
-        if names.count(name) > 1:
-            raise ValueError(f"device name {name} is used twice")
-    for device in listed:
-        device.check()
-    return listed
+    return checked(groups())
 
 
 def netlist():

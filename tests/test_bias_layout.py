@@ -5,6 +5,7 @@ import pytest
 
 from shunt_tiles import layout as layout_main, tech
 from shunt_tiles.pll import bias, layout_bias
+from test_chargepump_layout import texts
 
 
 @pytest.fixture(scope="module")
@@ -12,16 +13,6 @@ def drawn():
     layout = layout_main.new_layout()
     yield layout_bias.build(layout)
     del layout
-
-
-def texts(cell, name):
-    found = []
-    shapes = cell.begin_shapes_rec(tech.layer(cell.layout(), name))
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            found.append(shapes.shape().text.string)
-        shapes.next()
-    return found
 
 
 def region(cell, layer):

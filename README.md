@@ -273,8 +273,9 @@ other row of the limits file stands on `signoff/pending` under `pll:` until its 
 prints the instance counts before and after, for the lock bench of a later part
 (`src/shunt_tiles/pll/lock_command.py`). One `bias_start` run takes about 1 s on the schematic and about 8 s on
 the RC extraction, one `vco` run 12.5 s on the schematic, and the whole configuration about
-1.5 minutes on 8 cores. `doc/pll.rst` gives the
-design and the figures.
+1.5 minutes on 8 cores. The bias cell and the VCO are
+written as plain SPICE, because the project's Hdl21 generators bind neither the kit's poly
+resistor nor its MIM capacitor. `doc/pll.rst` gives the design and the figures.
 
 ## CI
 

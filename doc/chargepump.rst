@@ -32,8 +32,9 @@ Ports
      - ground, and the body of every NMOS
    * - ``iref``
      - input
-     - 50 uA reference current into the cell, from an ideal source or a bias cell; sits near
-       1.2 V
+     - 50 uA reference current into the cell, which sits near 1.2 V. Every figure on this page is
+       with an ideal 50 uA source. Fed from the project's bias cell at ss, 100 C, 2.97 V with the
+       resistor's low model, the pump misses the 2 % row at the 2.8 V end.
    * - ``up``
      - input
      - logic, 0 to ``vdd``; high steers the UP current into ``out``

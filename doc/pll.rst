@@ -84,9 +84,13 @@ extraction of the layout.
      - 1.22 / 1.12 / 1.04
      - 49.7 / 50.5 / 51.3
 
-The ``bias_start`` row (5 us) is met at every point, the worst at 1.37 us. The current lies within
-12 % of 50 uA at every point, 14 % high at ss_hot and 3.63 V. No row holds the current itself, and
-the loop of part 2 must take the pump's current as it comes, within these figures.
+The ``bias_start`` row (5 us) is met at every point, the worst at 1.37 us. At signoff's points the
+current lies within 12 % of 50 uA, 14 % high at ss_hot and 3.63 V. Those corners pair 100 C with
+the resistor's high model and -40 C with its low one. At 100 C with the typical or low model, or
+at -40 C with the typical or high one, the current lies far outside these figures. At ss, 100 C,
+2.97 V with the low model the charge pump fed from this cell misses its 2 % mismatch row at the
+2.8 V end, and at ff, 100 C, 3.63 V with the low model the VCO's schematic fed from it runs above
+0.9 GHz with ``vctrl`` at 0.6 V. No row holds the current itself.
 
 The fault ``bias_without_start_up`` (``tests/faults/remove_bias_start_up.patch``) removes the
 start-up branch from both views. In the same signoff run its ``bias_start`` row failed. Without the

@@ -24,7 +24,8 @@ LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 PORTS = (
-    ("in", "input", "data, 0 to VDD, from thick-oxide logic in the same supply"),
+    ("in", "input", "data, 0 to VDD, from a thick-oxide inverter of 1 um / 2.6 um (L = 0.5 um) on the same supply, "
+                    "driven by 50 ps ramps, as in every bench"),
     ("out", "output", "drives the 300 fF modulator segment"),
     ("vdd", "supply", "3.3 V +-10 %"),
     ("vss", "ground", "substrate and source ground"),
@@ -196,6 +197,9 @@ def render(run, rows, pending, stages, eye_pct, inverting):
         "gives the edges and the PRBS7 eye and energy on both styles at the crossings of temperature,",
         "transistors and passives. Temperatures outside -40 to 100 C, supplies outside 2.97 to 3.63 V and",
         "loads other than 300 fF are not simulated, and no mismatch is simulated for the driver.",
+        "",
+        "At ss_hot, 2.97 V the eye holds only for a source whose rise and fall are about equal. Through",
+        "inverters of 0.75 um / 1.5 um, 1 um / 4 um or 2 um / 2.6 um it closes and bits are lost.",
         "",
         "Open items",
         "----------",
